@@ -1,0 +1,9 @@
+* ------------------------------------------------------------------
+* squeezebias.spice  Top cell of the 10 nA current reference
+* ------------------------------------------------------------------
+.subckt squeezebias vdd vss en out_a out_b
+xen   vdd vss en en_on en_off enable_buffer
+xa    vdd vss en_on en_off diff ptat_high
+xb    vdd vss en_on en_off diff ptat_xhigh
+xbank vss en_off diff out_a out_b output_bank
+.ends

@@ -1,0 +1,53 @@
+* ------------------------------------------------------------------
+* ptat_high.cir  PTAT core A on res_high_po with copy
+* ------------------------------------------------------------------
+*.pininfo vdd:B vss:B en_on:I en_off:I src:O
+.subckt ptat_high vdd vss en_on en_off src
+
+* core pair, K = 8
+xm1   ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, IC near 0.05 at 18.5 nA
+xm2a  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 1 of 8
+xm2b  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 2 of 8
+xm2c  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 3 of 8
+xm2d  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 4 of 8
+xm2e  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 5 of 8
+xm2f  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 6 of 8
+xm2g  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 7 of 8
+xm2h  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 8 of 8
+
+* pfet mirror, self-cascoded
+xp1u  x1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; W/L 400 keeps V_SG under 0.72 V at slow, 0 C
+xp1l  ng pg x1 vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; cascode half, short so it adds little gate load
+xp2u  x2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; diode, matched to xp1u
+xp2l  pg pg x2 vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; diode cascode half
+
+* resistor, 8 segments of res_high_po
+xr1   vr r1 vss sky130_fd_pr__res_high_po_0p35 l=400 mult=1 ; segment 1 of 8
+xr2   r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=400 mult=1 ; segment 2 of 8
+xr3   r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=400 mult=1 ; segment 3 of 8
+xr4   r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=400 mult=1 ; segment 4 of 8
+xr5   r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=400 mult=1 ; segment 5 of 8
+xr6   r5 r6 vss sky130_fd_pr__res_high_po_0p35 l=400 mult=1 ; segment 6 of 8
+xr7   r6 r7 vss sky130_fd_pr__res_high_po_0p35 l=400 mult=1 ; segment 7 of 8
+xr8   r7 vss vss sky130_fd_pr__res_high_po_0p35 l=400 mult=1 ; segment 8 of 8
+
+* start-up, released by the core's own current
+xkick pg  nsb ps vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls pg down while the core is dead
+xkon  ps  en_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series switch, open in power-down
+xsen  nsb ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses M1's current, a few nA
+xset  nsb en_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; presets nsb high in power-down
+
+* power-down clamps
+xcp   pg en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet gates to vdd
+xcn   ng en_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt gates to vss
+
+* copy of I_A into the difference node
+xcu   xc pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; matched to xp1u
+xcl   src pg xc vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; cascode half boosts output resistance
+
+* wire estimates
+cw1   pg vss 20f ; gate line across three mirror pairs
+cw2   ng vss 10f
+cw3   vr vss 10f
+cw4   src vss 10f
+.ends

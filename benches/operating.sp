@@ -1,18 +1,21 @@
-* operating: settled output and supply currents from power-down
+* operating: Settled currents after enable
 * ------------------------------------------------------------------
-* operating.sp  Settled currents after enable at each corner
+* operating.sp  Settled currents after enable
 * ------------------------------------------------------------------
 .include spice/squeezebias.spice
 .include benches/fixture.spice
 
+* supply
 vsup  vdd_src 0 {vdd}
+
+* enable edge after power-down
 ven   en_src  0 pwl(0 0 10u 0 10.002u {vdd})
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 100n 1m
+tran 1u 1m
 let iout_a = i(vmeas_a)
 let iout_b = i(vmeas_b)
 let idd = -i(vsup)
@@ -21,6 +24,6 @@ let vr_xhigh = v(xdut.xb.vr)
 let vout_a = v(out_a)
 let vout_b = v(out_b)
 wrdata wave.txt vdd en iout_a iout_b idd vr_high vr_xhigh vout_a vout_b
-rusage cputime
+rusage time
 .endc
 .end

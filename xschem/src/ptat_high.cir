@@ -4,16 +4,27 @@
 *.pininfo vdd:B vss:B en_on:I en_off:I src:O
 .subckt ptat_high vdd vss en_on en_off src
 
-* core pair, K = 8
-xm1   ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, IC near 0.05 at 18.5 nA
-xm2a  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 1 of 8
-xm2b  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 2 of 8
-xm2c  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 3 of 8
-xm2d  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 4 of 8
-xm2e  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 5 of 8
-xm2f  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 6 of 8
-xm2g  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 7 of 8
-xm2h  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 8 of 8
+* core pair, K = 8, self-cascoded
+* Lone nfet_01v8_lvt units move 16 %/V with drain voltage in weak inversion
+* at any length, so each unit gets a wide cascode half on the same gate.
+xm1   n1x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, IC near 0.05 at 18.5 nA
+xm1c  ng ng n1x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; self-cascode, holds n1x near 65 mV
+xm2a  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 1 of 8
+xm2b  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 2 of 8
+xm2c  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 3 of 8
+xm2d  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 4 of 8
+xm2e  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 5 of 8
+xm2f  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 6 of 8
+xm2g  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 7 of 8
+xm2h  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K unit 8 of 8
+xm2ca pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode half 1 of 8, shields M2 from pg
+xm2cb pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode half 2 of 8
+xm2cc pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode half 3 of 8
+xm2cd pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode half 4 of 8
+xm2ce pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode half 5 of 8
+xm2cf pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode half 6 of 8
+xm2cg pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode half 7 of 8
+xm2ch pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; cascode half 8 of 8
 
 * pfet mirror, self-cascoded
 xp1u  x1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; W/L 400 keeps V_SG under 0.72 V at slow, 0 C

@@ -4,16 +4,27 @@
 *.pininfo vdd:B vss:B en_on:I en_off:I snk:O
 .subckt ptat_xhigh vdd vss en_on en_off snk
 
-* core pair, K = 8
-xm1   ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, half the W/L of core A for its 8.5 nA
-xm2a  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 1 of 8
-xm2b  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 2 of 8
-xm2c  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 3 of 8
-xm2d  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 4 of 8
-xm2e  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 5 of 8
-xm2f  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 6 of 8
-xm2g  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 7 of 8
-xm2h  pg ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 8 of 8
+* core pair, K = 8, self-cascoded
+* Lone nfet_01v8_lvt units move 16 %/V with drain voltage in weak inversion
+* at any length, so each unit gets a wide cascode half on the same gate.
+xm1   n1x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, half the W/L of core A for its 8.5 nA
+xm1c  ng ng n1x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; self-cascode, holds n1x near 65 mV
+xm2a  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 1 of 8
+xm2b  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 2 of 8
+xm2c  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 3 of 8
+xm2d  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 4 of 8
+xm2e  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 5 of 8
+xm2f  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 6 of 8
+xm2g  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 7 of 8
+xm2h  n2x ng vr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; K unit 8 of 8
+xm2ca pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode half 1 of 8, shields M2 from pg
+xm2cb pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode half 2 of 8
+xm2cc pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode half 3 of 8
+xm2cd pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode half 4 of 8
+xm2ce pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode half 5 of 8
+xm2cf pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode half 6 of 8
+xm2cg pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode half 7 of 8
+xm2ch pg ng n2x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode half 8 of 8
 
 * pfet mirror, self-cascoded
 xp1u  x1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 ; current density of core A
@@ -42,7 +53,8 @@ xcp   pg en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2
 xcn   ng en_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt gates to vss
 
 * copy of I_B out of the difference node
-xcb   snk ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xm1
+xcb   nbx ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xm1
+xcbc  snk ng nbx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matched to xm1c
 
 * wire estimates
 cw1   pg vss 20f ; gate line across two mirror pairs

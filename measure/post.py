@@ -1,2 +1,184 @@
+# ----------------------------------------------------------------------------
+# post.py    Figures of one bench from its wave file
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
 import sys
-print("stub")
+
+# Replace this folder on the path by the repository root, because
+# measure/wave.py would otherwise shadow the standard wave module.
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:] = [entry for entry in sys.path
+               if os.path.abspath(entry or ".") != HERE]
+sys.path.insert(0, os.path.dirname(HERE))
+
+from measure.settle import (crossing_time, final_value,  # noqa: E402
+                            last_exit, ramp_settle_time, window_mean)
+from measure.started import core_started, started        # noqa: E402
+from measure.wave import read_wave                       # noqa: E402
+
+NANO  = 1e9
+MICRO = 1e6
+
+CORE_COLUMNS = ("time", "iout_a", "iout_b", "vr_high", "vr_xhigh")
+OUTPUTS      = ("iout_a", "iout_b")
+CORES        = ("vr_high", "vr_xhigh")
+
+# A supply current below this is taken as a sign error in the deck.
+IDD_FLOOR = -1e-12
+
+LINE_RISE  = 0.1
+LINE_START = 0.001
+RAMP_END  = 0.99
+
+
+# ==== Helpers ===============================================================
+
+def finals(wave, names):
+    return {name: final_value(wave["time"], wave[name]) for name in names}
+
+
+def core_flags(values):
+    return {"started_high":  int(core_started(values["vr_high"])),
+            "started_xhigh": int(core_started(values["vr_xhigh"]))}
+
+
+def all_started(values):
+    return started(values["iout_a"], values["iout_b"],
+                   values["vr_high"], values["vr_xhigh"])
+
+
+def supply_current(wave):
+    idd = final_value(wave["time"], wave["idd"])
+    if idd < IDD_FLOOR:
+        raise ValueError(f"idd settles at {idd:g} A, the deck must report "
+                         "the current drawn from the supply as positive")
+    return idd
+
+
+# ==== Benches ===============================================================
+
+# Every output is judged under the one name iout, so it is printed once per output.
+def operating(wave):
+    values = finals(wave, OUTPUTS + CORES + ("vout_a", "vout_b"))
+    figures = []
+    if all_started(values):
+        figures += [("iout", values[name] * NANO) for name in OUTPUTS]
+    figures.append(("idd", supply_current(wave) * NANO))
+    figures.append(("vout_min", min(values["vout_a"], values["vout_b"])))
+    figures += list(core_flags(values).items())
+    return figures
+
+
+def line(wave):
+    t, vdd = wave["time"], wave["vdd"]
+    crossing_time(t, vdd, vdd[0] + LINE_RISE)
+    # The window before the step ends where the supply starts to rise, so the
+    # kick of a slow edge stays out of it.
+    t_step = crossing_time(t, vdd, vdd[0] + LINE_START)
+    window = 0.05 * (t[-1] - t[0])
+    before = {name: window_mean(t, wave[name], t_step - window, t_step)
+              for name in OUTPUTS + CORES}
+    after  = finals(wave, OUTPUTS + CORES)
+    delta_v = final_value(t, vdd) - vdd[0]
+    if delta_v < LINE_RISE:
+        raise ValueError(f"supply step settles at only {delta_v:g} V")
+
+    figures = {"started": int(all_started(before) and all_started(after))}
+    if figures["started"]:
+        figures["line_pct"] = max(
+            abs(after[name] - before[name])
+            / (0.5 * (after[name] + before[name]) * delta_v) * 100
+            for name in OUTPUTS)
+    return figures
+
+
+def powerdown(wave):
+    return {"idd": supply_current(wave) * NANO}
+
+
+def wakeup(wave):
+    t = wave["time"]
+    t_enable = crossing_time(t, wave["en"], 0.5 * final_value(t, wave["vdd"]))
+    values = finals(wave, OUTPUTS + CORES)
+
+    figures = {}
+    if all_started(values):
+        settled = max(last_exit(t, wave[name], values[name]) for name in OUTPUTS)
+        figures["t_settle"] = (settled - t_enable) * MICRO
+    figures.update(core_flags(values))
+    return figures
+
+
+def ramp(wave):
+    t, vdd = wave["time"], wave["vdd"]
+    t_ramp_end = crossing_time(t, vdd, RAMP_END * final_value(t, vdd))
+    values = finals(wave, OUTPUTS + CORES)
+
+    figures = {}
+    if all_started(values):
+        figures["t_settle"] = max(ramp_settle_time(t, wave[name], t_ramp_end)
+                                  for name in OUTPUTS) * MICRO
+    figures.update(core_flags(values))
+    return figures
+
+
+def mismatch(wave):
+    values = finals(wave, OUTPUTS + CORES)
+    figures = {"started": int(all_started(values))}
+    if figures["started"]:
+        figures["iout_a"] = values["iout_a"] * NANO
+        figures["iout_b"] = values["iout_b"] * NANO
+    return figures
+
+
+BENCHES = {
+    "operating": (operating, CORE_COLUMNS + ("idd", "vout_a", "vout_b")),
+    "line":      (line,      CORE_COLUMNS + ("vdd",)),
+    "powerdown": (powerdown, ("time", "idd")),
+    "wakeup":    (wakeup,    CORE_COLUMNS + ("vdd", "en")),
+    "ramp":      (ramp,      CORE_COLUMNS + ("vdd",)),
+    "mismatch":  (mismatch,  CORE_COLUMNS),
+}
+
+
+# ==== Command line ==========================================================
+
+def format_figure(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="post.py")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("file", nargs="?")
+    args = parser.parse_args(argv)
+
+    path = args.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("post.py: no FILE given and SIGNOFF_DIR is not set",
+                  file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "wave.txt")
+
+    measure, columns = BENCHES[args.bench]
+    try:
+        figures = measure(read_wave(path, require=columns))
+    except ValueError as error:
+        print(f"post.py: {args.bench}: {error}", file=sys.stderr)
+        return 2
+
+    if isinstance(figures, dict):
+        figures = list(figures.items())
+    for name, value in figures:
+        print(f"{name} = {format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

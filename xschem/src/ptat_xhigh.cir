@@ -33,14 +33,14 @@ xp2u  x2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185
 xp2l  pg pg x2 vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 ; diode cascode half
 
 * resistor, 8 segments of res_xhigh_po
-xr1   vr r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=117 mult=1 ; segment 1 of 8
-xr2   r1 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=117 mult=1 ; segment 2 of 8
-xr3   r2 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=117 mult=1 ; segment 3 of 8
-xr4   r3 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=117 mult=1 ; segment 4 of 8
-xr5   r4 r5 vss sky130_fd_pr__res_xhigh_po_0p35 l=117 mult=1 ; segment 5 of 8
-xr6   r5 r6 vss sky130_fd_pr__res_xhigh_po_0p35 l=117 mult=1 ; segment 6 of 8
-xr7   r6 r7 vss sky130_fd_pr__res_xhigh_po_0p35 l=117 mult=1 ; segment 7 of 8
-xr8   r7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=117 mult=1 ; segment 8 of 8
+xr1   vr r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 1 of 8
+xr2   r1 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 2 of 8
+xr3   r2 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 3 of 8
+xr4   r3 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 4 of 8
+xr5   r4 r5 vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 5 of 8
+xr6   r5 r6 vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 6 of 8
+xr7   r6 r7 vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 7 of 8
+xr8   r7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 8 of 8
 
 * start-up, released by the core's own current
 xkick pg  nsb ps vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls pg down while the core is dead

@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# test_measure_post.py    Figures printed by post.py for each bench
+# ----------------------------------------------------------------------------
+
+import filecmp
+import importlib.util
+import os
+import shutil
+
+import pytest
+
+from conftest import CASES, case
+
+
+def approx(value):
+    return pytest.approx(value, rel=1e-4)
+
+
+# ==== Operating point =======================================================
+
+@pytest.mark.parametrize("name, iout_a, iout_b", [
+    ("operating_vout_a_low.txt", 10.5, 11.5),
+    ("operating_vout_b_low.txt", 11.5, 10.5),
+])
+def test_operating(run_post, name, iout_a, iout_b):
+    result = run_post("operating", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {
+        "iout": [approx(iout_a), approx(iout_b)],
+        "idd": approx(320), "vout_min": approx(0.41),
+        "started_high": 1, "started_xhigh": 1}
+
+
+@pytest.mark.parametrize("name, high, xhigh", [
+    ("operating_dead_xhigh.txt", 1, 0),
+    ("operating_dead_high.txt",  0, 1),
+])
+def test_operating_dead_core_omits_currents(run_post, name, high, xhigh):
+    result = run_post("operating", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {
+        "idd": approx(300), "vout_min": approx(0.45),
+        "started_high": high, "started_xhigh": xhigh}
+
+
+def test_operating_negative_supply_current_fails(run_post):
+    result = run_post("operating", case("operating_negative_idd.txt"))
+    assert result.code == 2
+    assert "positive" in result.stderr
+
+
+# ==== Line step =============================================================
+
+@pytest.mark.parametrize("name, line_pct", [
+    ("line_a_worse.txt", 100 * 0.2 / (10.1 * 0.3)),
+    ("line_b_worse.txt", 100 * 0.2 / (9.9 * 0.3)),
+])
+def test_line_takes_worse_output(run_post, name, line_pct):
+    result = run_post("line", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started": 1, "line_pct": approx(line_pct)}
+
+
+def test_line_window_ends_before_the_supply_edge(run_post):
+    result = run_post("line", case("line_slow_edge.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started": 1,
+                              "line_pct": approx(100 * 0.2 / (10.1 * 0.3))}
+
+
+def test_line_dead_after_step_omits_figure(run_post):
+    result = run_post("line", case("line_dead_after.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started": 0}
+
+
+def test_line_without_step_fails(run_post):
+    result = run_post("line", case("operating_vout_a_low.txt"))
+    assert result.code == 2
+    assert "no rising crossing" in result.stderr
+
+
+# ==== Power-down ============================================================
+
+def test_powerdown(run_post):
+    result = run_post("powerdown", case("powerdown.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"idd": approx(2.0)}
+
+
+# ==== Wake-up ===============================================================
+
+@pytest.mark.parametrize("name", ["wakeup_a_slower.txt", "wakeup_b_slower.txt"])
+def test_wakeup_takes_slower_output(run_post, name):
+    result = run_post("wakeup", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"t_settle": approx(179 - 100.5),
+                              "started_high": 1, "started_xhigh": 1}
+
+
+def test_wakeup_dead_core_omits_settling(run_post):
+    result = run_post("wakeup", case("wakeup_dead_xhigh.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started_high": 1, "started_xhigh": 0}
+
+
+def test_wakeup_without_enable_edge_fails(run_post):
+    result = run_post("wakeup", case("powerdown.txt"))
+    assert result.code == 2
+
+
+# ==== Supply ramp ===========================================================
+
+@pytest.mark.parametrize("name", ["ramp_a_slower.txt", "ramp_b_slower.txt"])
+def test_ramp_takes_slower_output(run_post, name):
+    result = run_post("ramp", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"t_settle": approx(1170 - 990),
+                              "started_high": 1, "started_xhigh": 1}
+
+
+def test_ramp_settled_before_ramp_end_is_zero(run_post):
+    result = run_post("ramp", case("ramp_settled_early.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures["t_settle"] == 0
+
+
+def test_ramp_dead_core_omits_settling(run_post):
+    result = run_post("ramp", case("ramp_dead_high.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started_high": 0, "started_xhigh": 1}
+
+
+# ==== Mismatch ==============================================================
+
+def test_mismatch_started(run_post):
+    result = run_post("mismatch", case("mismatch_started.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started": 1, "iout_a": approx(9.2),
+                              "iout_b": approx(12.4)}
+
+
+def test_mismatch_dead_core(run_post):
+    result = run_post("mismatch", case("mismatch_dead.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started": 0}
+
+
+# ==== Input errors ==========================================================
+
+@pytest.mark.parametrize("name", [
+    "nothere.txt", "empty.txt", "header_only.txt", "garbled_token.txt",
+    "ragged_row.txt", "nan_value.txt", "missing_column.txt"])
+def test_bad_input_exits_2(run_post, name):
+    result = run_post("operating", case(name))
+    assert result.code == 2
+    assert result.stdout == ""
+    assert "post.py: operating:" in result.stderr
+
+
+def test_unknown_bench_exits_2(run_post):
+    result = run_post("tempco", case("operating_vout_a_low.txt"))
+    assert result.code == 2
+
+
+def test_default_file_comes_from_signoff_dir(run_post, tmp_path):
+    shutil.copy(case("mismatch_started.txt"), tmp_path / "wave.txt")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run_post("mismatch", env=env)
+    assert result.code == 0, result.stderr
+    assert result.figures["iout_b"] == approx(12.4)
+
+
+def test_missing_signoff_dir_exits_2(run_post):
+    env = {name: value for name, value in os.environ.items()
+           if name != "SIGNOFF_DIR"}
+    result = run_post("mismatch", env=env)
+    assert result.code == 2
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_signoff_dir_without_wave_exits_2(run_post, tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run_post("mismatch", env=env)
+    assert result.code == 2
+
+
+# ==== Generated cases =======================================================
+
+def test_generated_cases_are_current(tmp_path):
+    spec = importlib.util.spec_from_file_location(
+        "make_cases", os.path.join(CASES, "make_cases.py"))
+    make_cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(make_cases)
+    make_cases.main(str(tmp_path))
+    names = sorted(os.listdir(tmp_path))
+    assert len(names) == 19
+    match, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, names,
+                                               shallow=False)
+    assert mismatch == [] and errors == []

@@ -91,6 +91,13 @@ def line(wave):
             abs(after[name] - before[name])
             / (0.5 * (after[name] + before[name]) * delta_v) * 100
             for name in OUTPUTS)
+
+        # The resistors hold still, so the ratio of the resistor voltages
+        # tracks the transistor-caused drift of the weight I_A / I_B.
+        ratio_before = before["vr_high"] / before["vr_xhigh"]
+        ratio_after  = after["vr_high"] / after["vr_xhigh"]
+        figures["weight_drift_pct"] = (abs(ratio_after - ratio_before)
+                                       / ratio_before * 100)
     return figures
 
 

@@ -58,14 +58,27 @@ def test_operating_negative_supply_current_fails(run_post):
 def test_line_takes_worse_output(run_post, name, line_pct):
     result = run_post("line", case(name))
     assert result.code == 0, result.stderr
-    assert result.figures == {"started": 1, "line_pct": approx(line_pct)}
+    assert result.figures == {"started": 1, "line_pct": approx(line_pct),
+                              "weight_drift_pct": 0}
 
 
 def test_line_window_ends_before_the_supply_edge(run_post):
     result = run_post("line", case("line_slow_edge.txt"))
     assert result.code == 0, result.stderr
     assert result.figures == {"started": 1,
-                              "line_pct": approx(100 * 0.2 / (10.1 * 0.3))}
+                              "line_pct": approx(100 * 0.2 / (10.1 * 0.3)),
+                              "weight_drift_pct": 0}
+
+
+@pytest.mark.parametrize("name, drift", [
+    ("line_weight_up.txt",   1.0),
+    ("line_weight_down.txt", 100 * (1 - 1 / 1.02)),
+])
+def test_line_weight_drift(run_post, name, drift):
+    result = run_post("line", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures["weight_drift_pct"] == approx(drift)
+    assert result.figures["line_pct"] == approx(0)
 
 
 def test_line_dead_after_step_omits_figure(run_post):
@@ -194,7 +207,7 @@ def test_generated_cases_are_current(tmp_path):
     spec.loader.exec_module(make_cases)
     make_cases.main(str(tmp_path))
     names = sorted(os.listdir(tmp_path))
-    assert len(names) == 19
+    assert len(names) == 21
     match, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, names,
                                                shallow=False)
     assert mismatch == [] and errors == []

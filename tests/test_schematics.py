@@ -19,7 +19,7 @@ CELLS = [path.stem for path in SOURCES]
 
 MOS_FIELDS = ("w", "l", "nf", "ad", "as", "pd", "ps", "mult")
 RESISTOR_FIELDS = ("l", "mult")
-DEFAULTS = {"nf": "1", "mult": "1", "m": "1"}
+DEFAULTS = {"nf": "1", "mult": "1", "m": "1", "mf": "1"}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
@@ -99,6 +99,8 @@ def compared_fields(device):
         return ("value", "m")
     if "res_" in model:
         return RESISTOR_FIELDS
+    if "cap_mim" in model:
+        return ("w", "l", "mf")
     return MOS_FIELDS
 
 

@@ -20,12 +20,14 @@ MOS_SYMBOLS = {
     "pfet_01v8_lvt": "pmos",
 }
 RESISTOR_SYMBOLS = {"res_high_po_0p35", "res_xhigh_po_0p35"}
+MIM_SYMBOLS = {"cap_mim_m3_1"}
 
 MOS_KEYS = {"w": "W", "l": "L", "nf": "nf", "ad": "ad", "as": "as",
             "pd": "pd", "ps": "ps", "mult": "mult", "m": "mult"}
 MOS_REQUIRED = ("W", "L", "ad", "as", "pd", "ps")
 RESISTOR_KEYS = {"l": "L", "mult": "mult", "m": "mult"}
 CAPACITOR_KEYS = {"m": "m"}
+MIM_KEYS = {"w": "W", "l": "L", "mf": "MF"}
 
 PIN_SYMBOLS = {"I": "devices/ipin.sym", "O": "devices/opin.sym",
                "B": "devices/iopin.sym"}
@@ -62,6 +64,7 @@ TERMINALS = {
     # netlist, so the first .cir node goes to the bottom terminal.
     "resistor":  [(0, 30, DOWN), (0, -30, UP), (-20, 0, LEFT)],
     "capacitor": [(0, -30, UP), (0, 30, DOWN)],
+    "mim":       [(0, -30, UP), (0, 30, DOWN)],
 }
 
 
@@ -171,6 +174,15 @@ def parse_device(number, line, comment):
             raise CircuitError(f"line {number}: {name}: missing l")
         parameters.setdefault("mult", "1")
         kind = "resistor"
+    elif model in MIM_SYMBOLS:
+        if len(nets) != 2:
+            raise CircuitError(f"line {number}: {name}: MIM capacitor needs c0 c1, got {len(nets)} nets")
+        parameters = parse_parameters(number, name, tokens[model_index + 1:], MIM_KEYS)
+        missing = [key for key in ("W", "L") if key not in parameters]
+        if missing:
+            raise CircuitError(f"line {number}: {name}: missing {', '.join(missing)}")
+        parameters.setdefault("MF", "1")
+        kind = "mim"
     else:
         raise CircuitError(f"line {number}: {name}: model {PDK_PREFIX}{model} has no symbol here")
 
@@ -261,6 +273,10 @@ def device_attributes(device):
     elif device["kind"] == "resistor":
         pairs += [("L", parameters["L"]), ("mult", parameters["mult"]),
                   ("model", device["model"]), ("spiceprefix", "X")]
+    elif device["kind"] == "mim":
+        pairs += [("W", parameters["W"]), ("L", parameters["L"]),
+                  ("MF", parameters["MF"]), ("model", device["model"]),
+                  ("spiceprefix", "X")]
     else:
         pairs += [("value", parameters["value"]), ("m", parameters.get("m", "1"))]
     return attributes(pairs)

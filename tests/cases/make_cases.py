@@ -80,12 +80,17 @@ def line_cases(folder):
     write(folder, "line_b_worse.txt", steady(
         t, vdd=vdd, en=vdd, iout_a=moved(10e-9, 10.05e-9),
         iout_b=moved(10e-9, 9.8e-9)))
-    # A 10 us supply edge kicks the outputs by 30 % while it rises.
+    # A 100 us supply edge kicks the outputs by 30 % while it rises.
     slow = ramp_to(t, 1.2, 1.0e-3, 1.1e-3, initial=0.9)
     kick = 3e-9 * np.clip((t - 1.0e-3) / 0.1e-3, 0, 1) * (t < 1.1e-3)
     write(folder, "line_slow_edge.txt", steady(
         t, vdd=slow, en=slow, iout_a=moved(10e-9, 10.2e-9) + kick,
         iout_b=moved(10e-9, 10.1e-9) + kick))
+    # The weight moves up in one case and down in the other.
+    write(folder, "line_weight_up.txt", steady(
+        t, vdd=vdd, en=vdd, vr_high=moved(57e-3, 57.57e-3)))
+    write(folder, "line_weight_down.txt", steady(
+        t, vdd=vdd, en=vdd, vr_xhigh=moved(57e-3, 58.14e-3)))
     write(folder, "line_dead_after.txt", steady(
         t, vdd=vdd, en=vdd, iout_a=moved(10e-9, 14.8e-9),
         vr_xhigh=moved(57e-3, 1e-3)))

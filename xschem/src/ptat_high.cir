@@ -47,6 +47,7 @@ xkick pg  nsb ps vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 xkon  ps  en_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series switch, open in power-down
 xsen  nsb ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses M1's current, a few nA
 xset  nsb en_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; presets nsb high in power-down
+xkc   nsb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1 ; lifts nsb on a supply ramp with enable tied high
 
 * power-down clamps
 xcp   pg en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet gates to vdd

@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------
+# Makefile  Netlists, typical bench, tests and sign-off
+# ------------------------------------------------------------------
+
+CELLS    := enable_buffer ptat_high ptat_xhigh output_bank
+CONFIG   := signoff/squeezebias.toml
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON   ?= python3
+
+.PHONY: all netlists operating test clean
+
+all: operating
+
+# ==== Schematics and netlists ======================================
+# The schematics are generated from their source netlists and committed.
+xschem/%.sch: xschem/src/%.cir xschem/draw.py
+	$(PYTHON) xschem/draw.py $<
+
+build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
+	bash xschem/netlist.sh $*
+
+netlists: $(NETLISTS)
+
+# ==== Benches ======================================================
+operating: netlists
+	signoff sim $(CONFIG) operating --corner typical
+
+# ==== Tests and sign-off ===========================================
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG) -j $$(nproc)
+
+clean:
+	rm -rf build

@@ -24,7 +24,7 @@ SETTLE_CHECK = 0.8e-3
 SETTLE_TOL   = 0.01
 IOUT_LOW     = 6e-9
 IOUT_HIGH    = 15e-9
-VR_LOW       = 25e-3
+VR_LOW       = 28.5e-3
 TEMP_TOL     = 1e-6
 MAX_WORKERS  = 4
 

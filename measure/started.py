@@ -5,13 +5,11 @@
 import math
 
 # ==== Limits ================================================================
-# VR_MIN sits below half the design resistor voltage (about 28 mV of 57 mV),
-# so a core running at half current still counts as started.
-IOUT_MIN    = 6e-9
-IOUT_MAX    = 15e-9
-VR_MIN      = 25e-3
-RAIL_MARGIN = 0.1
-VOUT_MIN    = 0.05
+# A running core holds its resistor near 57 mV at any current, so half the
+# design current shows as half that voltage across the same resistor.
+IOUT_MIN = 6e-9
+IOUT_MAX = 15e-9
+VR_MIN   = 28.5e-3
 
 
 def core_started(vr):
@@ -25,7 +23,3 @@ def output_in_band(iout):
 def started(iout_a, iout_b, vr_high, vr_xhigh):
     return (output_in_band(iout_a) and output_in_band(iout_b)
             and core_started(vr_high) and core_started(vr_xhigh))
-
-
-def output_in_compliance(vout, vdd):
-    return VOUT_MIN <= vout <= vdd - RAIL_MARGIN

@@ -4,12 +4,11 @@
 
 import pytest
 
-from measure.started import (IOUT_MAX, IOUT_MIN, VR_MIN, core_started,
-                             output_in_compliance, started)
+from measure.started import IOUT_MAX, IOUT_MIN, VR_MIN, core_started, started
 
 
 def test_limits():
-    assert (IOUT_MIN, IOUT_MAX, VR_MIN) == (6e-9, 15e-9, 25e-3)
+    assert (IOUT_MIN, IOUT_MAX, VR_MIN) == (6e-9, 15e-9, 28.5e-3)
 
 
 def test_nominal_starts():
@@ -17,7 +16,7 @@ def test_nominal_starts():
 
 
 def test_band_edges_count():
-    assert started(6e-9, 15e-9, 25e-3, 25e-3)
+    assert started(6e-9, 15e-9, 28.5e-3, 28.5e-3)
 
 
 @pytest.mark.parametrize("iout_a, iout_b, vr_high, vr_xhigh", [
@@ -25,8 +24,8 @@ def test_band_edges_count():
     (10e-9,   5.9e-9, 57e-3, 57e-3),
     (15.1e-9, 10e-9,  57e-3, 57e-3),
     (10e-9,   15.1e-9, 57e-3, 57e-3),
-    (10e-9,   10e-9,  24e-3, 57e-3),
-    (10e-9,   10e-9,  57e-3, 24e-3),
+    (10e-9,   10e-9,  28e-3, 57e-3),
+    (10e-9,   10e-9,  57e-3, 28e-3),
     (-10e-9,  -10e-9, 57e-3, 57e-3),
     (10e-9,   10e-9,  -57e-3, 57e-3),
     (10e-9,   10e-9,  57e-3, float("nan")),
@@ -40,9 +39,3 @@ def test_dead_core_does_not_start():
     assert not core_started(0.2e-3)
     assert core_started(60e-3)
 
-
-def test_output_compliance():
-    assert output_in_compliance(0.45, 1.0)
-    assert output_in_compliance(0.05, 0.9)
-    assert not output_in_compliance(0.04, 1.0)
-    assert not output_in_compliance(0.95, 1.0)

@@ -14,6 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.tempco import box_tc_ppm  # noqa: E402
+
 # ==== Settings ===============================================================
 
 TEMPERATURES = [0, 10, 20, 30, 40, 50, 60, 70]
@@ -240,12 +243,6 @@ def judge_point(temperature, returncode, values, errors):
     return None
 
 
-def box_tc_ppm(currents, temperatures):
-    currents = np.asarray(currents)
-    span = np.ptp(temperatures)
-    return float(np.ptp(currents) / (np.mean(currents) * span) * 1e6)
-
-
 # ==== Bench ==================================================================
 
 def main():
@@ -302,8 +299,8 @@ def main():
 
     card = np.array([currents["card"]["a"], currents["card"]["b"]])
     stock = np.array([currents["stock"]["a"], currents["stock"]["b"]])
-    tc_ppm = max(box_tc_ppm(row, TEMPERATURES) for row in card)
-    tc_stock_ppm = max(box_tc_ppm(row, TEMPERATURES) for row in stock)
+    tc_ppm = max(box_tc_ppm(TEMPERATURES, row) for row in card)
+    tc_stock_ppm = max(box_tc_ppm(TEMPERATURES, row) for row in stock)
 
     print(f"tc_ppm = {tc_ppm:.1f}")
     print(f"iout_min = {card.min() * 1e9:.4f}")

@@ -2,7 +2,7 @@
 
 squeezebias is a 10 nA current reference hard macro for the always-on domain of a SKY130 power-management chip. It runs from one rail of 0.9 to 1.2 V over 0 to 70 C and sinks 10 nA at each of two outputs. An enable pin holds it in power-down at leakage level.
 
-The output is the weighted difference of two PTAT currents. Core A is a beta multiplier on res_high_po and core B one on res_xhigh_po. A pfet copy of core A sources I_A into the node `diff`, an nfet copy of core B sinks I_B from it, and the remainder flows into the diode of the output bank, which copies it 1:1 into `out_a` and `out_b`. The weight I_A / I_B of about 2.4 cancels the first-order temperature terms of the two cores, with the model card's temperature coefficient of res_xhigh_po restored (see the architecture's section on temperature compensation).
+The output is the weighted difference of two PTAT currents. Core A is a beta multiplier on res_high_po and core B one on res_xhigh_po. A pfet copy of core A sources I_A into the node `diff`, an nfet copy of core B sinks I_B from it, and the remainder flows into the diode of the output bank, which copies it 1:1 into `out_a` and `out_b`. The weight I_A / I_B of about 2.4 cancels the first-order temperature terms of the two cores, with the model card's temperature coefficient of res_xhigh_po restored (squeezebias architecture, section 2).
 
 ```
             vdd

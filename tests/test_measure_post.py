@@ -101,20 +101,29 @@ def test_powerdown(run_post):
     assert result.figures == {"idd": approx(2.0)}
 
 
-# ==== Wake-up ===============================================================
+# ==== Wake-up and supply ramp ===============================================
 
-@pytest.mark.parametrize("name", ["wakeup_a_slower.txt", "wakeup_b_slower.txt"])
-def test_wakeup_takes_slower_output(run_post, name):
-    result = run_post("wakeup", case(name))
+@pytest.mark.parametrize("bench, name, t_settle", [
+    ("wakeup", "wakeup_a_slower.txt", 179 - 100.5),
+    ("wakeup", "wakeup_b_slower.txt", 179 - 100.5),
+    ("ramp",   "ramp_a_slower.txt",   1170 - 990),
+    ("ramp",   "ramp_b_slower.txt",   1170 - 990),
+])
+def test_settling_takes_slower_output(run_post, bench, name, t_settle):
+    result = run_post(bench, case(name))
     assert result.code == 0, result.stderr
-    assert result.figures == {"t_settle": approx(179 - 100.5),
+    assert result.figures == {"t_settle": approx(t_settle),
                               "started_high": 1, "started_xhigh": 1}
 
 
-def test_wakeup_dead_core_omits_settling(run_post):
-    result = run_post("wakeup", case("wakeup_dead_xhigh.txt"))
+@pytest.mark.parametrize("bench, name, high, xhigh", [
+    ("wakeup", "wakeup_dead_xhigh.txt", 1, 0),
+    ("ramp",   "ramp_dead_high.txt",    0, 1),
+])
+def test_dead_core_omits_settling(run_post, bench, name, high, xhigh):
+    result = run_post(bench, case(name))
     assert result.code == 0, result.stderr
-    assert result.figures == {"started_high": 1, "started_xhigh": 0}
+    assert result.figures == {"started_high": high, "started_xhigh": xhigh}
 
 
 def test_wakeup_without_enable_edge_fails(run_post):
@@ -122,26 +131,10 @@ def test_wakeup_without_enable_edge_fails(run_post):
     assert result.code == 2
 
 
-# ==== Supply ramp ===========================================================
-
-@pytest.mark.parametrize("name", ["ramp_a_slower.txt", "ramp_b_slower.txt"])
-def test_ramp_takes_slower_output(run_post, name):
-    result = run_post("ramp", case(name))
-    assert result.code == 0, result.stderr
-    assert result.figures == {"t_settle": approx(1170 - 990),
-                              "started_high": 1, "started_xhigh": 1}
-
-
 def test_ramp_settled_before_ramp_end_is_zero(run_post):
     result = run_post("ramp", case("ramp_settled_early.txt"))
     assert result.code == 0, result.stderr
     assert result.figures["t_settle"] == 0
-
-
-def test_ramp_dead_core_omits_settling(run_post):
-    result = run_post("ramp", case("ramp_dead_high.txt"))
-    assert result.code == 0, result.stderr
-    assert result.figures == {"started_high": 0, "started_xhigh": 1}
 
 
 # ==== Mismatch ==============================================================

@@ -16,7 +16,4 @@ xobc  out_b diff bx vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd
 
 * power-down clamp
 xcn   diff en_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the output gates at vss
-
-* wire estimates
-cw1   diff vss 10f
 .ends

@@ -56,10 +56,4 @@ xcn   ng en_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 * copy of I_A into the difference node
 xcu   xc pg vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; matched to xp1u
 xcl   src pg xc vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; cascode half boosts output resistance
-
-* wire estimates
-cw1   pg vss 20f ; gate line across three mirror pairs
-cw2   ng vss 10f
-cw3   vr vss 10f
-cw4   src vss 10f
 .ends

@@ -56,10 +56,4 @@ xcn   ng en_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 * copy of I_B out of the difference node
 xcb   nbx ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xm1
 xcbc  snk ng nbx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matched to xm1c
-
-* wire estimates
-cw1   pg vss 20f ; gate line across two mirror pairs
-cw2   ng vss 10f
-cw3   vr vss 10f
-cw4   snk vss 10f
 .ends

@@ -1,13 +1,15 @@
 # ------------------------------------------------------------------
-# Makefile  Netlists, typical bench, tests and sign-off
+# Makefile  Netlists, layouts, typical bench, tests and sign-off
 # ------------------------------------------------------------------
 
 CELLS    := enable_buffer ptat_high ptat_xhigh output_bank
 CONFIG   := signoff/squeezebias.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := ptat_high ptat_xhigh
 
-.PHONY: all netlists operating test clean
+.PHONY: all netlists layout operating test clean
 
 all: operating
 
@@ -20,6 +22,18 @@ build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
 	bash xschem/netlist.sh $*
 
 netlists: $(NETLISTS)
+
+# ==== Layouts ======================================================
+# Each script writes its cell and the generated device cells into
+# build/layout, which the sign-off configurations name as mag_path.
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	test -s $@
+
+$(LAYOUTS:%=build/layout/%.mag): layout/core.tcl
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
 
 # ==== Benches ======================================================
 operating: netlists

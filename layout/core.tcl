@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------
+# core.tcl  Placement and wiring shared by the PTAT cores
+# ------------------------------------------------------------------
+# Every coordinate is in um. Device geometry follows the kit's
+# generator: strip pitch l + 0.29, strip metal over the full finger
+# width, gate contact pads above and below the fingers.
+
+# ==== Primitives ===================================================
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc hwire {layer x0 x1 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+# metals first, cut last: painting a metal over a via erases it
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc port_label {name layer x y index} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+}
+
+# ==== Devices ======================================================
+
+# one generated device, centred on x y
+proc place {name device x y args} {
+    set params [sky130::sky130_fd_pr__${device}_defaults]
+    foreach {key value} $args { dict set params $key $value }
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set dx [expr {$x - ($x0 + $x1) / 400.0}]
+    set dy [expr {$y - ($y0 + $y1) / 400.0}]
+    if {$dx > 0} { move e [um $dx] } elseif {$dx < 0} { move w [um [expr {-$dx}]] }
+    if {$dy > 0} { move n [um $dy] } elseif {$dy < 0} { move s [um [expr {-$dy}]] }
+    select clear
+}
+
+proc strip_x {x l nf index} { return [expr {$x + ($index - $nf / 2.0) * ($l + 0.29)}] }
+proc gate_x  {x l nf index} { return [expr {$x + ($index + 0.5 - $nf / 2.0) * ($l + 0.29)}] }
+
+# gate pad rows above the fingers, from the finger edge
+proc pad_span {kind} {
+    if {$kind eq "p"} { return {0.205 0.435} }
+    return {0.16 0.39}
+}
+
+# ==== Matched rows =================================================
+
+# Places a row of units at height y and drops a via from each strip to
+# the m2 bus of its net. A unit is {name x nets}: nets holds one net a
+# strip, or the word dummy for one finger with every terminal on the
+# rail (the caller ties its frame to the tap ring).
+proc mos_row {device kind w l y units buses} {
+    lassign [pad_span $kind] pad_low pad_high
+    foreach unit $units {
+        lassign $unit name x nets
+        if {$nets eq "dummy"} {
+            place $name $device $x $y w $w l $l nf 1 guard 0
+            set left  [expr {[strip_x $x $l 1 0] - 0.115}]
+            set right [expr {[strip_x $x $l 1 1] + 0.115}]
+            rect metal1 $left [expr {$y + $w / 2.0 - 0.05}] $right [expr {$y + $w / 2.0 + $pad_high}]
+            rect metal1 $left [expr {$y - $w / 2.0 - $pad_high}] $right [expr {$y - $w / 2.0 + 0.05}]
+            continue
+        }
+        set nf [expr {[llength $nets] - 1}]
+        place $name $device $x $y w $w l $l nf $nf guard 0
+        for {set index 0} {$index <= $nf} {incr index} {
+            set net [lindex $nets $index]
+            if {[dict exists $buses $net]} {
+                via1 [strip_x $x $l $nf $index] [expr {$y + [dict get $buses $net]}]
+            }
+        }
+    }
+}
+
+# gate pads of a row's units, as the x span that a gate band covers
+proc pad_reach {l nf x} {
+    set half [expr {$l / 2.0 - 0.02}]
+    return [list [expr {[gate_x $x $l $nf 0] - $half}] [expr {[gate_x $x $l $nf [expr {$nf - 1}]] + $half}]]
+}
+
+# ==== Tap rings ====================================================
+
+# ring centre line x0 y0 x1 y1, metal 1 all round
+proc tap_ring {kind x0 y0 x1 y1} {
+    if {$kind eq "n"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+        rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    # top and bottom mcon rows stop short of the corners (mcon.2)
+    set width [expr {$x1 - $x0}]
+    set cover [expr {int(100 * ($width - 2.0) / $width)}]
+    set params [dict merge $sky130::ruleset $types {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 \
+        rlcov 100 tbcov 100 viagl 100 viagr 100}]
+    dict set params viagb $cover
+    dict set params viagt $cover
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    box [um $xc] [um $yc] [um $xc] [um $yc]
+    sky130::guard_ring [expr {$x1 - $x0}] [expr {$y1 - $y0}] $params
+}
+
+# p-tap strip joined to a ring side, for latch-up distance (LU.2)
+proc tap_strip {x y0 y1} {
+    set yc [expr {($y0 + $y1) / 2.0}]
+    box [um $x] [um $yc] [um $x] [um $yc]
+    sky130::draw_contact 0 [expr {$y1 - $y0}] 0 0.08 0.17 psd psc li vert
+}
+
+# ==== Resistor array ===============================================
+
+# Eight equal segments in series with a dummy strip at each end, all
+# straight, joined by metal 1 at their heads. Strip 1 top is the top
+# terminal (returned as x y), strip 8 top joins the dummy on vss.
+proc resistor_array {name device length x y} {
+    place $name $device $x $y l $length nx 10 guard 1 viagl 100 viagr 100
+    set pitch 0.83
+    set top    [expr {$y + $length / 2.0}]
+    set bottom [expr {$y - $length / 2.0}]
+    set ring   [expr {$x + 4.5 * $pitch + 0.74}]
+    for {set i 0} {$i < 10} {incr i} { set sx($i) [expr {$x + ($i - 4.5) * $pitch}] }
+
+    # series links
+    foreach {a b} {1 2 3 4 5 6 7 8} {
+        rect metal1 [expr {$sx($a) - 0.125}] [expr {$bottom - 1.0}] [expr {$sx($b) + 0.125}] [expr {$bottom - 0.3}]
+    }
+    foreach {a b} {2 3 4 5 6 7 8 9} {
+        rect metal1 [expr {$sx($a) - 0.125}] [expr {$top + 0.3}] [expr {$sx($b) + 0.125}] [expr {$top + 1.0}]
+    }
+
+    # dummy strips to the ring
+    foreach y_link [list [expr {$top + 0.65}] [expr {$bottom - 0.65}]] {
+        hwire metal1 [expr {2 * $x - $ring}] [expr {$sx(0) + 0.125}] $y_link 0.7
+        hwire metal1 [expr {$sx(9) - 0.125}] $ring $y_link 0.7
+    }
+    via1 $sx(1) [expr {$top + 1.6}]
+    return [list $sx(1) [expr {$top + 1.6}] $ring]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# ==== Start-up and clamps ==========================================
+
+# Small devices in their own tap rings on one row at height y. Each is
+# {name device kind l x left right gate}; a left strip on vdd or vss
+# drops to its rail, every other terminal rises in m2 to its m3 bus.
+proc small_row {y devices buses} {
+    foreach device $devices {
+        lassign $device name type kind l x left right gate
+        if {$kind eq "p"} {
+            place $name $type $x $y w 1 l $l nf 1 guard 1 viagt 100
+            set pad_y [expr {$y + 0.82}]
+        } else {
+            place $name $type $x $y w 1 l $l nf 1 guard 1 viagb 100
+            set pad_y [expr {$y + 0.775}]
+        }
+        set x_left  [strip_x $x $l 1 0]
+        set x_right [strip_x $x $l 1 1]
+        set terminals [list [list $x_right $y $right] [list $x $pad_y $gate]]
+        if {$left eq "vdd" || $left eq "vss"} {
+            set jog [expr {$x - $l / 2.0 - 1.2}]
+            set rail [expr {$left eq "vdd" ? $y + 1.33 : $y - 1.285}]
+            hwire metal1 [expr {$x_left + 0.115}] [expr {$jog - 0.15}] $y 0.3
+            vwire metal1 $jog $y $rail 0.3
+        } else {
+            lappend terminals [list $x_left $y $left]
+        }
+        foreach terminal $terminals {
+            lassign $terminal tx ty net
+            set bus_y [dict get $buses $net]
+            via1 $tx $ty
+            vwire metal2 $tx $ty $bus_y 0.2
+            via2 $tx $bus_y
+        }
+    }
+}

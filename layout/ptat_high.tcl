@@ -1,0 +1,251 @@
+# ------------------------------------------------------------------
+# ptat_high.tcl  Layout of PTAT core A on res_high_po
+# ------------------------------------------------------------------
+
+source layout/core.tcl
+cd build/layout
+file delete -force ptat_high.mag
+load ptat_high
+snap internal
+
+# ==== Floor plan ===================================================
+# Resistor array on the left, then the trunk channel (m3), the pfet
+# mirror block above the nfet pair block, start-up and clamps below.
+
+set x_vr      14
+set x_ng      17
+set x_pg      20
+set ring_left 26
+
+# pfet block
+set y_upper   200
+set y_lower   188.5
+set x_unit0   37
+set unit_step 12
+set x_dummy_l 29.5
+set x_dummy_r 212.5
+set p_right   216
+set p_bottom  181
+set p_top     207.5
+set x_x2      219
+set x_x1      221
+set x_xc      223
+
+# nfet block
+set y_casc    158
+set y_pair    136.8
+set x_col0    32
+set col_step  10
+set n_right   138
+set n_bottom  130
+set n_top     177
+set x_n1x     141
+set x_n2x     143
+
+# start-up row
+set y_start   120
+set x_vdd     145
+
+# ==== Resistor =====================================================
+
+lassign [resistor_array rarray res_high_po_0p35 437 5 0] x_rtop y_rtop r_ring
+hwire metal1 $r_ring $ring_left 131 0.5
+
+# ==== Pfet mirror and copy =========================================
+# Units of 8 fingers, diode (A), M1 branch (B) and copy (C) in turn,
+# cascode halves in the row below in the same order.
+
+set upper_buses {vdd -3.75 x2 -1.25 x1 1.25 xc 3.75}
+set lower_buses {pg 4.0 ng 2.4 src 0.8 x2 -0.8 x1 -2.4 xc -4.0}
+set upper_units [list [list pud0 $x_dummy_l dummy] [list pud1 $x_dummy_r dummy]]
+set lower_units [list [list pld0 $x_dummy_l dummy] [list pld1 $x_dummy_r dummy]]
+foreach {group source drain} {0 x2 pg 1 x1 ng 2 xc src} {
+    for {set k 0} {$k < 5} {incr k} {
+        set index [expr {3 * $k + $group}]
+        set x [expr {$x_unit0 + $unit_step * $index}]
+        set nets_upper {}
+        set nets_lower {}
+        for {set s 0} {$s <= 8} {incr s} {
+            lappend nets_upper [expr {$s % 2 ? $source : "vdd"}]
+            lappend nets_lower [expr {$s % 2 ? $drain : $source}]
+        }
+        lappend upper_units [list pu$index $x $nets_upper]
+        lappend lower_units [list pl$index $x $nets_lower]
+    }
+}
+mos_row pfet_01v8 p 10 1   $y_upper $upper_units $upper_buses
+mos_row pfet_01v8 p 10 0.5 $y_lower $lower_units $lower_buses
+tap_ring n $ring_left $p_bottom $p_right $p_top
+
+set x_last [expr {$x_unit0 + 14 * $unit_step}]
+hwire metal2 $ring_left [expr {$x_last + 5.5}] [expr {$y_upper - 3.75}] 0.5
+via1 $ring_left [expr {$y_upper - 3.75}]
+foreach {net x_end} [list x2 $x_x2 x1 $x_x1 xc $x_xc] {
+    set y_top [expr {$y_upper + [dict get $upper_buses $net]}]
+    set y_bot [expr {$y_lower + [dict get $lower_buses $net]}]
+    hwire metal2 [expr {$x_unit0 - 5.5}] $x_end $y_top 0.5
+    hwire metal2 [expr {$x_unit0 - 5.5}] $x_end $y_bot 0.5
+    vwire metal3 $x_end $y_top $y_bot 0.4
+    via2 $x_end $y_top
+    via2 $x_end $y_bot
+}
+foreach {net x_start} [list pg $x_pg ng $x_ng src [expr {$ring_left - 2}]] {
+    hwire metal2 $x_start [expr {$x_last + 3.5}] [expr {$y_lower + [dict get $lower_buses $net]}] 0.5
+}
+
+# gate band, pg
+set band_low  [expr {$y_lower + 5.205}]
+set band_high [expr {$y_upper - 5.205}]
+rect metal1 [expr {$x_unit0 - 4.995}] $band_low [expr {$x_last + 4.995}] $band_high
+foreach index {0 4 9 13} {
+    set x [expr {$x_unit0 + $unit_step * $index + $unit_step / 2.0}]
+    set y [expr {($band_low + $band_high) / 2.0}]
+    via1 $x $y
+    vwire metal2 $x $y [expr {$y_lower + 4.0}] 0.3
+}
+
+# dummies to the ring
+hwire metal1 $ring_left [expr {$x_dummy_l - 0.53}] $y_upper 0.4
+hwire metal1 $ring_left [expr {$x_dummy_l - 0.28}] $y_lower 0.4
+hwire metal1 [expr {$x_dummy_r + 0.53}] $p_right $y_upper 0.4
+hwire metal1 [expr {$x_dummy_r + 0.28}] $p_right $y_lower 0.4
+
+# ==== Core pair ====================================================
+# M1 in the middle column, the eight K units either side, a dummy
+# column at each end, cascode halves above in the same columns.
+
+set pair_buses {n2x 3.0 vr 1.0 n1x -1.0 vss -3.0}
+set casc_buses {ng -14 n1x -6 n2x 2 pg 10}
+set pair_units {}
+set casc_units {}
+for {set j 0} {$j <= 10} {incr j} {
+    set x [expr {$x_col0 + $col_step * $j}]
+    if {$j == 0 || $j == 10} {
+        lappend pair_units [list nd$j $x dummy]
+        lappend casc_units [list ncd$j $x dummy]
+    } elseif {$j == 5} {
+        lappend pair_units [list xm1 $x {vss n1x}]
+        lappend casc_units [list xm1c $x {n1x ng}]
+    } else {
+        lappend pair_units [list xm2_$j $x {vr n2x}]
+        lappend casc_units [list xm2c_$j $x {n2x pg}]
+    }
+}
+mos_row nfet_01v8_lvt n 8  8 $y_pair $pair_units $pair_buses
+mos_row nfet_01v8_lvt n 32 1 $y_casc $casc_units $casc_buses
+tap_ring p $ring_left $n_bottom $n_right $n_top
+
+set x_first [expr {$x_col0 + $col_step - 4.5}]
+set x_end   [expr {$x_col0 + 9 * $col_step + 4.5}]
+hwire metal2 $ring_left $x_end [expr {$y_pair - 3.0}] 0.5
+via1 $ring_left [expr {$y_pair - 3.0}]
+hwire metal2 $x_vr $x_end [expr {$y_pair + 1.0}] 0.5
+hwire metal2 $x_ng $x_end [expr {$y_casc - 14}] 0.5
+hwire metal2 $x_pg $x_end [expr {$y_casc + 10}] 0.5
+foreach {net x_end_net} [list n1x $x_n1x n2x $x_n2x] {
+    set y_bot [expr {$y_pair + [dict get $pair_buses $net]}]
+    set y_top [expr {$y_casc + [dict get $casc_buses $net]}]
+    hwire metal2 $x_first $x_end_net $y_bot 0.5
+    hwire metal2 $x_first $x_end_net $y_top 0.5
+    vwire metal3 $x_end_net $y_bot $y_top 0.4
+    via2 $x_end_net $y_bot
+    via2 $x_end_net $y_top
+}
+
+# gate band, ng
+set band_low  [expr {$y_pair + 4.16}]
+set band_high [expr {$y_casc - 16.16}]
+rect metal1 [expr {$x_col0 + $col_step - 3.98}] $band_low [expr {$x_col0 + 9 * $col_step + 3.98}] $band_high
+foreach j {1 4 5 8} {
+    set x [expr {$x_col0 + $col_step * $j + $col_step / 2.0}]
+    set y [expr {($band_low + $band_high) / 2.0}]
+    via1 $x $y
+    vwire metal2 $x $y [expr {$y_casc - 14}] 0.3
+}
+
+# taps between the cascode columns
+for {set j 0} {$j < 10} {incr j} {
+    tap_strip [expr {$x_col0 + $col_step * $j + $col_step / 2.0}] [expr {$y_casc - 15.4}] $n_top
+}
+
+# dummies to the ring
+set x_dummy_r [expr {$x_col0 + 10 * $col_step}]
+hwire metal1 $ring_left [expr {$x_col0 - 4.03}] $y_pair 0.4
+hwire metal1 $ring_left [expr {$x_col0 - 0.53}] $y_casc 0.4
+hwire metal1 [expr {$x_dummy_r + 4.03}] $n_right $y_pair 0.4
+hwire metal1 [expr {$x_dummy_r + 0.53}] $n_right $y_casc 0.4
+
+# ==== Trunks =======================================================
+
+hwire metal2 $x_rtop $x_vr $y_rtop 0.4
+via2 $x_vr $y_rtop
+vwire metal3 $x_vr $y_rtop [expr {$y_pair + 1.0}] 0.6
+via2 $x_vr [expr {$y_pair + 1.0}]
+
+vwire metal3 $x_ng [expr {$y_start + 4}] [expr {$y_lower + 2.4}] 0.6
+via2 $x_ng [expr {$y_casc - 14}]
+via2 $x_ng [expr {$y_lower + 2.4}]
+
+vwire metal3 $x_pg [expr {$y_start + 3}] [expr {$y_lower + 4.0}] 0.6
+via2 $x_pg [expr {$y_casc + 10}]
+via2 $x_pg [expr {$y_lower + 4.0}]
+
+# ==== Start-up and clamps ==========================================
+# This group follows the start-up of the schematic and is redrawn on
+# its own when that changes.
+
+set startup_buses [dict create pg [expr {$y_start + 3}] ng [expr {$y_start + 4}] \
+    nsb [expr {$y_start + 5}] ps [expr {$y_start + 6}] \
+    en_on [expr {$y_start + 7}] en_off [expr {$y_start + 8}]]
+rect nwell 28.5 [expr {$y_start - 1.6}] 35.5 [expr {$y_start + 1.6}]
+small_row $y_start {
+    {xcp   pfet_01v8     p 1 30   vdd pg  en_on}
+    {xset  pfet_01v8_lvt p 1 34   vdd nsb en_on}
+    {xkick nfet_01v8     n 1 38   ps  pg  nsb}
+    {xkon  nfet_01v8     n 1 42   vss ps  en_on}
+    {xsen  nfet_01v8_lvt n 4 47.5 vss nsb ng}
+    {xcn   nfet_01v8     n 1 53   vss ng  en_off}
+} $startup_buses
+
+hwire metal3 $x_pg  39   [dict get $startup_buses pg]     0.4
+hwire metal3 23     54   [dict get $startup_buses ng]     0.4
+hwire metal3 34     50   [dict get $startup_buses nsb]    0.4
+hwire metal3 37     43   [dict get $startup_buses ps]     0.4
+hwire metal3 29     43   [dict get $startup_buses en_on]  0.4
+hwire metal3 50     56   [dict get $startup_buses en_off] 0.4
+via2 23 [dict get $startup_buses ng]
+hwire metal2 $x_ng 23 [dict get $startup_buses ng] 0.4
+via2 $x_ng [dict get $startup_buses ng]
+
+# ramp lift capacitor, top plate nsb, bottom plate vdd
+set x_cap 70
+set y_cap 108
+place xkc cap_mim_m3_1 $x_cap $y_cap w 20 l 20
+hwire metal3 50 [expr {$x_cap - 5}] [dict get $startup_buses nsb] 0.4
+via3 [expr {$x_cap - 5}] [dict get $startup_buses nsb]
+vwire metal4 [expr {$x_cap - 5}] [dict get $startup_buses nsb] [expr {$y_cap + 5}] 0.6
+hwire metal3 [expr {$x_cap + 10}] $x_vdd $y_cap 0.6
+
+# rails
+set y_vdd [expr {$y_start + 1.33}]
+set y_vss [expr {$y_start - 1.285}]
+hwire metal1 28.2 $x_vdd $y_vdd 0.3
+hwire metal1 [expr {$ring_left - 0.15}] 56 $y_vss 0.3
+vwire metal1 $ring_left $y_vss [expr {$n_bottom + 0.1}] 0.3
+via1 $x_vdd $y_vdd
+vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
+via2 $x_vdd [expr {$y_vdd + 0.9}]
+vwire metal3 $x_vdd $y_cap [expr {$y_upper - 3.75}] 0.4
+via2 $x_vdd [expr {$y_upper - 3.75}]
+
+# ==== Ports ========================================================
+
+port_label vdd    metal1 $ring_left 205 1
+port_label vss    metal1 $ring_left 150 2
+port_label en_on  metal3 31 [dict get $startup_buses en_on] 3
+port_label en_off metal3 55 [dict get $startup_buses en_off] 4
+port_label src    metal2 [expr {$ring_left - 1.5}] [expr {$y_lower + 0.8}] 5
+
+select top cell
+writeall force
+quit -noprompt

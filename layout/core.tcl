@@ -172,25 +172,39 @@ proc via3 {x y} {
 
 # ==== Start-up and clamps ==========================================
 
-# Small devices in their own tap rings on one row at height y. Each is
-# {name device kind l x left right gate}; a left strip on vdd or vss
-# drops to its rail, every other terminal rises in m2 to its m3 bus.
-proc small_row {y devices buses} {
+# Small devices in their own tap rings on one row between a vss rail
+# (y_base) and a vdd rail (y_top): nfet rings sit on the vss rail,
+# pfet rings hang from the vdd rail. Each device is
+# {name device kind w l x left right gate}; a left strip on vdd or vss
+# jogs to its rail, every other terminal rises in m2 to its m3 bus.
+proc small_row {y_base y_top devices buses} {
+    set well {}
     foreach device $devices {
-        lassign $device name type kind l x left right gate
+        lassign $device name type kind w l x left right gate
         if {$kind eq "p"} {
-            place $name $type $x $y w 1 l $l nf 1 guard 1 viagt 100
-            set pad_y [expr {$y + 0.82}]
+            set y [expr {$y_top - $w / 2.0 - 0.83}]
+            place $name $type $x $y w $w l $l nf 1 guard 1 viagt 100
+            set pad_y [expr {$y + $w / 2.0 + 0.32}]
+            set x_well [list [expr {$x - $l / 2.0 - 0.98}] [expr {$x + $l / 2.0 + 0.98}]]
+            set y_well [list [expr {$y - $w / 2.0 - 1.095}] [expr {$y + $w / 2.0 + 1.095}]]
+            if {$well eq ""} {
+                set well [concat $x_well $y_well]
+            } else {
+                lassign $well wx0 wx1 wy0 wy1
+                set well [list [expr {min($wx0, [lindex $x_well 0])}] [expr {max($wx1, [lindex $x_well 1])}] \
+                    [expr {min($wy0, [lindex $y_well 0])}] [expr {max($wy1, [lindex $y_well 1])}]]
+            }
         } else {
-            place $name $type $x $y w 1 l $l nf 1 guard 1 viagb 100
-            set pad_y [expr {$y + 0.775}]
+            set y [expr {$y_base + $w / 2.0 + 0.785}]
+            place $name $type $x $y w $w l $l nf 1 guard 1 viagb 100
+            set pad_y [expr {$y + $w / 2.0 + 0.275}]
         }
         set x_left  [strip_x $x $l 1 0]
         set x_right [strip_x $x $l 1 1]
         set terminals [list [list $x_right $y $right] [list $x $pad_y $gate]]
         if {$left eq "vdd" || $left eq "vss"} {
             set jog [expr {$x - $l / 2.0 - 1.2}]
-            set rail [expr {$left eq "vdd" ? $y + 1.33 : $y - 1.285}]
+            set rail [expr {$left eq "vdd" ? $y_top : $y_base}]
             hwire metal1 [expr {$x_left + 0.115}] [expr {$jog - 0.15}] $y 0.3
             vwire metal1 $jog $y $rail 0.3
         } else {
@@ -203,5 +217,11 @@ proc small_row {y devices buses} {
             vwire metal2 $tx $ty $bus_y 0.2
             via2 $tx $bus_y
         }
+    }
+
+    # one well over the pfets, which lead the row
+    if {$well ne ""} {
+        lassign $well wx0 wx1 wy0 wy1
+        rect nwell $wx0 $wy0 $wx1 $wy1
     }
 }

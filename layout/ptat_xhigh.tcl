@@ -202,14 +202,15 @@ via2 $x_pg [expr {$y_lower + 4.0}]
 set startup_buses [dict create pg [expr {$y_start + 3}] ng [expr {$y_start + 4}] \
     nsb [expr {$y_start + 5}] ps [expr {$y_start + 6}] \
     en_on [expr {$y_start + 7}] en_off [expr {$y_start + 8}]]
-rect nwell 28.5 [expr {$y_start - 1.6}] 35.5 [expr {$y_start + 1.6}]
-small_row $y_start {
-    {xcp   pfet_01v8     p 1 30   vdd pg  en_on}
-    {xset  pfet_01v8_lvt p 1 34   vdd nsb en_on}
-    {xkick nfet_01v8     n 1 38   ps  pg  nsb}
-    {xkon  nfet_01v8     n 1 42   vss ps  en_on}
-    {xsen  nfet_01v8_lvt n 4 47.5 vss nsb ng}
-    {xcn   nfet_01v8     n 1 53   vss ng  en_off}
+set y_vss [expr {$y_start - 1.285}]
+set y_vdd [expr {$y_start + 1.33}]
+small_row $y_vss $y_vdd {
+    {xcp   pfet_01v8     p 1 1 30   vdd pg  en_on}
+    {xset  pfet_01v8_lvt p 1 1 34   vdd nsb en_on}
+    {xkick nfet_01v8     n 1 1 38   ps  pg  nsb}
+    {xkon  nfet_01v8     n 1 1 42   vss ps  en_on}
+    {xsen  nfet_01v8_lvt n 1 4 47.5 vss nsb ng}
+    {xcn   nfet_01v8     n 1 1 53   vss ng  en_off}
 } $startup_buses
 
 hwire metal3 $x_pg  39   [dict get $startup_buses pg]     0.4
@@ -232,8 +233,6 @@ vwire metal4 [expr {$x_cap - 5}] [dict get $startup_buses nsb] [expr {$y_cap + 5
 hwire metal3 [expr {$x_cap + 10}] $x_vdd $y_cap 0.6
 
 # rails
-set y_vdd [expr {$y_start + 1.33}]
-set y_vss [expr {$y_start - 1.285}]
 hwire metal1 28.2 $x_vdd $y_vdd 0.3
 hwire metal1 [expr {$ring_left - 0.15}] 56 $y_vss 0.3
 vwire metal1 $ring_left $y_vss [expr {$n_bottom + 0.1}] 0.3

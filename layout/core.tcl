@@ -172,28 +172,31 @@ proc via3 {x y} {
 
 # ==== Start-up and clamps ==========================================
 
-# Small devices in their own tap rings on one row between a vss rail
-# (y_base) and a vdd rail (y_top): nfet rings sit on the vss rail,
-# pfet rings hang from the vdd rail. Each device is
-# {name device kind w l x left right gate}; a left strip on vdd or vss
-# jogs to its rail, every other terminal rises in m2 to its m3 bus.
-proc small_row {y_base y_top devices buses} {
+# Small devices in their own tap rings, left to right from x_start,
+# between a vss rail (y_base) and a vdd rail (y_top): nfet rings sit on
+# the vss rail, pfet rings hang from the vdd rail, pfets lead the row
+# under one well. Each device is {name device kind w l left right gate}.
+# A left strip on vdd or vss jogs to its rail, every other terminal
+# rises in m2 to its m3 bus. Returns each bus's x span.
+proc small_row {x_start y_base y_top devices buses} {
     set well {}
+    set spans [dict create]
+    set edge $x_start
     foreach device $devices {
-        lassign $device name type kind w l x left right gate
+        lassign $device name type kind w l left right gate
+        set x [expr {$edge + $l / 2.0 + 0.8}]
+        set edge [expr {$x + $l / 2.0 + 0.8 + 1.4}]
         if {$kind eq "p"} {
             set y [expr {$y_top - $w / 2.0 - 0.83}]
             place $name $type $x $y w $w l $l nf 1 guard 1 viagt 100
             set pad_y [expr {$y + $w / 2.0 + 0.32}]
-            set x_well [list [expr {$x - $l / 2.0 - 0.98}] [expr {$x + $l / 2.0 + 0.98}]]
-            set y_well [list [expr {$y - $w / 2.0 - 1.095}] [expr {$y + $w / 2.0 + 1.095}]]
-            if {$well eq ""} {
-                set well [concat $x_well $y_well]
-            } else {
-                lassign $well wx0 wx1 wy0 wy1
-                set well [list [expr {min($wx0, [lindex $x_well 0])}] [expr {max($wx1, [lindex $x_well 1])}] \
-                    [expr {min($wy0, [lindex $y_well 0])}] [expr {max($wy1, [lindex $y_well 1])}]]
-            }
+            set box_well [list [expr {$x - $l / 2.0 - 0.98}] [expr {$y - $w / 2.0 - 1.095}] \
+                [expr {$x + $l / 2.0 + 0.98}] [expr {$y + $w / 2.0 + 1.095}]]
+            if {$well eq ""} { set well $box_well }
+            lassign $well wx0 wy0 wx1 wy1
+            lassign $box_well bx0 by0 bx1 by1
+            set well [list [expr {min($wx0, $bx0)}] [expr {min($wy0, $by0)}] \
+                [expr {max($wx1, $bx1)}] [expr {max($wy1, $by1)}]]
         } else {
             set y [expr {$y_base + $w / 2.0 + 0.785}]
             place $name $type $x $y w $w l $l nf 1 guard 1 viagb 100
@@ -216,12 +219,18 @@ proc small_row {y_base y_top devices buses} {
             via1 $tx $ty
             vwire metal2 $tx $ty $bus_y 0.2
             via2 $tx $bus_y
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] sx0 sx1
+                dict set spans $net [list [expr {min($sx0, $tx)}] [expr {max($sx1, $tx)}]]
+            } else {
+                dict set spans $net [list $tx $tx]
+            }
         }
     }
-
-    # one well over the pfets, which lead the row
-    if {$well ne ""} {
-        lassign $well wx0 wx1 wy0 wy1
-        rect nwell $wx0 $wy0 $wx1 $wy1
+    if {$well ne ""} { rect nwell {*}$well }
+    dict for {net span} $spans {
+        lassign $span sx0 sx1
+        hwire metal3 [expr {$sx0 - 0.2}] [expr {$sx1 + 0.2}] [dict get $buses $net] 0.4
     }
+    return $spans
 }

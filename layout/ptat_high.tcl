@@ -194,26 +194,25 @@ via2 $x_pg [expr {$y_lower + 4.0}]
 # This group follows the start-up of the schematic and is redrawn on
 # its own when that changes.
 
+set y_vss [expr {$y_start - 1.285}]
+set y_vdd [expr {$y_start + 1.33}]
 set startup_buses [dict create pg [expr {$y_start + 3}] ng [expr {$y_start + 4}] \
     nsb [expr {$y_start + 5}] ps [expr {$y_start + 6}] \
     en_on [expr {$y_start + 7}] en_off [expr {$y_start + 8}]]
-set y_vss [expr {$y_start - 1.285}]
-set y_vdd [expr {$y_start + 1.33}]
-small_row $y_vss $y_vdd {
-    {xcp   pfet_01v8     p 1 1 30   vdd pg  en_on}
-    {xset  pfet_01v8_lvt p 1 1 34   vdd nsb en_on}
-    {xkick nfet_01v8     n 1 1 38   ps  pg  nsb}
-    {xkon  nfet_01v8     n 1 1 42   vss ps  en_on}
-    {xsen  nfet_01v8_lvt n 1 4 47.5 vss nsb ng}
-    {xcn   nfet_01v8     n 1 1 53   vss ng  en_off}
-} $startup_buses
+set spans [small_row 28.7 $y_vss $y_vdd {
+    {xcp   pfet_01v8     p 1 1 vdd pg  en_on}
+    {xset  pfet_01v8_lvt p 1 1 vdd nsb en_on}
+    {xkick nfet_01v8     n 1 1 ps  pg  nsb}
+    {xkon  nfet_01v8     n 1 1 vss ps  en_on}
+    {xsen  nfet_01v8_lvt n 1 4 vss nsb ng}
+    {xcn   nfet_01v8     n 1 1 vss ng  en_off}
+} $startup_buses]
+set x_row_end 0
+dict for {net span} $spans { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
 
-hwire metal3 $x_pg  39   [dict get $startup_buses pg]     0.4
-hwire metal3 23     54   [dict get $startup_buses ng]     0.4
-hwire metal3 34     50   [dict get $startup_buses nsb]    0.4
-hwire metal3 37     43   [dict get $startup_buses ps]     0.4
-hwire metal3 29     43   [dict get $startup_buses en_on]  0.4
-hwire metal3 50     56   [dict get $startup_buses en_off] 0.4
+# to the trunks
+hwire metal3 $x_pg [lindex [dict get $spans pg] 0] [dict get $startup_buses pg] 0.4
+hwire metal3 23 [lindex [dict get $spans ng] 0] [dict get $startup_buses ng] 0.4
 via2 23 [dict get $startup_buses ng]
 hwire metal2 $x_ng 23 [dict get $startup_buses ng] 0.4
 via2 $x_ng [dict get $startup_buses ng]
@@ -222,14 +221,14 @@ via2 $x_ng [dict get $startup_buses ng]
 set x_cap 70
 set y_cap 108
 place xkc cap_mim_m3_1 $x_cap $y_cap w 20 l 20
-hwire metal3 50 [expr {$x_cap - 5}] [dict get $startup_buses nsb] 0.4
+hwire metal3 [lindex [dict get $spans nsb] 1] [expr {$x_cap - 5}] [dict get $startup_buses nsb] 0.4
 via3 [expr {$x_cap - 5}] [dict get $startup_buses nsb]
 vwire metal4 [expr {$x_cap - 5}] [dict get $startup_buses nsb] [expr {$y_cap + 5}] 0.6
 hwire metal3 [expr {$x_cap + 10}] $x_vdd $y_cap 0.6
 
 # rails
-hwire metal1 28.2 $x_vdd $y_vdd 0.3
-hwire metal1 [expr {$ring_left - 0.15}] 56 $y_vss 0.3
+hwire metal1 28.15 $x_vdd $y_vdd 0.3
+hwire metal1 [expr {$ring_left - 0.15}] $x_row_end $y_vss 0.3
 vwire metal1 $ring_left $y_vss [expr {$n_bottom + 0.1}] 0.3
 via1 $x_vdd $y_vdd
 vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
@@ -237,12 +236,17 @@ via2 $x_vdd [expr {$y_vdd + 0.9}]
 vwire metal3 $x_vdd $y_cap [expr {$y_upper - 3.75}] 0.4
 via2 $x_vdd [expr {$y_upper - 3.75}]
 
+# enable pins
+set x_en_on  [lindex [dict get $spans en_on] 0]
+set x_en_off [expr {[lindex [dict get $spans en_off] 1] + 2}]
+hwire metal3 [lindex [dict get $spans en_off] 1] $x_en_off [dict get $startup_buses en_off] 0.4
+
 # ==== Ports ========================================================
 
 port_label vdd    metal1 $ring_left 205 1
 port_label vss    metal1 $ring_left 150 2
-port_label en_on  metal3 31 [dict get $startup_buses en_on] 3
-port_label en_off metal3 55 [dict get $startup_buses en_off] 4
+port_label en_on  metal3 $x_en_on [dict get $startup_buses en_on] 3
+port_label en_off metal3 [expr {$x_en_off - 0.2}] [dict get $startup_buses en_off] 4
 port_label src    metal2 [expr {$ring_left - 1.5}] [expr {$y_lower + 0.8}] 5
 
 select top cell

@@ -42,8 +42,8 @@ set x_n1x     151
 set x_n2x     153
 set x_nbx     155
 
-# start-up row
-set y_start   120
+# start-up row, its first two buses pg and ng
+set y_bus     121
 set x_vdd     100
 
 # ==== Resistor =====================================================
@@ -187,11 +187,11 @@ via2 $x_vr $y_rtop
 vwire metal3 $x_vr $y_rtop [expr {$y_pair + 0.8}] 0.6
 via2 $x_vr [expr {$y_pair + 0.8}]
 
-vwire metal3 $x_ng [expr {$y_start + 4}] [expr {$y_lower + 2.4}] 0.6
+vwire metal3 $x_ng [expr {$y_bus + 1}] [expr {$y_lower + 2.4}] 0.6
 via2 $x_ng [expr {$y_casc - 6.5}]
 via2 $x_ng [expr {$y_lower + 2.4}]
 
-vwire metal3 $x_pg [expr {$y_start + 3}] [expr {$y_lower + 4.0}] 0.6
+vwire metal3 $x_pg $y_bus [expr {$y_lower + 4.0}] 0.6
 via2 $x_pg [expr {$y_casc + 1}]
 via2 $x_pg [expr {$y_lower + 4.0}]
 
@@ -199,11 +199,11 @@ via2 $x_pg [expr {$y_lower + 4.0}]
 # This group follows the start-up of the schematic and is redrawn on
 # its own when that changes.
 
-set y_vss [expr {$y_start - 1.285}]
-set y_vdd [expr {$y_start + 1.33}]
-set startup_buses [dict create pg [expr {$y_start + 3}] ng [expr {$y_start + 4}] \
-    nsb [expr {$y_start + 5}] ps [expr {$y_start + 6}] \
-    en_on [expr {$y_start + 7}] en_off [expr {$y_start + 8}]]
+set y_vdd [expr {$y_bus - 2}]
+set y_vss [expr {$y_vdd - 4}]
+set startup_buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
+    nsb [expr {$y_bus + 2}] ps [expr {$y_bus + 3}] \
+    en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}]]
 set spans [small_row 28.7 $y_vss $y_vdd {
     {xcp   pfet_01v8     p 1 1 vdd pg  en_on}
     {xset  pfet_01v8_lvt p 1 1 vdd nsb en_on}

@@ -45,13 +45,17 @@ proc port_label {name layer x y index} {
 
 # ==== Devices ======================================================
 
-# one generated device, centred on x y
+# one generated device, centred on x y, turned by a quarter with turn 1
 proc place {name device x y args} {
     set params [sky130::sky130_fd_pr__${device}_defaults]
-    foreach {key value} $args { dict set params $key $value }
+    set turn 0
+    foreach {key value} $args {
+        if {$key eq "turn"} { set turn $value } else { dict set params $key $value }
+    }
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
     select cell $name
+    if {$turn} { rotate 90 }
     lassign [box values] x0 y0 x1 y1
     set dx [expr {$x - ($x0 + $x1) / 400.0}]
     set dy [expr {$y - ($y0 + $y1) / 400.0}]
@@ -137,31 +141,53 @@ proc tap_strip {x y0 y1} {
 # ==== Resistor array ===============================================
 
 # Eight equal segments in series with a dummy strip at each end, all
-# straight, joined by metal 1 at their heads. Strip 1 top is the top
-# terminal (returned as x y), strip 8 top joins the dummy on vss.
-proc resistor_array {name device length x y} {
-    place $name $device $x $y l $length nx 10 guard 1 viagl 100 viagr 100
+# straight, joined by metal 1 at their heads. Drawn in the array's own
+# frame (v across the strips, u along them); lying turns the array a
+# quarter so that the strips run in x, and u then points to -x. The
+# array is symmetric, so the sense of the turn does not matter.
+proc res_rect {frame layer v0 u0 v1 u1} {
+    lassign $frame x y lying
+    if {$lying} {
+        rect $layer [expr {$x - $u1}] [expr {$y + $v0}] [expr {$x - $u0}] [expr {$y + $v1}]
+    } else {
+        rect $layer [expr {$x + $v0}] [expr {$y + $u0}] [expr {$x + $v1}] [expr {$y + $u1}]
+    }
+}
+
+proc res_point {frame v u} {
+    lassign $frame x y lying
+    if {$lying} { return [list [expr {$x - $u}] [expr {$y + $v}]] }
+    return [list [expr {$x + $v}] [expr {$y + $u}]]
+}
+
+# Strip 1 top is the top terminal, strip 8 top joins the dummy on vss.
+# Returns the top terminal (x y) and the ring side facing +v.
+proc resistor_array {name device length x y lying} {
+    place $name $device $x $y l $length nx 10 guard 1 viagl 100 viagr 100 turn $lying
+    set frame [list $x $y $lying]
     set pitch 0.83
-    set top    [expr {$y + $length / 2.0}]
-    set bottom [expr {$y - $length / 2.0}]
-    set ring   [expr {$x + 4.5 * $pitch + 0.74}]
-    for {set i 0} {$i < 10} {incr i} { set sx($i) [expr {$x + ($i - 4.5) * $pitch}] }
+    set top    [expr {$length / 2.0}]
+    set bottom [expr {-$length / 2.0}]
+    set ring   [expr {4.5 * $pitch + 0.74}]
+    for {set i 0} {$i < 10} {incr i} { set sv($i) [expr {($i - 4.5) * $pitch}] }
 
     # series links
     foreach {a b} {1 2 3 4 5 6 7 8} {
-        rect metal1 [expr {$sx($a) - 0.125}] [expr {$bottom - 1.0}] [expr {$sx($b) + 0.125}] [expr {$bottom - 0.3}]
+        res_rect $frame metal1 [expr {$sv($a) - 0.125}] [expr {$bottom - 1.0}] [expr {$sv($b) + 0.125}] [expr {$bottom - 0.3}]
     }
     foreach {a b} {2 3 4 5 6 7 8 9} {
-        rect metal1 [expr {$sx($a) - 0.125}] [expr {$top + 0.3}] [expr {$sx($b) + 0.125}] [expr {$top + 1.0}]
+        res_rect $frame metal1 [expr {$sv($a) - 0.125}] [expr {$top + 0.3}] [expr {$sv($b) + 0.125}] [expr {$top + 1.0}]
     }
 
     # dummy strips to the ring
-    foreach y_link [list [expr {$top + 0.65}] [expr {$bottom - 0.65}]] {
-        hwire metal1 [expr {2 * $x - $ring}] [expr {$sx(0) + 0.125}] $y_link 0.7
-        hwire metal1 [expr {$sx(9) - 0.125}] $ring $y_link 0.7
+    foreach u_link [list [expr {$top + 0.3}] [expr {$bottom - 1.0}]] {
+        res_rect $frame metal1 [expr {-$ring}] $u_link [expr {$sv(0) + 0.125}] [expr {$u_link + 0.7}]
+        res_rect $frame metal1 [expr {$sv(9) - 0.125}] $u_link $ring [expr {$u_link + 0.7}]
     }
-    via1 $sx(1) [expr {$top + 1.6}]
-    return [list $sx(1) [expr {$top + 1.6}] $ring]
+    set terminal [res_point $frame $sv(1) [expr {$top + 1.6}]]
+    via1 {*}$terminal
+    set side [expr {$lying ? $y + $ring : $x + $ring}]
+    return [concat $terminal $side]
 }
 
 proc via3 {x y} {

@@ -9,8 +9,9 @@ load ptat_high
 snap internal
 
 # ==== Floor plan ===================================================
-# Resistor array on the left, then the trunk channel (m3), the pfet
-# mirror block above the nfet pair block, start-up and clamps below.
+# Resistor array lying along the bottom, the trunk channel (m3) on the
+# left, the pfet mirror block above the nfet pair block, start-up and
+# clamps between the pair block and the resistor.
 
 set x_vr      14
 set x_ng      17
@@ -48,8 +49,7 @@ set x_vdd     145
 
 # ==== Resistor =====================================================
 
-lassign [resistor_array rarray res_high_po_0p35 437 5 0] x_rtop y_rtop r_ring
-hwire metal1 $r_ring $ring_left 131 0.5
+lassign [resistor_array rarray res_high_po_0p35 437 222 108 1] x_rtop y_rtop r_ring
 
 # ==== Pfet mirror and copy =========================================
 # Units of 8 fingers, diode (A), M1 branch (B) and copy (C) in turn,
@@ -218,22 +218,23 @@ hwire metal2 $x_ng 23 [dict get $startup_buses ng] 0.4
 via2 $x_ng [dict get $startup_buses ng]
 
 # ramp lift capacitor, top plate nsb, bottom plate vdd
-set x_cap 70
-set y_cap 108
+set x_cap 160
+set y_cap 124
 place xkc cap_mim_m3_1 $x_cap $y_cap w 20 l 20
-hwire metal3 [lindex [dict get $spans nsb] 1] [expr {$x_cap - 5}] [dict get $startup_buses nsb] 0.4
-via3 [expr {$x_cap - 5}] [dict get $startup_buses nsb]
-vwire metal4 [expr {$x_cap - 5}] [dict get $startup_buses nsb] [expr {$y_cap + 5}] 0.6
-hwire metal3 [expr {$x_cap + 10}] $x_vdd $y_cap 0.6
+set x_nsb [expr {[lindex [dict get $spans nsb] 1] + 0.7}]
+hwire metal3 [expr {$x_nsb - 0.7}] $x_nsb [dict get $startup_buses nsb] 0.4
+via3 $x_nsb [dict get $startup_buses nsb]
+hwire metal4 $x_nsb [expr {$x_cap - 5}] [dict get $startup_buses nsb] 0.6
+hwire metal3 $x_vdd [expr {$x_cap - 9}] [expr {$y_vdd + 0.9}] 0.6
 
 # rails
 hwire metal1 28.15 $x_vdd $y_vdd 0.3
 hwire metal1 [expr {$ring_left - 0.15}] $x_row_end $y_vss 0.3
-vwire metal1 $ring_left $y_vss [expr {$n_bottom + 0.1}] 0.3
+vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3
 via1 $x_vdd $y_vdd
 vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
 via2 $x_vdd [expr {$y_vdd + 0.9}]
-vwire metal3 $x_vdd $y_cap [expr {$y_upper - 3.75}] 0.4
+vwire metal3 $x_vdd [expr {$y_vdd + 0.9}] [expr {$y_upper - 3.75}] 0.4
 via2 $x_vdd [expr {$y_upper - 3.75}]
 
 # enable pins

@@ -40,9 +40,10 @@ operating: netlists
 	signoff sim $(CONFIG) operating --corner typical
 
 # ==== Tests and sign-off ===========================================
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
+	for cell in $(LAYOUTS); do signoff run signoff/$$cell.toml || exit 1; done
 
 clean:
 	rm -rf build

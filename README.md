@@ -56,7 +56,8 @@ The project needs `signoff`, the project's sign-off tool, besides ngspice, xsche
 | Command | Action |
 |---------|--------|
 | `make` | Netlists the schematics and runs the operating bench at typical |
-| `make test` | Runs pytest and the whole `signoff run` |
+| `make layout` | Draws the leaf layouts in batch Magic into `build/layout/` |
+| `make test` | Runs pytest, the whole `signoff run` and the sign-off of each drawn leaf |
 
 `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
 
@@ -71,5 +72,6 @@ The folders of the repository are listed below.
 | `benches/` | ngspice decks, the shared fixture and the `tempco` command bench |
 | `measure/` | Measurements on the bench waveforms |
 | `tests/` | pytest cases, their inputs in `cases/` and the planted fault in `faults/` |
-| `signoff/` | Sign-off configuration, the locked limits copy and `pending` |
+| `layout/` | Magic scripts that draw the leaf layouts, with the core placement shared in `layout/core.tcl` |
+| `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
 | `doc/` | Design review table, and the design failure notes in `doc/failures/` |

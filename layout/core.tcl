@@ -37,6 +37,12 @@ proc via2 {x y} {
     rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc port_label {name layer x y index} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
@@ -65,13 +71,9 @@ proc place {name device x y args} {
 }
 
 proc strip_x {x l nf index} { return [expr {$x + ($index - $nf / 2.0) * ($l + 0.29)}] }
-proc gate_x  {x l nf index} { return [expr {$x + ($index + 0.5 - $nf / 2.0) * ($l + 0.29)}] }
 
-# gate pad rows above the fingers, from the finger edge
-proc pad_span {kind} {
-    if {$kind eq "p"} { return {0.205 0.435} }
-    return {0.16 0.39}
-}
+# outer edge of the gate pads, from the finger edge
+proc pad_top {kind} { return [expr {$kind eq "p" ? 0.435 : 0.39}] }
 
 # ==== Matched rows =================================================
 
@@ -80,7 +82,7 @@ proc pad_span {kind} {
 # strip, or the word dummy for one finger with every terminal on the
 # rail (the caller ties its frame to the tap ring).
 proc mos_row {device kind w l y units buses} {
-    lassign [pad_span $kind] pad_low pad_high
+    set pad_high [pad_top $kind]
     foreach unit $units {
         lassign $unit name x nets
         if {$nets eq "dummy"} {
@@ -100,12 +102,6 @@ proc mos_row {device kind w l y units buses} {
             }
         }
     }
-}
-
-# gate pads of a row's units, as the x span that a gate band covers
-proc pad_reach {l nf x} {
-    set half [expr {$l / 2.0 - 0.02}]
-    return [list [expr {[gate_x $x $l $nf 0] - $half}] [expr {[gate_x $x $l $nf [expr {$nf - 1}]] + $half}]]
 }
 
 # ==== Tap rings ====================================================
@@ -188,12 +184,6 @@ proc resistor_array {name device length x y lying} {
     via1 {*}$terminal
     set side [expr {$lying ? $y + $ring : $x + $ring}]
     return [concat $terminal $side]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # ==== Start-up and clamps ==========================================

@@ -17,7 +17,7 @@ xdut   vdd 0 en_on en_off snk ptat_xhigh
 
 * next stage, a pfet_01v8_lvt diode to vdd
 vmeas  load    snk     0
-xload  load    load    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload  load    load    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the load of every output bench
 
 .control
 option numdgt=7

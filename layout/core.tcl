@@ -104,6 +104,141 @@ proc mos_row {device kind w l y units buses} {
     }
 }
 
+# ==== Core pair ====================================================
+
+# The pair array and its cascode halves side by side in one p-tap ring,
+# from its lower left corner x0 y0. pattern lists the pair array's rows
+# from the bottom, one code a unit: K a unit of M2, M the unit M1, C the
+# copy of M1. The cascode array repeats the pattern to the right, each
+# half drawn as 4 fingers of the pair's width. A ring of dummy units
+# surrounds each array. Buses run in m2 over each row in five slots, the
+# ng, vr and pg buses run left to the trunks, n2x rows join in m3 right
+# of the ring. Returns the ring's corners and the snk label point.
+proc core_pair {x0 y0 pattern w l trunks} {
+    set rows [llength $pattern]
+    set cols [llength [lindex $pattern 0]]
+    set row_step  [expr {$w + 1.2}]
+    set pair_step [expr {$l + 2.0}]
+    set casc_step 7.0
+    set bus_width [expr {min(0.5, $w / 10.0)}]
+    lassign [lmap k {0.8 0.4 0 -0.4 -0.8} {expr {$k * $w / 2.0}}] s0 s1 s2 s3 s4
+    set pair_buses [dict create n2x $s0 pg $s1 n1x $s2 nbx $s2 vr $s3 vss $s4]
+    set casc_buses [dict create n2x $s0 pg $s1 n1x $s2 nbx $s2 snk $s3 ng $s4]
+    set pair_nets {K {vr n2x} M {vss n1x} C {vss nbx}}
+    set casc_nets {K {n2x pg n2x pg n2x} M {n1x ng n1x ng n1x} C {nbx snk nbx snk nbx}}
+    set casc_names {K xm2c M xm1c C xcbc}
+    set pair_names {K xm2 M xm1 C xcb}
+
+    for {set r 0} {$r <= $rows + 1} {incr r} { set ry($r) [expr {$y0 + 2.0 + $w / 2.0 + $r * $row_step}] }
+    for {set c 0} {$c <= $cols + 1} {incr c} { set px($c) [expr {$x0 + $l / 2.0 + 2.3 + $c * $pair_step}] }
+    set cx(0) [expr {$px([expr {$cols + 1}]) + $pair_step / 2.0 + 3.5}]
+    for {set c 1} {$c <= $cols + 1} {incr c} { set cx($c) [expr {$cx(0) + $c * $casc_step}] }
+    set x1 [expr {ceil($cx([expr {$cols + 1}]) + 2.8)}]
+    set y1 [expr {$ry([expr {$rows + 1}]) + $w / 2.0 + 2.0}]
+    set x_n2x [expr {$x1 + 3.0}]
+    dict with trunks {}
+
+    # units, row by row
+    for {set r 0} {$r <= $rows + 1} {incr r} {
+        set pair_units {}
+        set casc_units {}
+        for {set c 0} {$c <= $cols + 1} {incr c} {
+            if {$r == 0 || $r == $rows + 1 || $c == 0 || $c == $cols + 1} {
+                lappend pair_units [list pd_${r}_$c $px($c) dummy]
+                lappend casc_units [list cd_${r}_$c $cx($c) dummy]
+                continue
+            }
+            set code [lindex $pattern [expr {$r - 1}] [expr {$c - 1}]]
+            lappend pair_units [list [dict get $pair_names $code]_${r}_$c $px($c) [dict get $pair_nets $code]]
+            lappend casc_units [list [dict get $casc_names $code]_${r}_$c $cx($c) [dict get $casc_nets $code]]
+        }
+        mos_row nfet_01v8_lvt n $w $l $ry($r) $pair_units $pair_buses
+        mos_row nfet_01v8_lvt n $w 1  $ry($r) $casc_units $casc_buses
+    }
+    tap_ring p $x0 $y0 $x1 $y1
+
+    # buses of each active row
+    set label {}
+    set n2x_rows {}
+    for {set r 1} {$r <= $rows} {incr r} {
+        set codes [lindex $pattern [expr {$r - 1}]]
+        set y $ry($r)
+        if {"K" in $codes} {
+            lappend n2x_rows [expr {$y + $s0}]
+            hwire metal2 [expr {$px(1) - $pair_step / 2.0}] $x_n2x [expr {$y + $s0}] $bus_width
+            via2 $x_n2x [expr {$y + $s0}]
+            hwire metal2 $x_pg [expr {$cx($cols) + 3.5}] [expr {$y + $s1}] $bus_width
+            via2 $x_pg [expr {$y + $s1}]
+            hwire metal2 $x_vr [expr {$px($cols) + $pair_step / 2.0}] [expr {$y + $s3}] $bus_width
+            via2 $x_vr [expr {$y + $s3}]
+        }
+        foreach code {M C} {
+            set c [lsearch $codes $code]
+            if {$c < 0} { continue }
+            incr c
+            hwire metal2 [expr {$px($c) - $pair_step / 2.0}] [expr {$cx($c) + 3.5}] [expr {$y + $s2}] $bus_width
+            hwire metal2 $x0 [expr {$px($cols) + $pair_step / 2.0}] [expr {$y + $s4}] $bus_width
+            via1 $x0 [expr {$y + $s4}]
+        }
+        set c [lsearch $codes C]
+        if {$c >= 0} {
+            set label [list [expr {$x1 + 1.5}] [expr {$y + $s3}]]
+            hwire metal2 [expr {$cx(1) - 3.5}] [expr {$x1 + 1.5}] [expr {$y + $s3}] $bus_width
+        }
+    }
+    vwire metal3 $x_n2x [tcl::mathfunc::min {*}$n2x_rows] [tcl::mathfunc::max {*}$n2x_rows] 0.4
+
+    # gate bands between active rows, ng
+    for {set r 1} {$r < $rows} {incr r} {
+        set low  [expr {$ry($r) + $w / 2.0 + 0.16}]
+        set high [expr {$ry([expr {$r + 1}]) - $w / 2.0 - 0.16}]
+        set y [expr {($low + $high) / 2.0}]
+        set x_left  [expr {$px(0) + $pair_step / 2.0}]
+        set x_right [expr {$px($cols) + $pair_step / 2.0}]
+        set x_casc  [expr {$cx(0) + 3.5}]
+        rect metal1 [expr {$px(0) + $l / 2.0 + 0.5}] $low [expr {$px([expr {$cols + 1}]) - $l / 2.0 - 0.5}] $high
+        rect metal1 [expr {$cx(0) + 1.0}] $low [expr {$cx([expr {$cols + 1}]) - 1.0}] $high
+        via1 $x_left $y
+        hwire metal2 $x_ng $x_left $y 0.3
+        via2 $x_ng $y
+        via1 $x_right $y
+        via1 $x_casc $y
+        hwire metal2 $x_right $x_casc $y 0.3
+
+        # M1's cascode drains, from the band under its row
+        set c [lsearch [lindex $pattern $r] M]
+        if {$c >= 0} {
+            set x [expr {$cx([expr {$c + 1}]) + 3.5}]
+            set y_ng [expr {$ry([expr {$r + 1}]) + $s4}]
+            via1 $x $y
+            vwire metal2 $x $y $y_ng 0.3
+            hwire metal2 [expr {$x - 5.0}] $x $y_ng $bus_width
+        }
+    }
+
+    # dummies: columns joined in m1, end rows tied to the ring
+    foreach {xs half} [list [list $px(0) $px([expr {$cols + 1}])] [expr {$l / 2.0 + 0.26}] \
+                           [list $cx(0) $cx([expr {$cols + 1}])] 0.76] {
+        foreach x $xs {
+            for {set r 0} {$r <= $rows} {incr r} {
+                rect metal1 [expr {$x - $half}] [expr {$ry($r) + $w / 2.0 - 0.05}] \
+                    [expr {$x + $half}] [expr {$ry([expr {$r + 1}]) - $w / 2.0 + 0.05}]
+            }
+        }
+    }
+    foreach x [concat [lmap c [array names px] {set px($c)}] [lmap c [array names cx] {set cx($c)}]] {
+        vwire metal1 $x [expr {$y0 - 0.1}] [expr {$ry(0) - $w / 2.0 + 0.05}] 0.6
+        vwire metal1 $x [expr {$ry([expr {$rows + 1}]) + $w / 2.0 - 0.05}] [expr {$y1 + 0.1}] 0.6
+    }
+
+    # taps within reach of every unit (LU.2)
+    for {set c 0} {$c <= $cols} {incr c} {
+        tap_strip [expr {$px($c) + $pair_step / 2.0}] $y0 $y1
+        tap_strip [expr {$cx($c) + 3.5}] $y0 $y1
+    }
+    return [list $x1 $y1 $label]
+}
+
 # ==== Tap rings ====================================================
 
 # ring centre line x0 y0 x1 y1, metal 1 all round

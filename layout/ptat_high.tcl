@@ -33,15 +33,7 @@ set x_x1      221
 set x_xc      223
 
 # nfet block
-set y_casc    158
-set y_pair    136.8
-set x_col0    32
-set col_step  10
-set n_right   138
 set n_bottom  130
-set n_top     177
-set x_n1x     141
-set x_n2x     143
 
 # start-up row, its first two buses pg and ng
 set y_bus     121
@@ -111,83 +103,22 @@ hwire metal1 [expr {$x_dummy_r + 0.53}] $p_right $y_upper 0.4
 hwire metal1 [expr {$x_dummy_r + 0.28}] $p_right $y_lower 0.4
 
 # ==== Core pair ====================================================
-# M1 in the middle column, the eight K units either side, a dummy
-# column at each end, cascode halves above in the same columns.
+# Common-centroid array, M1 in the middle of the eight K units, its
+# cascode halves in the same pattern beside it.
 
-set pair_buses {n2x 3.0 vr 1.0 n1x -1.0 vss -3.0}
-set casc_buses {ng -14 n1x -6 n2x 2 pg 10}
-set pair_units {}
-set casc_units {}
-for {set j 0} {$j <= 10} {incr j} {
-    set x [expr {$x_col0 + $col_step * $j}]
-    if {$j == 0 || $j == 10} {
-        lappend pair_units [list nd$j $x dummy]
-        lappend casc_units [list ncd$j $x dummy]
-    } elseif {$j == 5} {
-        lappend pair_units [list xm1 $x {vss n1x}]
-        lappend casc_units [list xm1c $x {n1x ng}]
-    } else {
-        lappend pair_units [list xm2_$j $x {vr n2x}]
-        lappend casc_units [list xm2c_$j $x {n2x pg}]
-    }
-}
-mos_row nfet_01v8_lvt n 8  8 $y_pair $pair_units $pair_buses
-mos_row nfet_01v8_lvt n 32 1 $y_casc $casc_units $casc_buses
-tap_ring p $ring_left $n_bottom $n_right $n_top
-
-set x_first [expr {$x_col0 + $col_step - 4.5}]
-set x_end   [expr {$x_col0 + 9 * $col_step + 4.5}]
-hwire metal2 $ring_left $x_end [expr {$y_pair - 3.0}] 0.5
-via1 $ring_left [expr {$y_pair - 3.0}]
-hwire metal2 $x_vr $x_end [expr {$y_pair + 1.0}] 0.5
-hwire metal2 $x_ng $x_end [expr {$y_casc - 14}] 0.5
-hwire metal2 $x_pg $x_end [expr {$y_casc + 10}] 0.5
-foreach {net x_end_net} [list n1x $x_n1x n2x $x_n2x] {
-    set y_bot [expr {$y_pair + [dict get $pair_buses $net]}]
-    set y_top [expr {$y_casc + [dict get $casc_buses $net]}]
-    hwire metal2 $x_first $x_end_net $y_bot 0.5
-    hwire metal2 $x_first $x_end_net $y_top 0.5
-    vwire metal3 $x_end_net $y_bot $y_top 0.4
-    via2 $x_end_net $y_bot
-    via2 $x_end_net $y_top
-}
-
-# gate band, ng
-set band_low  [expr {$y_pair + 4.16}]
-set band_high [expr {$y_casc - 16.16}]
-rect metal1 [expr {$x_col0 + $col_step - 3.98}] $band_low [expr {$x_col0 + 9 * $col_step + 3.98}] $band_high
-foreach j {1 4 5 8} {
-    set x [expr {$x_col0 + $col_step * $j + $col_step / 2.0}]
-    set y [expr {($band_low + $band_high) / 2.0}]
-    via1 $x $y
-    vwire metal2 $x $y [expr {$y_casc - 14}] 0.3
-}
-
-# taps between the cascode columns
-for {set j 0} {$j < 10} {incr j} {
-    tap_strip [expr {$x_col0 + $col_step * $j + $col_step / 2.0}] [expr {$y_casc - 15.4}] $n_top
-}
-
-# dummies to the ring
-set x_dummy_r [expr {$x_col0 + 10 * $col_step}]
-hwire metal1 $ring_left [expr {$x_col0 - 4.03}] $y_pair 0.4
-hwire metal1 $ring_left [expr {$x_col0 - 0.53}] $y_casc 0.4
-hwire metal1 [expr {$x_dummy_r + 4.03}] $n_right $y_pair 0.4
-hwire metal1 [expr {$x_dummy_r + 0.53}] $n_right $y_casc 0.4
+lassign [core_pair $ring_left $n_bottom {{K K K} {K M K} {K K K}} 8 8 \
+    [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg]] n_right n_top
 
 # ==== Trunks =======================================================
 
 hwire metal2 $x_rtop $x_vr $y_rtop 0.4
 via2 $x_vr $y_rtop
-vwire metal3 $x_vr $y_rtop [expr {$y_pair + 1.0}] 0.6
-via2 $x_vr [expr {$y_pair + 1.0}]
+vwire metal3 $x_vr $y_rtop $n_top 0.6
 
 vwire metal3 $x_ng [expr {$y_bus + 1}] [expr {$y_lower + 2.4}] 0.6
-via2 $x_ng [expr {$y_casc - 14}]
 via2 $x_ng [expr {$y_lower + 2.4}]
 
 vwire metal3 $x_pg $y_bus [expr {$y_lower + 4.0}] 0.6
-via2 $x_pg [expr {$y_casc + 10}]
 via2 $x_pg [expr {$y_lower + 4.0}]
 
 # ==== Start-up and clamps ==========================================

@@ -6,6 +6,8 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 # Replace this folder on the path by the repository root, because
 # measure/wave.py would otherwise shadow the standard wave module.
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -13,8 +15,9 @@ sys.path[:] = [entry for entry in sys.path
                if os.path.abspath(entry or ".") != HERE]
 sys.path.insert(0, os.path.dirname(HERE))
 
-from measure.settle import (crossing_time, final_value,  # noqa: E402
-                            last_exit, ramp_settle_time, window_mean)
+from measure.settle import (FINAL_FRACTION, crossing_time,  # noqa: E402
+                            final_value, last_exit, ramp_settle_time,
+                            window_mean)
 from measure.started import core_started, started        # noqa: E402
 from measure.wave import read_wave                       # noqa: E402
 
@@ -30,7 +33,8 @@ IDD_FLOOR = -1e-12
 
 LINE_RISE  = 0.1
 LINE_START = 0.001
-RAMP_END  = 0.99
+RAMP_END   = 0.99
+SUPPLY_OK  = 0.99
 
 
 # ==== Helpers ===============================================================
@@ -47,6 +51,10 @@ def core_flags(values):
 def all_started(values):
     return started(values["iout_a"], values["iout_b"],
                    values["vr_high"], values["vr_xhigh"])
+
+
+def peak_after(t, y, start):
+    return float(np.max(np.asarray(y)[np.asarray(t) >= start]))
 
 
 def supply_current(wave):
@@ -114,7 +122,10 @@ def wakeup(wave):
     if all_started(values):
         settled = max(last_exit(t, wave[name], values[name]) for name in OUTPUTS)
         figures["t_settle"] = (settled - t_enable) * MICRO
+        figures["peak_ratio"] = max(peak_after(t, wave[name], t_enable)
+                                    / values[name] for name in OUTPUTS)
     figures.update(core_flags(values))
+    figures["idd_peak"] = peak_after(t, wave["idd"], t_enable) * MICRO
     return figures
 
 
@@ -131,6 +142,47 @@ def ramp(wave):
     return figures
 
 
+# The settled values of each event are taken from the window just before the
+# next event, because the wave does not settle once more at its end.
+def rearm_event(t, wave, event, stop, window):
+    if stop - window <= event:
+        raise ValueError(f"{(stop - event) * MICRO:g} us after the event at "
+                         f"{event * MICRO:g} us leave no settled window")
+    values = {name: window_mean(t, wave[name], stop - window, stop)
+              for name in OUTPUTS + CORES}
+    if not all_started(values):
+        return 0, None
+
+    inside = (t >= event) & (t <= stop)
+    settled = max(last_exit(t[inside], wave[name][inside], values[name])
+                  for name in OUTPUTS)
+    return 1, (settled - event) * MICRO
+
+
+def rearm(wave):
+    t, vdd, en = wave["time"], wave["vdd"], wave["en"]
+    vdd_final = final_value(t, vdd)
+    window = FINAL_FRACTION * (t[-1] - t[0])
+
+    # enable pulse
+    t_enable_low = crossing_time(t, en, 0.5 * vdd_final, rising=False)
+    t_pulse = crossing_time(t, en, 0.5 * vdd_final, after=t_enable_low)
+
+    # supply dip
+    t_dip = crossing_time(t, vdd, SUPPLY_OK * vdd_final, rising=False,
+                          after=t_pulse)
+    t_back = crossing_time(t, vdd, SUPPLY_OK * vdd_final, after=t_dip)
+
+    figures = {}
+    for name, event, stop in (("pulse", t_pulse, t_dip),
+                              ("dip",   t_back,  t[-1])):
+        started_flag, t_settle = rearm_event(t, wave, event, stop, window)
+        figures[f"started_{name}"] = started_flag
+        if t_settle is not None:
+            figures[f"t_settle_{name}"] = t_settle
+    return figures
+
+
 def mismatch(wave):
     values = finals(wave, OUTPUTS + CORES)
     figures = {"started": int(all_started(values))}
@@ -144,8 +196,9 @@ BENCHES = {
     "operating": (operating, CORE_COLUMNS + ("idd", "vout_a", "vout_b")),
     "line":      (line,      CORE_COLUMNS + ("vdd",)),
     "powerdown": (powerdown, ("time", "idd")),
-    "wakeup":    (wakeup,    CORE_COLUMNS + ("vdd", "en")),
+    "wakeup":    (wakeup,    CORE_COLUMNS + ("vdd", "en", "idd")),
     "ramp":      (ramp,      CORE_COLUMNS + ("vdd",)),
+    "rearm":     (rearm,     CORE_COLUMNS + ("vdd", "en")),
     "mismatch":  (mismatch,  CORE_COLUMNS),
 }
 

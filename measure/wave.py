@@ -6,6 +6,7 @@ import numpy as np
 
 COLUMNS = ("time", "vdd", "en", "iout_a", "iout_b", "idd",
            "vr_high", "vr_xhigh", "vout_a", "vout_b")
+COMMENT = ("#", "*")
 
 
 def column_name(token):
@@ -18,7 +19,8 @@ def column_name(token):
 def read_wave(path, require=("time",)):
     try:
         with open(path, encoding="ascii") as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
+            lines = [line for line in handle.read().splitlines()
+                     if line.strip() and not line.lstrip().startswith(COMMENT)]
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: cannot read wave file ({error})") from error
     if not lines:

@@ -103,27 +103,56 @@ def test_powerdown(run_post):
 
 # ==== Wake-up and supply ramp ===============================================
 
-@pytest.mark.parametrize("bench, name, t_settle", [
-    ("wakeup", "wakeup_a_slower.txt", 179 - 100.5),
-    ("wakeup", "wakeup_b_slower.txt", 179 - 100.5),
-    ("ramp",   "ramp_a_slower.txt",   1170 - 990),
-    ("ramp",   "ramp_b_slower.txt",   1170 - 990),
+# A wake-up wave that rises with no overshoot peaks at its settled value.
+NO_OVERSHOOT = {"peak_ratio": 1, "idd_peak": approx(0.3)}
+
+
+@pytest.mark.parametrize("bench, name, t_settle, extra", [
+    ("wakeup", "wakeup_a_slower.txt", 179 - 100.5, NO_OVERSHOOT),
+    ("wakeup", "wakeup_b_slower.txt", 179 - 100.5, NO_OVERSHOOT),
+    ("ramp",   "ramp_a_slower.txt",   1170 - 990,  {}),
+    ("ramp",   "ramp_b_slower.txt",   1170 - 990,  {}),
 ])
-def test_settling_takes_slower_output(run_post, bench, name, t_settle):
+def test_settling_takes_slower_output(run_post, bench, name, t_settle, extra):
     result = run_post(bench, case(name))
     assert result.code == 0, result.stderr
     assert result.figures == {"t_settle": approx(t_settle),
-                              "started_high": 1, "started_xhigh": 1}
+                              "started_high": 1, "started_xhigh": 1, **extra}
 
 
-@pytest.mark.parametrize("bench, name, high, xhigh", [
-    ("wakeup", "wakeup_dead_xhigh.txt", 1, 0),
-    ("ramp",   "ramp_dead_high.txt",    0, 1),
+@pytest.mark.parametrize("bench, name, high, xhigh, extra", [
+    ("wakeup", "wakeup_dead_xhigh.txt", 1, 0, {"idd_peak": approx(0.3)}),
+    ("ramp",   "ramp_dead_high.txt",    0, 1, {}),
 ])
-def test_dead_core_omits_settling(run_post, bench, name, high, xhigh):
+def test_dead_core_omits_settling(run_post, bench, name, high, xhigh, extra):
     result = run_post(bench, case(name))
     assert result.code == 0, result.stderr
-    assert result.figures == {"started_high": high, "started_xhigh": xhigh}
+    assert result.figures == {"started_high": high, "started_xhigh": xhigh,
+                              **extra}
+
+
+@pytest.mark.parametrize("name, peak_ratio, idd_peak", [
+    ("wakeup_a_overshoot.txt", 3.0, 50),
+    ("wakeup_b_overshoot.txt", 3.0, 40),
+])
+def test_wakeup_overshoot_takes_worse_output(run_post, name, peak_ratio,
+                                             idd_peak):
+    result = run_post("wakeup", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures["peak_ratio"] == approx(peak_ratio)
+    assert result.figures["idd_peak"] == approx(idd_peak)
+
+
+def test_wakeup_without_supply_current_fails(run_post, tmp_path):
+    lines = open(case("wakeup_a_overshoot.txt")).read().splitlines()[1:]
+    rows = [line.split() for line in lines]
+    column = rows[0].index("idd")
+    path = tmp_path / "wave.txt"
+    path.write_text("".join(" ".join(row[:column] + row[column + 1:]) + "\n"
+                            for row in rows))
+    result = run_post("wakeup", str(path))
+    assert result.code == 2
+    assert "missing columns idd" in result.stderr
 
 
 def test_wakeup_without_enable_edge_fails(run_post):
@@ -135,6 +164,46 @@ def test_ramp_settled_before_ramp_end_is_zero(run_post):
     result = run_post("ramp", case("ramp_settled_early.txt"))
     assert result.code == 0, result.stderr
     assert result.figures["t_settle"] == 0
+
+
+# ==== Re-arm ================================================================
+
+REARM_SLOWER = {"started_pulse": 1, "t_settle_pulse": approx(419 - 330.5),
+                "started_dip": 1, "t_settle_dip": approx(809 - 681 - 0.59 / 0.6)}
+
+
+@pytest.mark.parametrize("name", ["rearm_a_slower.txt", "rearm_b_slower.txt"])
+def test_rearm_takes_slower_output(run_post, name):
+    result = run_post("rearm", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == REARM_SLOWER
+
+
+@pytest.mark.parametrize("name, figures", [
+    ("rearm_dead_after_pulse.txt",
+     {"started_pulse": 0, "started_dip": 1,
+      "t_settle_dip": approx(809 - 681 - 0.59 / 0.6)}),
+    ("rearm_dead_after_dip.txt",
+     {"started_pulse": 1, "t_settle_pulse": approx(419 - 330.5),
+      "started_dip": 0}),
+])
+def test_rearm_dead_core_omits_its_settling(run_post, name, figures):
+    result = run_post("rearm", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == figures
+
+
+@pytest.mark.parametrize("name, message", [
+    ("rearm_no_dip.txt",      "no falling crossing"),
+    ("wakeup_a_slower.txt",   "no falling crossing"),
+    ("missing_column.txt",    "missing columns"),
+    ("garbled_token.txt",     "data row 2"),
+])
+def test_rearm_without_both_events_fails(run_post, name, message):
+    result = run_post("rearm", case(name))
+    assert result.code == 2
+    assert result.stdout == ""
+    assert message in result.stderr
 
 
 # ==== Mismatch ==============================================================
@@ -200,7 +269,7 @@ def test_generated_cases_are_current(tmp_path):
     spec.loader.exec_module(make_cases)
     make_cases.main(str(tmp_path))
     names = sorted(os.listdir(tmp_path))
-    assert len(names) == 21
+    assert len(names) == 28
     match, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, names,
                                                shallow=False)
     assert mismatch == [] and errors == []

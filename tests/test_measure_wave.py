@@ -56,6 +56,27 @@ def test_rejects_repeated_column(tmp_path):
         read_wave(path)
 
 
+def test_skips_comment_lines(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("# written by a script\n* ngspice note\ntime vdd\n"
+                    "0 1\n  # between rows\n1e-3 1.1\n")
+    wave = read_wave(path, require=("time", "vdd"))
+    np.testing.assert_allclose(wave["vdd"], [1.0, 1.1])
+
+
+def test_generated_case_starts_with_comment():
+    with open(case("wakeup_a_slower.txt")) as handle:
+        assert handle.readline().startswith("# ")
+    assert len(read_wave(case("wakeup_a_slower.txt"))["time"]) == 401
+
+
+def test_comments_alone_are_empty(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("# nothing\n* nothing\n")
+    with pytest.raises(ValueError, match="empty"):
+        read_wave(path)
+
+
 def test_rejects_zero_time_span(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("time vdd\n1e-3 1\n1e-3 1\n")

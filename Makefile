@@ -7,7 +7,7 @@ CONFIG   := signoff/squeezebias.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists operating test clean
+.PHONY: all netlists operating crossings mismatch-long test clean
 
 all: operating
 
@@ -24,6 +24,20 @@ netlists: $(NETLISTS)
 # ==== Benches ======================================================
 operating: netlists
 	signoff sim $(CONFIG) operating --corner typical
+
+# ==== Records outside CI ===========================================
+crossings: netlists
+	$(PYTHON) benches/crossings.py
+
+# SAMPLES and TEMPCO_SAMPLES can be lowered for a trial run.
+SAMPLES        ?= 300
+TEMPCO_SAMPLES ?= 30
+WORKERS        ?= 6
+
+mismatch-long: netlists
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/mismatch_long.py --samples $(SAMPLES) \
+	    --tempco-samples $(TEMPCO_SAMPLES) --workers $(WORKERS)
 
 # ==== Tests and sign-off ===========================================
 test: netlists

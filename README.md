@@ -49,14 +49,18 @@ The figures below come from one `signoff run signoff/squeezebias.toml` on the sc
 
 In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads about 1,950 ppm/C at typical. Every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
+The project adds two corners of its own, fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), and the rows powerdown_current_fs, wakeup_overshoot and the four rearm rows. They are not yet in the table above. Their misses, and those of the older rows at the two new corners, were found with `signoff sim` one bench at a time and are listed in `signoff/pending`.
+
 ## 3 Using the repository
 
-The project needs `signoff`, the project's sign-off tool, besides ngspice, xschem, Python 3 with numpy and pytest, and the sky130A kit under `$PDK_ROOT`. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the project's sign-off tool, besides ngspice, xschem, Python 3 with numpy and pytest (and matplotlib, which `make mismatch-long` installs if it is missing), and the sky130A kit under `$PDK_ROOT`. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | Action |
 |---------|--------|
 | `make` | Netlists the schematics and runs the operating bench at typical |
 | `make test` | Runs pytest and the whole `signoff run` |
+| `make crossings` | Runs the short benches at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
+| `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
 
 `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
 
@@ -72,4 +76,4 @@ The folders of the repository are listed below.
 | `measure/` | Measurements on the bench waveforms |
 | `tests/` | pytest cases, their inputs in `cases/` and the planted fault in `faults/` |
 | `signoff/` | Sign-off configuration, the locked limits copy and `pending` |
-| `doc/` | Design review table, and the design failure notes in `doc/failures/` |
+| `doc/` | Design review table, the crossing and mismatch records, and the design failure notes in `doc/failures/` |

@@ -5,6 +5,9 @@
 .include spice/squeezebias.spice
 .include benches/fixture.spice
 
+* Each event is followed by 300 us and the last 49 us of that give the settled
+* values, so a settling time past about 250 us only shows that the row is missed.
+
 * supply dip to 0.4 V for 50 us
 vsup  vdd_src 0 pwl(0 {vdd} 630u {vdd} 631u 0.4 681u 0.4 682u {vdd})
 

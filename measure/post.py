@@ -142,8 +142,8 @@ def ramp(wave):
     return figures
 
 
-# The settled values of each event are taken from the window just before the
-# next event, because the wave does not settle once more at its end.
+# Each event takes its settled values from the window that ends at the next
+# event, because the end of the wave belongs to the last event only.
 def rearm_event(t, wave, event, stop, window):
     if stop - window <= event:
         raise ValueError(f"{(stop - event) * MICRO:g} us after the event at "

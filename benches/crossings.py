@@ -126,8 +126,8 @@ def write_document(config, results, commands):
         title("1 Corners"),
         "",
         "The sign-off corners of squeezebias move process, resistors, supply and temperature together. "
-        "The crossing corners combine them the other way within the ranges of the specification, and each "
-        f"block's shortest benches ({', '.join(BENCHES)}) are run once at each of them. "
+        "The crossing corners combine them the other way within the ranges of the specification, and the "
+        f"shortest benches of the whole macro ({', '.join(BENCHES)}) are run once at each of them. "
         "The first crossing is the locked slow_cold corner itself. "
         "These runs are kept out of CI and are made by ``make crossings``.",
         "",

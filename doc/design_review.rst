@@ -20,7 +20,7 @@ The findings of the first review are listed in the following table.
 |    |                                |          |                                           | the card tempco bench.                       |                                                |
 +----+--------------------------------+----------+-------------------------------------------+----------------------------------------------+------------------------------------------------+
 | 3  | Matching, wake-up and line     | serious  | Long gate-node pfets miss 200 us, short   | Gate-node pfets at L = 1 um with short       | wakeup_time and line_sensitivity at every      |
-|    | sensitivity pull pfet L three  |          | plain copies miss 10 %/V.                 | cascode halves. Every mirror, copy and the   | corner. The crossings run is not yet covered.  |
+|    | sensitivity pull pfet L three  |          | plain copies miss 10 %/V.                 | cascode halves. Every mirror, copy and the   | corner, wakeup_time at the crossing corners.   |
 |    | ways                           |          |                                           | lvt pair are self-cascoded.                  |                                                |
 +----+--------------------------------+----------+-------------------------------------------+----------------------------------------------+------------------------------------------------+
 | 4  | A bridging start-up can hold a | serious  | A tied-gate state of 1 to 2 nA, and a     | Each start-up pulls its pfet gate to vss and | startup_high, startup_xhigh, mismatch_startup; |

@@ -206,6 +206,17 @@ def test_rearm_without_both_events_fails(run_post, name, message):
     assert message in result.stderr
 
 
+def test_rearm_wave_cut_short_after_the_dip_fails(run_post, tmp_path):
+    lines = open(case("rearm_a_slower.txt")).read().splitlines()[1:]
+    kept = [lines[0]] + [line for line in lines[1:]
+                         if float(line.split()[0]) <= 700e-6]
+    path = tmp_path / "wave.txt"
+    path.write_text("\n".join(kept) + "\n")
+    result = run_post("rearm", str(path))
+    assert result.code == 2
+    assert "no settled window" in result.stderr
+
+
 # ==== Mismatch ==============================================================
 
 def test_mismatch_started(run_post):

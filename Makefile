@@ -2,12 +2,17 @@
 # Makefile  Netlists, typical bench, tests and sign-off
 # ------------------------------------------------------------------
 
-CELLS    := enable_buffer ptat_high ptat_xhigh output_bank
-CONFIG   := signoff/squeezebias.toml
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
-PYTHON   ?= python3
+CELLS      := enable_buffer ptat_high ptat_xhigh output_bank
+DRAWN      := output_bank
+CONFIG     := signoff/squeezebias.toml
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS    := $(DRAWN:%=build/layout/%.mag)
+PICTURES   := $(DRAWN:%=layout/%.png)
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists operating test clean
+.PHONY: all netlists layout pictures operating test clean
 
 all: operating
 
@@ -21,12 +26,30 @@ build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
 
 netlists: $(NETLISTS)
 
+# ==== Layouts ======================================================
+# Magic may end without an error status after a failed script, so the rule
+# also checks that the .mag was written.
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@ && test -s build/layout/$*.gds
+
+layout: $(LAYOUTS)
+
+# The pictures are committed beside their script. PYTHON_EXE must have the
+# klayout module.
+layout/%.png: build/layout/%.mag layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/$*.gds $@
+
+pictures: $(PICTURES)
+
 # ==== Benches ======================================================
 operating: netlists
 	signoff sim $(CONFIG) operating --corner typical
 
 # ==== Tests and sign-off ===========================================
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
 

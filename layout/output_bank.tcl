@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # output_bank.tcl    Magic layout of the output bank
 # ----------------------------------------------------------------------------
-# Coordinates are in Magic internal units of 5 nm.
+# Coordinates are Magic internal units of 5 nm (200 to the um).
 
 # ==== Helpers ================================================================
 
@@ -10,15 +10,15 @@ proc paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x1 y1} {
-    paint_rect via1 $x1 $y1 [expr {$x1 + 52}] [expr {$y1 + 52}]
+proc via1 {x y} {
+    paint_rect via1 $x $y [expr {$x + 52}] [expr {$y + 52}]
 }
 
 # A via is wider than a device stripe, so its metal1 is stretched along the
 # stripe to keep the one-sided overlap.
-proc stripe_via {x1 y1} {
-    paint_rect metal1 $x1 [expr {$y1 - 10}] [expr {$x1 + 52}] [expr {$y1 + 62}]
-    via1 $x1 $y1
+proc stripe_via {x y} {
+    paint_rect metal1 $x [expr {$y - 10}] [expr {$x + 52}] [expr {$y + 62}]
+    via1 $x $y
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -42,6 +42,16 @@ proc place {cell name x y} {
     identify $name
 }
 
+# Via columns on the left and right stripes of a unit, which lie 6 to 52
+# beyond its half length.
+proc left_column {x half} {
+    return [expr {$x - $half - 55}]
+}
+
+proc right_column {x half} {
+    return [expr {$x + $half + 3}]
+}
+
 # ==== Cell ===================================================================
 
 load output_bank
@@ -49,44 +59,49 @@ catch {cellname delete "(UNNAMED)"}
 units internal
 snap internal
 
+# w, l in um, half length and half width in internal units
 set long_cell    [nfet 3 10]
 set cascode_cell [nfet 9 1]
 set clamp_cell   [nfet 1 1]
+set long_half    1000
+set long_width   300
+set cascode_half 100
+set cascode_width 900
+set clamp_half   100
 
 # ==== Floorplan ==============================================================
-# Columns from left to right, the same in both rows. Each output device and
-# its cascode half is split into two parallel units on a common centroid.
+# Each output device and its cascode half is split into two parallel units,
+# so the three devices share one centroid in each row.
+
 set columns {dummy a d b b d a dummy}
 set pitch   2200
 set row_y   1800
 
-# half length + 6 and + 52 locate the drain and source stripes of a unit
-set long_stripe    {1006 1052}
-set cascode_stripe {106 152}
+set long_name    {a xoa  d xd  b xob  dummy long_dummy}
+set cascode_name {a xoac d xdc b xobc dummy cascode_dummy}
+set middle_net   {a ax    d dx   b bx}
+set top_net      {a out_a d diff b out_b}
 
-set drain_net  {a ax d dx b bx}
-set output_net {a out_a d diff b out_b}
-
-for {set i 0} {$i < 8} {incr i} {
+for {set i 0} {$i < [llength $columns]} {incr i} {
     lappend column_x [expr {round(($i - 3.5) * $pitch)}]
 }
 set first_x [lindex $column_x 0]
 set last_x  [lindex $column_x end]
 
 # tracks, bottom to top
-set vss_bus      {-512 -452}
-set low_gate_bar {-392 -332}
-set middle_bus   {ax {418 478} dx {538 598} bx {658 718}}
-set high_gate_bar [list [expr {$row_y + 932}] [expr {$row_y + 992}]]
-set top_bus [dict create \
-    out_a [list [expr {$row_y + 1052}] [expr {$row_y + 1112}]] \
-    out_b [list [expr {$row_y + 1172}] [expr {$row_y + 1232}]] \
-    diff  [list [expr {$row_y + 1292}] [expr {$row_y + 1352}]]]
+set vss_bus       {-512 -452}
+set low_gate_bar  {-392 -332}
+set middle_bus    {ax {418 478} dx {538 598} bx {658 718}}
+set high_gate_bar [list [expr {$row_y + 932}]  [expr {$row_y + 992}]]
+set top_bus       [dict create \
+    out_a         [list [expr {$row_y + 1052}] [expr {$row_y + 1112}]] \
+    out_b         [list [expr {$row_y + 1172}] [expr {$row_y + 1232}]] \
+    diff          [list [expr {$row_y + 1292}] [expr {$row_y + 1352}]]]
 
-set strap_x [expr {$last_x + 1252}]
-set clamp_x [expr {$strap_x + 264}]
+set strap_x     [expr {$last_x + $long_half + 252}]
+set clamp_x     [expr {$strap_x + 264}]
 
-set ring_left   [expr {$first_x - 1452}]
+set ring_left   [expr {$first_x - $long_half - 452}]
 set ring_right  [expr {$clamp_x + 552}]
 set ring_bottom -500
 set ring_top    [expr {$row_y + 1452}]
@@ -94,8 +109,6 @@ set ring_top    [expr {$row_y + 1452}]
 # ==== Devices ================================================================
 
 set count [dict create a 0 d 0 b 0 dummy 0]
-set long_name    {a xoa d xd b xob dummy long_dummy}
-set cascode_name {a xoac d xdc b xobc dummy cascode_dummy}
 foreach kind $columns x $column_x {
     dict incr count $kind
     set unit [dict get $count $kind]
@@ -105,38 +118,43 @@ foreach kind $columns x $column_x {
 place $clamp_cell xcn $clamp_x 0
 
 # ==== Long row ===============================================================
-# Sources go down to the vss bus and drains up to the middle buses.
+# Sources go down to the vss bus, drains up to the middle buses. A dummy is
+# one metal1 block from both stripes and the lower gate contact to vss.
 
 foreach kind $columns x $column_x {
     if {$kind eq "dummy"} {
-        paint_rect metal1 [expr {$x - 1052}] [lindex $vss_bus 0] [expr {$x + 1052}] -250
+        paint_rect metal1 [expr {$x - $long_half - 52}] [lindex $vss_bus 0] \
+            [expr {$x + $long_half + 52}] [expr {50 - $long_width}]
         continue
     }
 
-    set source [expr {$x - 1055}]
-    stripe_via $source -282
+    set source [left_column $x $long_half]
+    stripe_via $source [expr {18 - $long_width}]
     via1 $source [expr {[lindex $vss_bus 0] + 4}]
-    paint_rect metal2 $source -518 [expr {$source + 52}] -220
+    paint_rect metal2 $source [expr {[lindex $vss_bus 0] - 6}] \
+        [expr {$source + 52}] [expr {80 - $long_width}]
 
-    set drain [expr {$x + 1003}]
-    set track [dict get $middle_bus [dict get $drain_net $kind]]
+    set drain [right_column $x $long_half]
+    set track [dict get $middle_bus [dict get $middle_net $kind]]
     set top   [expr {[lindex $track 0] + 4}]
-    stripe_via $drain 230
+    stripe_via $drain [expr {$long_width - 70}]
     via1 $drain $top
-    paint_rect metal2 $drain 220 [expr {$drain + 52}] [expr {$top + 62}]
+    paint_rect metal2 $drain [expr {$long_width - 80}] [expr {$drain + 52}] [expr {$top + 62}]
 }
 
 # gates
-set gate_left  [expr {[lindex $column_x 1] - 996}]
-set gate_right [expr {[lindex $column_x 6] + 996}]
+set gate_left  [expr {[lindex $column_x 1] - $long_half + 4}]
+set gate_right [expr {[lindex $column_x 6] + $long_half - 4}]
 paint_rect metal1 $gate_left [lindex $low_gate_bar 0] $gate_right [lindex $low_gate_bar 1]
 
 # ==== Cascode row ============================================================
-# Sources go down to the middle buses and drains up to the top buses.
+# Sources go down to the middle buses, drains up to the top buses. A dummy
+# is tied across its upper stripe ends and gate contact to the ring.
 
 foreach kind $columns x $column_x {
     if {$kind eq "dummy"} {
-        paint_rect metal1 [expr {$x - 152}] [expr {$row_y + 850}] [expr {$x + 152}] [expr {$row_y + 978}]
+        paint_rect metal1 [expr {$x - $cascode_half - 52}] [expr {$row_y + $cascode_width - 50}] \
+            [expr {$x + $cascode_half + 52}] [expr {$row_y + 978}]
         if {$x < 0} {
             paint_rect metal1 [expr {$ring_left - 20}] [expr {$row_y + 918}] $x [expr {$row_y + 978}]
         } else {
@@ -145,28 +163,29 @@ foreach kind $columns x $column_x {
         continue
     }
 
-    set source [expr {$x - 155}]
-    set track  [dict get $middle_bus [dict get $drain_net $kind]]
+    set source [left_column $x $cascode_half]
+    set track  [dict get $middle_bus [dict get $middle_net $kind]]
     set bottom [expr {[lindex $track 0] + 4}]
-    stripe_via $source [expr {$row_y - 882}]
+    stripe_via $source [expr {$row_y - $cascode_width + 18}]
     via1 $source $bottom
-    paint_rect metal2 $source [expr {$bottom - 10}] [expr {$source + 52}] [expr {$row_y - 820}]
+    paint_rect metal2 $source [expr {$bottom - 10}] \
+        [expr {$source + 52}] [expr {$row_y - $cascode_width + 80}]
 
-    set drain [expr {$x + 103}]
-    set net   [dict get $output_net $kind]
+    set drain [right_column $x $cascode_half]
+    set net   [dict get $top_net $kind]
     if {$net eq "diff"} {
         set top [expr {[lindex $high_gate_bar 0] + 4}]
     } else {
         set top [expr {[lindex [dict get $top_bus $net] 0] + 4}]
     }
-    stripe_via $drain [expr {$row_y + 830}]
+    stripe_via $drain [expr {$row_y + $cascode_width - 70}]
     via1 $drain $top
-    paint_rect metal2 $drain [expr {$row_y + 820}] [expr {$drain + 52}] [expr {$top + 62}]
+    paint_rect metal2 $drain [expr {$row_y + $cascode_width - 80}] [expr {$drain + 52}] [expr {$top + 62}]
 }
 
-# gates
-set gate_left  [expr {[lindex $column_x 1] - 96}]
-set gate_right [expr {[lindex $column_x 6] + 96}]
+# gates, also the diode's drain
+set gate_left  [expr {[lindex $column_x 1] - $cascode_half + 4}]
+set gate_right [expr {[lindex $column_x 6] + $cascode_half - 4}]
 paint_rect metal1 $gate_left [lindex $high_gate_bar 0] $gate_right [lindex $high_gate_bar 1]
 
 # ==== Buses ==================================================================
@@ -174,31 +193,33 @@ paint_rect metal1 $gate_left [lindex $high_gate_bar 0] $gate_right [lindex $high
 paint_rect metal1 [expr {$ring_left - 46}] [lindex $vss_bus 0] [expr {$ring_right + 46}] [lindex $vss_bus 1]
 
 dict for {net track} $middle_bus {
-    set xs {}
+    set ends {}
     foreach kind $columns x $column_x {
-        if {$kind ne "dummy" && [dict get $drain_net $kind] eq $net} {
-            lappend xs [expr {$x - 155}] [expr {$x + 1055}]
+        if {$kind ne "dummy" && [dict get $middle_net $kind] eq $net} {
+            lappend ends [left_column $x $cascode_half] [expr {[right_column $x $long_half] + 52}]
         }
     }
-    set xs [lsort -integer $xs]
-    paint_rect metal1 [expr {[lindex $xs 0] - 40}] [lindex $track 0] [expr {[lindex $xs end] + 40}] [lindex $track 1]
+    set ends [lsort -integer $ends]
+    paint_rect metal1 [expr {[lindex $ends 0] - 40}] [lindex $track 0] \
+        [expr {[lindex $ends end] + 40}] [lindex $track 1]
 }
 
 foreach net {out_a out_b} {
-    set xs {}
+    set ends {}
     foreach kind $columns x $column_x {
-        if {$kind ne "dummy" && [dict get $output_net $kind] eq $net} {
-            lappend xs [expr {$x + 103}] [expr {$x + 155}]
+        if {$kind ne "dummy" && [dict get $top_net $kind] eq $net} {
+            set drain [right_column $x $cascode_half]
+            lappend ends $drain [expr {$drain + 52}]
         }
     }
-    set xs    [lsort -integer $xs]
+    set ends  [lsort -integer $ends]
     set track [dict get $top_bus $net]
-    paint_rect metal1 [expr {[lindex $xs 0] - 40}] [lindex $track 0] [expr {[lindex $xs end] + 40}] [lindex $track 1]
+    paint_rect metal1 [expr {[lindex $ends 0] - 40}] [lindex $track 0] \
+        [expr {[lindex $ends end] + 40}] [lindex $track 1]
 }
 
-# ==== diff =================================================================
-# Both gate bars, the diode drains and the clamp drain meet on a strap at the
-# right of the array.
+# ==== diff ===================================================================
+# Both gate bars and the clamp drain meet on a strap right of the array.
 
 set diff_track [dict get $top_bus diff]
 paint_rect metal1 -40 [lindex $diff_track 0] [expr {$strap_x + 62}] [lindex $diff_track 1]
@@ -208,27 +229,34 @@ via1 -26 [expr {[lindex $high_gate_bar 0] + 4}]
 via1 -26 [expr {[lindex $diff_track 0] + 4}]
 paint_rect metal2 -26 [expr {[lindex $high_gate_bar 0] - 6}] 26 [expr {[lindex $diff_track 1] + 6}]
 
-# long gate bar across the dummy to the strap
+# long gate bar, over the dummy, to the strap
 set jog_x [expr {[lindex $column_x 6] + 800}]
 via1 $jog_x [expr {[lindex $low_gate_bar 0] + 4}]
-paint_rect metal2 [expr {$jog_x - 10}] [expr {[lindex $low_gate_bar 0] + 4}] [expr {$strap_x + 52}] [expr {[lindex $low_gate_bar 1] - 4}]
+paint_rect metal2 [expr {$jog_x - 10}] [expr {[lindex $low_gate_bar 0] + 4}] \
+    [expr {$strap_x + 52}] [expr {[lindex $low_gate_bar 1] - 4}]
 
 # strap
 via1 $strap_x [expr {[lindex $diff_track 0] + 4}]
-paint_rect metal2 $strap_x [expr {[lindex $low_gate_bar 0] + 4}] [expr {$strap_x + 52}] [expr {[lindex $diff_track 1] + 6}]
+paint_rect metal2 $strap_x [expr {[lindex $low_gate_bar 0] + 4}] \
+    [expr {$strap_x + 52}] [expr {[lindex $diff_track 1] + 6}]
 
 # ==== Clamp ==================================================================
 
-paint_rect metal1 [expr {$strap_x - 10}] -30 [expr {$clamp_x - 106}] 30
+# drain to the strap
+paint_rect metal1 [expr {$strap_x - 10}] -30 [expr {$clamp_x - $clamp_half - 6}] 30
 via1 $strap_x -26
-paint_rect metal1 [expr {$clamp_x + 106}] -30 [expr {$ring_right + 20}] 30
-paint_rect metal1 [expr {$clamp_x - 96}] 132 [expr {$clamp_x + 96}] 278
+
+# source to the ring
+paint_rect metal1 [expr {$clamp_x + $clamp_half + 6}] -30 [expr {$ring_right + 20}] 30
+
+# gate contact, widened for the en_off pin
+paint_rect metal1 [expr {$clamp_x - $clamp_half + 4}] 132 [expr {$clamp_x + $clamp_half - 4}] 278
 
 # ==== Tap ring ===============================================================
-# Inner edge outwards: metal1 and mcon, then the p+ tap with its contacts.
+# Layers from the inner edge outwards: metal1 with mcon, then the p+ tap
+# with its contacts. Contact strips stop short of the corners, where neither
+# direction would give them their one-sided overlap.
 
-# Contact strips stop short of the corners, where neither direction would
-# give them their one-sided overlap.
 proc ring {layer inner outer {corners 1}} {
     global ring_left ring_right ring_bottom ring_top
     set left   [expr {$ring_left - $outer}]
@@ -260,13 +288,18 @@ ring viali          6  40 0
 
 # ==== Ports ==================================================================
 
-pin vss    1 metal1 [expr {$ring_left + 200}] [lindex $vss_bus 0] [expr {$ring_left + 400}] [lindex $vss_bus 1]
-pin en_off 2 metal1 [expr {$clamp_x - 96}] 132 [expr {$clamp_x + 96}] 278
+set out_a_x [right_column [lindex $column_x 1] $cascode_half]
+set out_b_x [right_column [lindex $column_x 3] $cascode_half]
+set out_a_track [dict get $top_bus out_a]
+set out_b_track [dict get $top_bus out_b]
+
+pin vss    1 metal1 [expr {$ring_left + 200}] [lindex $vss_bus 0] \
+    [expr {$ring_left + 400}] [lindex $vss_bus 1]
+pin en_off 2 metal1 [expr {$clamp_x - $clamp_half + 4}] 132 \
+    [expr {$clamp_x + $clamp_half - 4}] 278
 pin diff   3 metal2 $strap_x 0 [expr {$strap_x + 52}] 1000
-set track [dict get $top_bus out_a]
-pin out_a  4 metal1 [expr {[lindex $column_x 1] + 103}] [lindex $track 0] [expr {[lindex $column_x 1] + 303}] [lindex $track 1]
-set track [dict get $top_bus out_b]
-pin out_b  5 metal1 [expr {[lindex $column_x 3] + 103}] [lindex $track 0] [expr {[lindex $column_x 3] + 303}] [lindex $track 1]
+pin out_a  4 metal1 $out_a_x [lindex $out_a_track 0] [expr {$out_a_x + 200}] [lindex $out_a_track 1]
+pin out_b  5 metal1 $out_b_x [lindex $out_b_track 0] [expr {$out_b_x + 200}] [lindex $out_b_track 1]
 
 # ==== Output =================================================================
 

@@ -52,6 +52,7 @@ operating: netlists
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
+	signoff run signoff/output_bank.toml
 
 clean:
 	rm -rf build

@@ -34,10 +34,10 @@ def fallback_properties(view):
     view.clear_layers()
     for layer, datatype, name, colour in FALLBACK:
         properties = lay.LayerProperties()
-        properties.source = f"{layer}/{datatype}@1"
-        properties.name = name
-        properties.fill_color = colour
-        properties.frame_color = colour
+        properties.source         = f"{layer}/{datatype}@1"
+        properties.name           = name
+        properties.fill_color     = colour
+        properties.frame_color    = colour
         properties.dither_pattern = 5
         view.insert_layer(view.end_layers(), properties)
 

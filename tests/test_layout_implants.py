@@ -2,8 +2,8 @@
 # test_layout_implants.py    No resistor implant over the other type
 # ----------------------------------------------------------------------------
 # Magic grows each strip's implant to 1.27 um and closes gaps under 0.84 um,
-# and neither DRC deck checks RPM against URPM (squeezebias architecture,
-# section 6). This test reads the GDS that make layout writes.
+# and neither DRC deck checks RPM against URPM. The GDS is the one that
+# make layout writes.
 
 import json
 import os

@@ -27,7 +27,7 @@ The top cell `squeezebias` has the following ports.
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` on the schematic netlists (no layout is drawn yet). Each row holds at every corner that it names, and the worst value is given. The corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C).
+The figures below come from one `signoff run signoff/squeezebias.toml` on the schematic netlists (no layout is in that configuration yet). Each row holds at every corner that it names, and the worst value is given. The corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C).
 
 | Row | Limit | Worst, schematic | Where |
 |-----|-------|------------------|-------|

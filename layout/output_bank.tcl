@@ -59,15 +59,16 @@ catch {cellname delete "(UNNAMED)"}
 units internal
 snap internal
 
-# w, l in um, half length and half width in internal units
+# w and l in um
 set long_cell    [nfet 3 10]
 set cascode_cell [nfet 9 1]
 set clamp_cell   [nfet 1 1]
-set long_half    1000
-set long_width   300
-set cascode_half 100
-set cascode_width 900
-set clamp_half   100
+
+set long_half_length    1000
+set long_half_width     300
+set cascode_half_length 100
+set cascode_half_width  900
+set clamp_half_length   100
 
 # ==== Floorplan ==============================================================
 # Each output device and its cascode half is split into two parallel units,
@@ -98,10 +99,10 @@ set top_bus       [dict create \
     out_b         [list [expr {$row_y + 1172}] [expr {$row_y + 1232}]] \
     diff          [list [expr {$row_y + 1292}] [expr {$row_y + 1352}]]]
 
-set strap_x     [expr {$last_x + $long_half + 252}]
+set strap_x     [expr {$last_x + $long_half_length + 252}]
 set clamp_x     [expr {$strap_x + 264}]
 
-set ring_left   [expr {$first_x - $long_half - 452}]
+set ring_left   [expr {$first_x - $long_half_length - 452}]
 set ring_right  [expr {$clamp_x + 552}]
 set ring_bottom -500
 set ring_top    [expr {$row_y + 1452}]
@@ -123,28 +124,28 @@ place $clamp_cell xcn $clamp_x 0
 
 foreach kind $columns x $column_x {
     if {$kind eq "dummy"} {
-        paint_rect metal1 [expr {$x - $long_half - 52}] [lindex $vss_bus 0] \
-            [expr {$x + $long_half + 52}] [expr {50 - $long_width}]
+        paint_rect metal1 [expr {$x - $long_half_length - 52}] [lindex $vss_bus 0] \
+            [expr {$x + $long_half_length + 52}] [expr {50 - $long_half_width}]
         continue
     }
 
-    set source [left_column $x $long_half]
-    stripe_via $source [expr {18 - $long_width}]
+    set source [left_column $x $long_half_length]
+    stripe_via $source [expr {18 - $long_half_width}]
     via1 $source [expr {[lindex $vss_bus 0] + 4}]
     paint_rect metal2 $source [expr {[lindex $vss_bus 0] - 6}] \
-        [expr {$source + 52}] [expr {80 - $long_width}]
+        [expr {$source + 52}] [expr {80 - $long_half_width}]
 
-    set drain [right_column $x $long_half]
+    set drain [right_column $x $long_half_length]
     set track [dict get $middle_bus [dict get $middle_net $kind]]
     set top   [expr {[lindex $track 0] + 4}]
-    stripe_via $drain [expr {$long_width - 70}]
+    stripe_via $drain [expr {$long_half_width - 70}]
     via1 $drain $top
-    paint_rect metal2 $drain [expr {$long_width - 80}] [expr {$drain + 52}] [expr {$top + 62}]
+    paint_rect metal2 $drain [expr {$long_half_width - 80}] [expr {$drain + 52}] [expr {$top + 62}]
 }
 
 # gates
-set gate_left  [expr {[lindex $column_x 1] - $long_half + 4}]
-set gate_right [expr {[lindex $column_x 6] + $long_half - 4}]
+set gate_left  [expr {[lindex $column_x 1] - $long_half_length + 4}]
+set gate_right [expr {[lindex $column_x 6] + $long_half_length - 4}]
 paint_rect metal1 $gate_left [lindex $low_gate_bar 0] $gate_right [lindex $low_gate_bar 1]
 
 # ==== Cascode row ============================================================
@@ -153,8 +154,8 @@ paint_rect metal1 $gate_left [lindex $low_gate_bar 0] $gate_right [lindex $low_g
 
 foreach kind $columns x $column_x {
     if {$kind eq "dummy"} {
-        paint_rect metal1 [expr {$x - $cascode_half - 52}] [expr {$row_y + $cascode_width - 50}] \
-            [expr {$x + $cascode_half + 52}] [expr {$row_y + 978}]
+        paint_rect metal1 [expr {$x - $cascode_half_length - 52}] [expr {$row_y + $cascode_half_width - 50}] \
+            [expr {$x + $cascode_half_length + 52}] [expr {$row_y + 978}]
         if {$x < 0} {
             paint_rect metal1 [expr {$ring_left - 20}] [expr {$row_y + 918}] $x [expr {$row_y + 978}]
         } else {
@@ -163,29 +164,29 @@ foreach kind $columns x $column_x {
         continue
     }
 
-    set source [left_column $x $cascode_half]
+    set source [left_column $x $cascode_half_length]
     set track  [dict get $middle_bus [dict get $middle_net $kind]]
     set bottom [expr {[lindex $track 0] + 4}]
-    stripe_via $source [expr {$row_y - $cascode_width + 18}]
+    stripe_via $source [expr {$row_y - $cascode_half_width + 18}]
     via1 $source $bottom
     paint_rect metal2 $source [expr {$bottom - 10}] \
-        [expr {$source + 52}] [expr {$row_y - $cascode_width + 80}]
+        [expr {$source + 52}] [expr {$row_y - $cascode_half_width + 80}]
 
-    set drain [right_column $x $cascode_half]
+    set drain [right_column $x $cascode_half_length]
     set net   [dict get $top_net $kind]
     if {$net eq "diff"} {
         set top [expr {[lindex $high_gate_bar 0] + 4}]
     } else {
         set top [expr {[lindex [dict get $top_bus $net] 0] + 4}]
     }
-    stripe_via $drain [expr {$row_y + $cascode_width - 70}]
+    stripe_via $drain [expr {$row_y + $cascode_half_width - 70}]
     via1 $drain $top
-    paint_rect metal2 $drain [expr {$row_y + $cascode_width - 80}] [expr {$drain + 52}] [expr {$top + 62}]
+    paint_rect metal2 $drain [expr {$row_y + $cascode_half_width - 80}] [expr {$drain + 52}] [expr {$top + 62}]
 }
 
 # gates, also the diode's drain
-set gate_left  [expr {[lindex $column_x 1] - $cascode_half + 4}]
-set gate_right [expr {[lindex $column_x 6] + $cascode_half - 4}]
+set gate_left  [expr {[lindex $column_x 1] - $cascode_half_length + 4}]
+set gate_right [expr {[lindex $column_x 6] + $cascode_half_length - 4}]
 paint_rect metal1 $gate_left [lindex $high_gate_bar 0] $gate_right [lindex $high_gate_bar 1]
 
 # ==== Buses ==================================================================
@@ -196,7 +197,7 @@ dict for {net track} $middle_bus {
     set ends {}
     foreach kind $columns x $column_x {
         if {$kind ne "dummy" && [dict get $middle_net $kind] eq $net} {
-            lappend ends [left_column $x $cascode_half] [expr {[right_column $x $long_half] + 52}]
+            lappend ends [left_column $x $cascode_half_length] [expr {[right_column $x $long_half_length] + 52}]
         }
     }
     set ends [lsort -integer $ends]
@@ -208,7 +209,7 @@ foreach net {out_a out_b} {
     set ends {}
     foreach kind $columns x $column_x {
         if {$kind ne "dummy" && [dict get $top_net $kind] eq $net} {
-            set drain [right_column $x $cascode_half]
+            set drain [right_column $x $cascode_half_length]
             lappend ends $drain [expr {$drain + 52}]
         }
     }
@@ -243,14 +244,14 @@ paint_rect metal2 $strap_x [expr {[lindex $low_gate_bar 0] + 4}] \
 # ==== Clamp ==================================================================
 
 # drain to the strap
-paint_rect metal1 [expr {$strap_x - 10}] -30 [expr {$clamp_x - $clamp_half - 6}] 30
+paint_rect metal1 [expr {$strap_x - 10}] -30 [expr {$clamp_x - $clamp_half_length - 6}] 30
 via1 $strap_x -26
 
 # source to the ring
-paint_rect metal1 [expr {$clamp_x + $clamp_half + 6}] -30 [expr {$ring_right + 20}] 30
+paint_rect metal1 [expr {$clamp_x + $clamp_half_length + 6}] -30 [expr {$ring_right + 20}] 30
 
 # gate contact, widened for the en_off pin
-paint_rect metal1 [expr {$clamp_x - $clamp_half + 4}] 132 [expr {$clamp_x + $clamp_half - 4}] 278
+paint_rect metal1 [expr {$clamp_x - $clamp_half_length + 4}] 132 [expr {$clamp_x + $clamp_half_length - 4}] 278
 
 # ==== Tap ring ===============================================================
 # Layers from the inner edge outwards: metal1 with mcon, then the p+ tap
@@ -288,15 +289,15 @@ ring viali          6  40 0
 
 # ==== Ports ==================================================================
 
-set out_a_x [right_column [lindex $column_x 1] $cascode_half]
-set out_b_x [right_column [lindex $column_x 3] $cascode_half]
+set out_a_x [right_column [lindex $column_x 1] $cascode_half_length]
+set out_b_x [right_column [lindex $column_x 3] $cascode_half_length]
 set out_a_track [dict get $top_bus out_a]
 set out_b_track [dict get $top_bus out_b]
 
 pin vss    1 metal1 [expr {$ring_left + 200}] [lindex $vss_bus 0] \
     [expr {$ring_left + 400}] [lindex $vss_bus 1]
-pin en_off 2 metal1 [expr {$clamp_x - $clamp_half + 4}] 132 \
-    [expr {$clamp_x + $clamp_half - 4}] 278
+pin en_off 2 metal1 [expr {$clamp_x - $clamp_half_length + 4}] 132 \
+    [expr {$clamp_x + $clamp_half_length - 4}] 278
 pin diff   3 metal2 $strap_x 0 [expr {$strap_x + 52}] 1000
 pin out_a  4 metal1 $out_a_x [lindex $out_a_track 0] [expr {$out_a_x + 200}] [lindex $out_a_track 1]
 pin out_b  5 metal1 $out_b_x [lindex $out_b_track 0] [expr {$out_b_x + 200}] [lindex $out_b_track 1]

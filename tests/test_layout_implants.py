@@ -67,20 +67,36 @@ def test_no_urpm_over_high(cell):
 
 
 # ==== Hand-made cases ========================================================
-# The cases are written by cases/make_implant_cases.py.
+# The cases are written by cases/make_implant_cases.py into a temporary folder.
 
-def test_rpm_over_xhigh_fails():
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("implant_cases")
+    try:
+        import klayout.db  # noqa: F401
+        python = sys.executable
+    except ImportError:
+        python = os.environ.get("PYTHON_EXE")
+        if not python:
+            pytest.fail("no klayout module in this Python and PYTHON_EXE is not set")
+    completed = subprocess.run([python, str(CASES / "make_implant_cases.py"), str(folder)],
+                               capture_output=True, text=True, timeout=120)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    return folder
+
+
+def test_rpm_over_xhigh_fails(cases):
     with pytest.raises(AssertionError, match=r"RPM over res_xhigh_po bodies at \[\[0.9, 0.0, 1.25, 4.0\]\]"):
-        assert_no_rpm_over_xhigh(CASES / "implant_rpm_over_xhigh.gds")
+        assert_no_rpm_over_xhigh(cases / "implant_rpm_over_xhigh.gds")
 
 
-def test_urpm_over_high_fails():
+def test_urpm_over_high_fails(cases):
     with pytest.raises(AssertionError, match=r"URPM over res_high_po bodies at \[\[0.0, 0.0, 0.35, 4.0\]\]"):
-        assert_no_urpm_over_high(CASES / "implant_urpm_over_high.gds")
+        assert_no_urpm_over_high(cases / "implant_urpm_over_high.gds")
 
 
-def test_apart_passes():
-    gds = CASES / "implant_apart.gds"
+def test_apart_passes(cases):
+    gds = cases / "implant_apart.gds"
     result = check(gds)
     assert (result["high"], result["xhigh"]) == (1, 1)
     assert_no_rpm_over_xhigh(gds)

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # make_implant_cases.py    Hand-made GDS cases for the implant test
 # ----------------------------------------------------------------------------
-# Writes tests/cases/implant_*.gds, which are committed with this script.
-# Run with a Python that has the klayout module.
+# The implant test runs this script into its own temporary folder, so no GDS
+# is kept. Run with a Python that has the klayout module.
 
 import os
 import sys
@@ -34,7 +34,7 @@ def implant(cell, layout, layer, left, right):
     cell.shapes(layout.layer(*layer)).insert(shape)
 
 
-def write(name, layers, draw):
+def write(folder, name, layers, draw):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -44,7 +44,7 @@ def write(name, layers, draw):
     options.format = "GDS2"
     options.gds2_libname = "MAKE_IMPLANT_CASES"
     options.gds2_write_timestamps = False
-    path = os.path.join(HERE, f"{name}.gds")
+    path = os.path.join(folder, f"{name}.gds")
     layout.write(path, options)
     print(f"make_implant_cases.py: wrote {path}")
 
@@ -76,10 +76,12 @@ def apart(cell, layout, layers):
 
 
 def main():
+    if len(sys.argv) != 2 or not os.path.isdir(sys.argv[1]):
+        sys.exit("usage: make_implant_cases.py FOLDER")
     layers = kit_layers()
-    write("implant_rpm_over_xhigh", layers, rpm_over_xhigh)
-    write("implant_urpm_over_high", layers, urpm_over_high)
-    write("implant_apart", layers, apart)
+    write(sys.argv[1], "implant_rpm_over_xhigh", layers, rpm_over_xhigh)
+    write(sys.argv[1], "implant_urpm_over_high", layers, urpm_over_high)
+    write(sys.argv[1], "implant_apart", layers, apart)
 
 
 if __name__ == "__main__":

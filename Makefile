@@ -2,14 +2,17 @@
 # Makefile  Netlists, layouts, typical bench, tests and sign-off
 # ------------------------------------------------------------------
 
-CELLS    := enable_buffer ptat_high ptat_xhigh output_bank
-CONFIG   := signoff/squeezebias.toml
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
-PYTHON   ?= python3
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS  := ptat_high ptat_xhigh
+CELLS      := enable_buffer ptat_high ptat_xhigh output_bank
+DRAWN      := ptat_high ptat_xhigh output_bank
+CONFIG     := signoff/squeezebias.toml
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS    := $(DRAWN:%=build/layout/%.mag)
+PICTURES   := $(DRAWN:%=layout/%.png)
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout operating test clean
+.PHONY: all netlists layout pictures operating crossings mismatch-long test clean
 
 all: operating
 
@@ -24,26 +27,48 @@ build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
 netlists: $(NETLISTS)
 
 # ==== Layouts ======================================================
-# Each script writes its cell and the generated device cells into
-# build/layout, which the sign-off configurations name as mag_path.
+# Magic may end without an error status after a failed script, so the rule
+# also checks that the .mag was written.
 build/layout/%.mag: layout/%.tcl
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
-	test -s $@
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@ && test -s build/layout/$*.gds
 
-$(LAYOUTS:%=build/layout/%.mag): layout/core.tcl
+build/layout/ptat_high.mag build/layout/ptat_xhigh.mag: layout/core.tcl
 
-layout: $(LAYOUTS:%=build/layout/%.mag)
+layout: $(LAYOUTS)
+
+# The pictures are committed beside their script. PYTHON_EXE must have the
+# klayout module.
+layout/%.png: build/layout/%.mag layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/$*.gds $@
+
+pictures: $(PICTURES)
 
 # ==== Benches ======================================================
 operating: netlists
 	signoff sim $(CONFIG) operating --corner typical
 
+# ==== Records outside CI ===========================================
+crossings: netlists
+	$(PYTHON) benches/crossings.py
+
+# SAMPLES and TEMPCO_SAMPLES can be lowered for a trial run.
+SAMPLES        ?= 300
+TEMPCO_SAMPLES ?= 30
+WORKERS        ?= 6
+
+mismatch-long: netlists
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/mismatch_long.py --samples $(SAMPLES) \
+	    --tempco-samples $(TEMPCO_SAMPLES) --workers $(WORKERS)
+
 # ==== Tests and sign-off ===========================================
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $$(nproc)
-	for cell in $(LAYOUTS); do signoff run signoff/$$cell.toml || exit 1; done
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 clean:
 	rm -rf build

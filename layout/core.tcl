@@ -7,10 +7,12 @@
 
 # ==== Primitives ===================================================
 
+# Magic internal units of 5 nm for box values, um for moves
+proc iu {value} { return [expr {int(round($value * 200))}] }
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [iu $x0] [iu $y0] [iu $x1] [iu $y1]
     paint $layer
 }
 
@@ -44,7 +46,7 @@ proc via3 {x y} {
 }
 
 proc port_label {name layer x y index} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    box values [iu [expr {$x - 0.1}]] [iu [expr {$y - 0.1}]] [iu [expr {$x + 0.1}]] [iu [expr {$y + 0.1}]]
     label $name c $layer
     port make $index
 }
@@ -58,7 +60,7 @@ proc place {name device x y args} {
     foreach {key value} $args {
         if {$key eq "turn"} { set turn $value } else { dict set params $key $value }
     }
-    box [um $x] [um $y] [um $x] [um $y]
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
     select cell $name
     if {$turn} { rotate 90 }
@@ -258,14 +260,14 @@ proc tap_ring {kind x0 y0 x1 y1} {
     dict set params viagt $cover
     set xc [expr {($x0 + $x1) / 2.0}]
     set yc [expr {($y0 + $y1) / 2.0}]
-    box [um $xc] [um $yc] [um $xc] [um $yc]
+    box values [iu $xc] [iu $yc] [iu $xc] [iu $yc]
     sky130::guard_ring [expr {$x1 - $x0}] [expr {$y1 - $y0}] $params
 }
 
 # p-tap strip joined to a ring side, for latch-up distance (LU.2)
 proc tap_strip {x y0 y1} {
     set yc [expr {($y0 + $y1) / 2.0}]
-    box [um $x] [um $yc] [um $x] [um $yc]
+    box values [iu $x] [iu $yc] [iu $x] [iu $yc]
     sky130::draw_contact 0 [expr {$y1 - $y0}] 0 0.08 0.17 psd psc li vert
 }
 

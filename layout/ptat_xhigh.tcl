@@ -6,6 +6,7 @@ source layout/core.tcl
 cd build/layout
 file delete -force ptat_xhigh.mag
 load ptat_xhigh
+units internal
 snap internal
 
 # ==== Floor plan ===================================================
@@ -36,7 +37,7 @@ set n_bottom  130
 
 # start-up row, its first two buses pg and ng
 set y_bus     121
-set x_vdd     100
+set x_vdd     152
 
 # ==== Resistor =====================================================
 
@@ -126,17 +127,22 @@ via2 $x_pg [expr {$y_lower + 4.0}]
 # its own when that changes.
 
 set y_vdd [expr {$y_bus - 2}]
-set y_vss [expr {$y_vdd - 4}]
+set y_vss [expr {$y_vdd - 5}]
 set startup_buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
     nsb [expr {$y_bus + 2}] ps [expr {$y_bus + 3}] \
-    en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}]]
+    en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}] \
+    pu1 [expr {$y_bus + 6}] kn [expr {$y_bus + 7}]]
 set spans [small_row 28.7 $y_vss $y_vdd {
-    {xcp   pfet_01v8     p 1 1 vdd pg  en_on}
-    {xset  pfet_01v8_lvt p 1 1 vdd nsb en_on}
-    {xkick nfet_01v8     n 1 1 ps  pg  nsb}
-    {xkon  nfet_01v8     n 1 1 vss ps  en_on}
-    {xsen  nfet_01v8_lvt n 1 4 vss nsb ng}
-    {xcn   nfet_01v8     n 1 1 vss ng  en_off}
+    {xcp   pfet_01v8     p 1    1  vdd pg  en_on}
+    {xset  pfet_01v8     p 1    1  vdd nsb en_on}
+    {xsu1  pfet_01v8     p 0.42 20 vdd pu1 ng}
+    {xsu2  pfet_01v8     p 0.42 20 pu1 nsb ng}
+    {xsd   nfet_01v8_lvt n 3    1  vss nsb ng}
+    {xkick nfet_01v8     n 0.5  20 ps  pg  nsb}
+    {xkon  nfet_01v8     n 1    1  vss ps  en_on}
+    {xkng  nfet_01v8     n 0.5  8  ng  kn  nsb}
+    {xknon nfet_01v8     n 1    1  vdd kn  en_on}
+    {xcn   nfet_01v8     n 1    1  vss ng  en_off}
 } $startup_buses]
 set x_row_end 0
 dict for {net span} $spans { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
@@ -148,15 +154,15 @@ via2 23 [dict get $startup_buses ng]
 hwire metal2 $x_ng 23 [dict get $startup_buses ng] 0.4
 via2 $x_ng [dict get $startup_buses ng]
 
-# ramp lift capacitor, top plate nsb, bottom plate vdd
-set x_cap 175
-set y_cap 124
-place xkc cap_mim_m3_1 $x_cap $y_cap w 20 l 20
+# ramp arming capacitor, top plate nsb, bottom plate vdd
+set x_cap [expr {$x_vdd + 8}]
+set y_cap [expr {$y_bus + 1}]
+place xkc cap_mim_m3_1 $x_cap $y_cap w 7 l 7
 set x_nsb [expr {[lindex [dict get $spans nsb] 1] + 0.7}]
 hwire metal3 [expr {$x_nsb - 0.7}] $x_nsb [dict get $startup_buses nsb] 0.4
 via3 $x_nsb [dict get $startup_buses nsb]
-hwire metal4 $x_nsb [expr {$x_cap - 5}] [dict get $startup_buses nsb] 0.6
-hwire metal3 $x_vdd [expr {$x_cap - 9}] [expr {$y_vdd + 0.9}] 0.6
+hwire metal4 $x_nsb [expr {$x_cap - 2}] [dict get $startup_buses nsb] 0.6
+hwire metal3 $x_vdd [expr {$x_cap - 3.5}] [expr {$y_vdd + 0.9}] 0.6
 
 # rails
 hwire metal1 28.15 $x_vdd $y_vdd 0.3
@@ -183,4 +189,5 @@ port_label snk    metal2 {*}$snk_label 5
 
 select top cell
 writeall force
+gds write ptat_xhigh
 quit -noprompt

@@ -27,7 +27,7 @@ The top cell `squeezebias` has the following ports.
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` on the schematic netlists (no layout is drawn yet). Each row holds at every corner that it names, and the worst value is given. The corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C).
+The figures below come from one `signoff run signoff/squeezebias.toml` on the schematic netlists (no layout is in that configuration yet). Each row holds at every corner that it names, and the worst value is given. The corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C).
 
 | Row | Limit | Worst, schematic | Where |
 |-----|-------|------------------|-------|
@@ -49,15 +49,54 @@ The figures below come from one `signoff run signoff/squeezebias.toml` on the sc
 
 In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads about 1,950 ppm/C at typical. Every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
+The project adds two corners of its own, fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), and the rows powerdown_current_fs, wakeup_overshoot and the four rearm rows. They are not yet in the table above. Their misses, and those of the older rows at the two new corners, were found with `signoff sim` one bench at a time and are listed in `signoff/pending`.
+
+### 2.1 Output bank layout
+
+The output bank is drawn by `layout/output_bank.tcl` and signed off on its own by `signoff run signoff/output_bank.toml`, on its extracted netlist at the same three corners. The diode and the two copies are split into two units each and interdigitated on a common centroid (A D B B D A) between dummies, with the cascode halves in a second row of the same order and a p+ tap ring around both rows.
+
+![output_bank layout](layout/output_bank.png)
+
+Its bench feeds 10 nA into `diff` after a stretch of power-down and loads each output with a 4 by 4 um pfet_01v8_lvt diode to vdd. The results of the layout are listed below.
+
+| Check or row | Limit | Result |
+|--------------|-------|--------|
+| DRC, KLayout deck and Magic full rules | no error | 0 errors |
+| LVS | match | match |
+| copy_error, each output | at most 1 % | 0.36 % extracted, 0.42 % schematic (fast_hot) |
+| Area | | 1,941 um² |
+
+### 2.2 Core layouts
+
+The two cores are drawn by `layout/ptat_high.tcl` and `layout/ptat_xhigh.tcl`, which share the placement procedures of `layout/core.tcl`, and each is signed off on its own by `signoff run signoff/ptat_high.toml` and `signoff run signoff/ptat_xhigh.toml` on its extracted netlist at the three locked corners. Each core pair is a common-centroid array in a ring of dummy units, with M1 at the centre of core A's 3 by 3 array and M1 and the copy of core B either side of the centre of its 2 by 5 array. The cascode halves repeat the pattern in a second array beside the first, both inside one p+ tap ring. The pfet mirror and, in core A, the copy are interdigitated in units of 8 (core A) or 6 (core B) fingers between dummy fingers, with the cascode halves in a second row of the same order inside an n-well tap ring. The eight resistor segments lie side by side between two dummy strips along the bottom of each cell, and the start-up and clamps sit in a row of their own between the pair array and the resistor.
+
+![ptat_high layout](layout/ptat_high.png)
+
+![ptat_xhigh layout](layout/ptat_xhigh.png)
+
+Each bench enables the core with an edge after a stretch of power-down and loads it with its next stage. Core A sources into the output bank's self-cascoded diode, and core B sinks from a 4 by 4 um pfet_01v8_lvt diode to vdd. The results of the layouts are listed below.
+
+| Check or row | Limit | ptat_high | ptat_xhigh |
+|--------------|-------|-----------|------------|
+| DRC, KLayout deck and Magic full rules | no error | 0 errors | 0 errors |
+| LVS | match | match | match |
+| source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 14.06 to 21.21 nA | 5.45 to 9.34 nA |
+| Area | | 46,301 um² | 13,854 um² |
+
+A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_open_unit.patch`).
+
 ## 3 Using the repository
 
-The project needs `signoff`, the project's sign-off tool, besides ngspice, xschem, Python 3 with numpy and pytest, and the sky130A kit under `$PDK_ROOT`. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the project's sign-off tool, besides ngspice, xschem, Magic, Python 3 with numpy and pytest (and matplotlib, which `make mismatch-long` installs if it is missing), a Python with the `klayout` module in `$PYTHON_EXE`, and the sky130A kit under `$PDK_ROOT`. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | Action |
 |---------|--------|
 | `make` | Netlists the schematics and runs the operating bench at typical |
-| `make layout` | Draws the leaf layouts in batch Magic into `build/layout/` |
-| `make test` | Runs pytest, the whole `signoff run` and the sign-off of each drawn leaf |
+| `make layout` | Draws the layouts in batch Magic into `build/layout/` |
+| `make pictures` | Writes the PNG picture of each drawn cell into `layout/` |
+| `make test` | Runs pytest and the whole `signoff run` of each configuration |
+| `make crossings` | Runs the short benches at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
+| `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
 
 `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
 
@@ -69,9 +108,9 @@ The folders of the repository are listed below.
 |--------|----------|
 | `xschem/` | Leaf schematics, generated by `xschem/draw.py` from the source netlists in `xschem/src/`, and the netlister |
 | `spice/` | The top cell `squeezebias` |
-| `benches/` | ngspice decks, the shared fixture and the `tempco` command bench |
+| `layout/` | Magic scripts of the drawn cells with the core placement in `layout/core.tcl`, the picture script and the pictures |
+| `benches/` | ngspice decks, the shared fixture, the `tempco` command bench, the crossing configuration and the scripts of the records outside CI |
 | `measure/` | Measurements on the bench waveforms |
-| `tests/` | pytest cases, their inputs in `cases/` and the planted fault in `faults/` |
-| `layout/` | Magic scripts that draw the leaf layouts, with the core placement shared in `layout/core.tcl` |
+| `tests/` | pytest cases, their inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
-| `doc/` | Design review table, and the design failure notes in `doc/failures/` |
+| `doc/` | Design review table, the crossing and mismatch records, and the design failure notes in `doc/failures/` |

@@ -6,6 +6,7 @@ source layout/core.tcl
 cd build/layout
 file delete -force ptat_high.mag
 load ptat_high
+catch {cellname delete "(UNNAMED)"}
 units internal
 snap internal
 

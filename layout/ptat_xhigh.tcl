@@ -6,6 +6,7 @@ source layout/core.tcl
 cd build/layout
 file delete -force ptat_xhigh.mag
 load ptat_xhigh
+catch {cellname delete "(UNNAMED)"}
 units internal
 snap internal
 

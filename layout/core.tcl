@@ -26,7 +26,8 @@ proc vwire {layer x y0 y1 width} {
     rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
 }
 
-# metals first, cut last: painting a metal over a via erases it
+# Metals go first and the cut last, because painting a metal over a
+# via erases the via.
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]

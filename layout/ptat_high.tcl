@@ -12,34 +12,36 @@ snap internal
 
 # ==== Floor plan ===================================================
 # Resistor array lying along the bottom, the trunk channel (m3) on the
-# left, the pfet mirror block above the nfet pair block, start-up and
-# clamps between the pair block and the resistor.
+# left, the nfet pair block with the start-up and clamps under it, the
+# pfet mirror block to its right.
 
 set x_vr      14
 set x_ng      17
 set x_pg      20
 set ring_left 26
 
-# pfet block
-set y_upper   200
-set y_lower   188.5
-set x_unit0   37
-set unit_step 12
-set x_dummy_l 29.5
-set x_dummy_r 212.5
-set p_right   216
-set p_bottom  181
-set p_top     207.5
-set x_x2      219
-set x_x1      221
-set x_xc      223
-
 # nfet block
 set n_bottom  130
 
+# pfet block
+set p_left    150
+set y_upper   149
+set y_lower   137.5
+set x_unit0   161
+set unit_step 12
+set x_dummy_l 153.5
+set x_dummy_r 336.5
+set p_right   340
+set p_bottom  130
+set p_top     156.5
+set x_x2      343
+set x_x1      345
+set x_xc      347
+
 # start-up row, its first two buses pg and ng
 set y_bus     121
-set x_vdd     145
+set x_cap     140
+set x_vdd     146
 
 # ==== Resistor =====================================================
 
@@ -69,11 +71,11 @@ foreach {group source drain} {0 x2 pg 1 x1 ng 2 xc src} {
 }
 mos_row pfet_01v8 p 10 1   $y_upper $upper_units $upper_buses
 mos_row pfet_01v8 p 10 0.5 $y_lower $lower_units $lower_buses
-tap_ring n $ring_left $p_bottom $p_right $p_top
+tap_ring n $p_left $p_bottom $p_right $p_top
 
 set x_last [expr {$x_unit0 + 14 * $unit_step}]
-hwire metal2 $ring_left [expr {$x_last + 5.5}] [expr {$y_upper - 3.75}] 0.5
-via1 $ring_left [expr {$y_upper - 3.75}]
+hwire metal2 $p_left [expr {$x_last + 5.5}] [expr {$y_upper - 3.75}] 0.5
+via1 $p_left [expr {$y_upper - 3.75}]
 foreach {net x_end} [list x2 $x_x2 x1 $x_x1 xc $x_xc] {
     set y_top [expr {$y_upper + [dict get $upper_buses $net]}]
     set y_bot [expr {$y_lower + [dict get $lower_buses $net]}]
@@ -83,8 +85,9 @@ foreach {net x_end} [list x2 $x_x2 x1 $x_x1 xc $x_xc] {
     via2 $x_end $y_top
     via2 $x_end $y_bot
 }
-foreach {net x_start} [list pg $x_pg ng $x_ng src [expr {$ring_left - 2}]] {
-    hwire metal2 $x_start [expr {$x_last + 3.5}] [expr {$y_lower + [dict get $lower_buses $net]}] 0.5
+foreach {net x_start x_stop} [list pg [expr {$p_left - 2}] [expr {$x_last + 3.5}] \
+        ng [expr {$p_left - 4}] [expr {$x_last + 3.5}] src [expr {$x_unit0 - 5.5}] [expr {$p_right + 1.5}]] {
+    hwire metal2 $x_start $x_stop [expr {$y_lower + [dict get $lower_buses $net]}] 0.5
 }
 
 # gate band, pg
@@ -99,8 +102,8 @@ foreach index {0 4 9 13} {
 }
 
 # dummies to the ring
-hwire metal1 $ring_left [expr {$x_dummy_l - 0.53}] $y_upper 0.4
-hwire metal1 $ring_left [expr {$x_dummy_l - 0.28}] $y_lower 0.4
+hwire metal1 $p_left [expr {$x_dummy_l - 0.53}] $y_upper 0.4
+hwire metal1 $p_left [expr {$x_dummy_l - 0.28}] $y_lower 0.4
 hwire metal1 [expr {$x_dummy_r + 0.53}] $p_right $y_upper 0.4
 hwire metal1 [expr {$x_dummy_r + 0.28}] $p_right $y_lower 0.4
 
@@ -112,16 +115,24 @@ lassign [core_pair $ring_left $n_bottom {{K K K} {K M K} {K K K}} 8 8 \
     [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg]] n_right n_top
 
 # ==== Trunks =======================================================
+# The pfet block reaches the trunks in m3 over the pair block.
 
 hwire metal2 $x_rtop $x_vr $y_rtop 0.4
 via2 $x_vr $y_rtop
 vwire metal3 $x_vr $y_rtop $n_top 0.6
 
-vwire metal3 $x_ng [expr {$y_bus + 1}] [expr {$y_lower + 2.4}] 0.6
-via2 $x_ng [expr {$y_lower + 2.4}]
+set y_pg [expr {$y_lower + 4.0}]
+via2 [expr {$p_left - 2}] $y_pg
+hwire metal3 $x_pg [expr {$p_left - 2}] $y_pg 0.4
+vwire metal3 $x_pg $y_bus $n_top 0.6
 
-vwire metal3 $x_pg $y_bus [expr {$y_lower + 4.0}] 0.6
-via2 $x_pg [expr {$y_lower + 4.0}]
+set y_ng [expr {$y_lower + 2.4}]
+via2 [expr {$p_left - 4}] $y_ng
+hwire metal3 23 [expr {$p_left - 4}] $y_ng 0.4
+via2 23 $y_ng
+hwire metal2 $x_ng 23 $y_ng 0.4
+via2 $x_ng $y_ng
+vwire metal3 $x_ng [expr {$y_bus + 1}] $n_top 0.6
 
 # ==== Start-up and clamps ==========================================
 # This group follows the start-up of the schematic and is redrawn on
@@ -156,24 +167,22 @@ hwire metal2 $x_ng 23 [dict get $startup_buses ng] 0.4
 via2 $x_ng [dict get $startup_buses ng]
 
 # ramp arming capacitor, top plate nsb, bottom plate vdd
-set x_cap [expr {$x_vdd + 8}]
 set y_cap [expr {$y_bus + 1}]
 place xkc cap_mim_m3_1 $x_cap $y_cap w 7 l 7
 set x_nsb [expr {[lindex [dict get $spans nsb] 1] + 0.7}]
 hwire metal3 [expr {$x_nsb - 0.7}] $x_nsb [dict get $startup_buses nsb] 0.4
 via3 $x_nsb [dict get $startup_buses nsb]
 hwire metal4 $x_nsb [expr {$x_cap - 2}] [dict get $startup_buses nsb] 0.6
-hwire metal3 $x_vdd [expr {$x_cap - 3.5}] [expr {$y_vdd + 0.9}] 0.6
+hwire metal3 [expr {$x_cap + 3.5}] $x_vdd [expr {$y_vdd + 0.9}] 0.6
 
 # rails
-hwire metal1 28.15 $x_vdd $y_vdd 0.3
+hwire metal1 28.15 $p_left $y_vdd 0.3
+vwire metal1 $p_left $y_vdd [expr {$p_bottom + 0.1}] 0.3
 hwire metal1 [expr {$ring_left - 0.15}] $x_row_end $y_vss 0.3
 vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3
 via1 $x_vdd $y_vdd
 vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
 via2 $x_vdd [expr {$y_vdd + 0.9}]
-vwire metal3 $x_vdd [expr {$y_vdd + 0.9}] [expr {$y_upper - 3.75}] 0.4
-via2 $x_vdd [expr {$y_upper - 3.75}]
 
 # enable pins
 set x_en_on  [lindex [dict get $spans en_on] 0]
@@ -182,11 +191,11 @@ hwire metal3 [lindex [dict get $spans en_off] 1] $x_en_off [dict get $startup_bu
 
 # ==== Ports ========================================================
 
-port_label vdd    metal1 $ring_left 205 1
+port_label vdd    metal1 $p_left 154 1
 port_label vss    metal1 $ring_left 150 2
 port_label en_on  metal3 $x_en_on [dict get $startup_buses en_on] 3
 port_label en_off metal3 [expr {$x_en_off - 0.2}] [dict get $startup_buses en_off] 4
-port_label src    metal2 [expr {$ring_left - 1.5}] [expr {$y_lower + 0.8}] 5
+port_label src    metal2 [expr {$p_right + 1.2}] [expr {$y_lower + 0.8}] 5
 
 select top cell
 writeall force

@@ -81,7 +81,7 @@ Each bench enables the core with an edge after a stretch of power-down and loads
 | DRC, KLayout deck and Magic full rules | no error | 0 errors | 0 errors |
 | LVS | match | match | match |
 | source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 14.06 to 21.21 nA | 5.45 to 9.34 nA |
-| Area | | 46,301 um² | 13,854 um² |
+| Area | | 33,511 um² | 13,854 um² |
 
 A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_open_unit.patch`).
 

@@ -45,8 +45,8 @@ xr8   r7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 8 of 8
 * start-up, armed while ng is low, released by M1's own current
 * The pull-up and the sense share the gate ng, so the kick re-arms from a
 * static path whenever the core dies.
-xsu1  pu1 ng  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two in series, 6 nA at most at fs, 1.2 V, 70 C
-xsu2  nsb ng  pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; pull-up 2 of 2
+xsu1  pu1 ng  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; two in series, w = 0.42 um fails the ss model check
+xsu2  nsb ng  pu1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; pull-up 2 of 2
 xset  nsb en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; presets nsb in power-down, standard Vt for low leakage
 xsd   nsb ng  vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three times M1's W/L, ten times the pull-up at the operating point
 xkick pg  nsb ps  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; pulls pg down with a few hundred nA, its gate load slows the release

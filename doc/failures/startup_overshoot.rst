@@ -1,0 +1,15 @@
+======================================
+Start-up overshoot and leaky release
+======================================
+
+The first start-up pulled each core's ``pg`` to vss through a kick of several microamps. Its gate ``nsb`` was preset by a pfet_01v8_lvt and carried a 20 x 20 um MIM capacitor, so the release took tens of microseconds. The outputs peaked at 156 (typical) and 591 (fast_hot) times their settled value. At fs, 1.2 V and 70 C the lvt preset outran the sense, the kick never released and each output carried 31 nA.
+
+The second revision arms ``nsb`` through two long pfet_01v8 in series whose gates sit on ``ng``, so the arming current falls as the core starts and returns by itself when the core dies. An lvt sense of three times M1's W/L on ``ng`` releases it. The kick on ``pg`` is a long nfet_01v8 (0.5 / 20 um) of a few hundred nA, and a long follower (0.5 / 8 um) lifts ``ng`` with it, so M1 and M2 conduct while ``pg`` falls and the negative coupling from ``pg`` into ``ng`` is overcome. The preset and the enable buffer use pfet_01v8.
+
+Three faults were met on the way, each in ``signoff sim`` runs of the wakeup and ramp benches on the schematic.
+
+- A kick without the ``ng`` follower pulled ``pg`` down while ``ng`` went 30 mV below vss through the gate-drain overlap of the M1-branch pfets. At slow_cold the transient then stopped with "timestep too small" in the res_xhigh_po body.
+- An nfet_01v8 of w = 0.42, l = 20 um failed the operating point at slow_cold (gmin stepping ended in an overflow in the res_xhigh_po body), while w = 0.5 um and every other size tried converged. The kick and follower use w = 0.5 um.
+- A kick with a short gate (0.5 / 1 um over a long series switch) left ``nsb`` light, so the sense released it before ``pg`` reached conduction. Core A then stayed near 2 mV of resistor voltage at sf_cold. The long-gate kick keeps about 90 fF on ``nsb``, which holds the kick on until the pfets conduct.
+
+On a 1 ms supply ramp with ``en`` tied high the preset never acts, and the two-pfet pull-up arms ``nsb`` too slowly at sf_cold (ramp settling 610 us). A 7 x 7 um MIM from ``nsb`` to vdd arms it during the ramp and brings the ramp settling to 160 us. A 10 x 10 um MIM raised the wake-up peak to 4.8 times at slow_cold, and 5 x 5 um left core A dead after the ramp at sf_cold.

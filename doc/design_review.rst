@@ -65,3 +65,60 @@ The second review found one case, which holds for the plan.
 +----+--------------------------------+------------------------------------------------+-----------------------------------------------+-----------------------------------------------+
 
 The weight_drift figure is the change of the ratio of the two resistor voltages over the line bench's step from 0.9 to 1.2 V. The resistors do not move in that step, so the ratio follows I_A / I_B. The drift of the weight between corners shows in the tempco row at each corner and has no row of its own.
+
+3 Findings of the second review
+===============================
+
+The first cut was run at the skewed corners and its wake-up waveforms were read, and the revised plan was reviewed again. Each finding is listed in the following table with the fix in the circuit and the row or run that covers it. Figures are from ``signoff sim`` runs on the schematic netlists.
+
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| #  | Finding                      | Severit | Failing case                           | Fix                                        | Covered by                                 |
+|    |                              | y       |                                        |                                            |                                            |
++====+==============================+=========+========================================+============================================+============================================+
+| 12 | pfet_01v8_lvt leakage breaks | serious | At fs, 1.2 V, 70 C the lvt preset      | Preset, enable buffer, clamps and kick use | Every row at fs_hot; powerdown_current_fs  |
+|    | the start-up release and     |         | outran the sense, the kick stayed on   | standard-threshold devices. The kick is    | (0.19 nA, schematic). The release margin   |
+|    | power-down at fs and 70 C    |         | and each output carried 31 nA. The lvt | armed by a pull-up gated by ng and         | rows read 4.4 and 4.6 at fs_hot against 10 |
+|    |                              |         | pull-up of the enable buffer gave 9.0  | released by an lvt sense on ng.            | and stay pending.                          |
+|    |                              |         | nA of power-down current.              |                                            |                                            |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 13 | Wake-up overshoot of 150 to  | serious | The unbounded kick gave output peaks   | Kick and ng lift are long-channel devices  | wakeup_overshoot at every corner (at most  |
+|    | 700 times                    |         | of 156 (typical) and 591 (fast_hot)    | of a few hundred nA behind en_on switches, | 2.6 on the schematic).                     |
+|    |                              |         | times the settled value.               | released by the core's own M1 current.     |                                            |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 14 | A bounded kick cannot meet   | serious | A kick held near 28 nA needs about 120 | The kick on pg is bounded near 0.3 uA at   | wakeup_time and wakeup_overshoot at        |
+|    | the 3x rule and 200 us       |         | us to move the 3.4 pC on core A's pg   | slow_cold and moves about 2.8 pC in about  | slow_cold and sf_cold (wake-up 100 and 102 |
+|    | together                     |         | and ng at slow_cold.                   | 10 us. The ng lift starts M1 and M2 with   | us, schematic).                            |
+|    |                              |         |                                        | it, and the release waits on the ng sense, |                                            |
+|    |                              |         |                                        | whose gate load holds the kick until the   |                                            |
+|    |                              |         |                                        | pfets conduct. The replica cut of the plan |                                            |
+|    |                              |         |                                        | was not built.                             |                                            |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 15 | sf_cold is a harder pfet     | minor   | The core diode needs 31 to 36 mV more  | sf_cold is a project corner.               | Every row at sf_cold.                      |
+|    | corner than slow_cold        |         | V_SG at sf than at ss.                 |                                            |                                            |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 16 | Circuit faults stop reaching | serious | A patch of the schematic source alone  | The ungated start-up fault patches the     | The faults check of squeezebias.toml on    |
+|    | the simulation once a leaf   |         | never reaches the extracted netlist.   | schematic source and the layout script of  | the extracted leaves.                      |
+|    | is drawn                     |         |                                        | ptat_high, and its build remakes both.     |                                            |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 17 | The re-arm rule cannot fail  | serious | No bench lowered en after start-up or  | The rearm bench pulses en low for 20 us,   | The four rearm rows at every corner. After |
+|    |                              |         | dipped the supply.                     | then dips the supply to 0.4 V for 50 us    | the dip the cores restart too late at      |
+|    |                              |         |                                        | with en high.                              | slow_cold and sf_cold, and those rows stay |
+|    |                              |         |                                        |                                            | pending.                                   |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 18 | Interleaved resistor strips  | minor   | At a pitch under about 1.06 um each    | Each resistor array holds one type. The    | tests/test_layout_implants.py on every     |
+|    | merge their implants         |         | RPM or URPM implant bridges over the   | two arrays are never interleaved.          | drawn cell and on generated cases.         |
+|    |                              |         | other type's bodies.                   |                                            |                                            |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 19 | An output copy with one      | minor   | The kit's W is the total width, so nf  | The model fault draws a second finger of   | Not yet covered, the model and its fault   |
+|    | finger more can be an empty  |         | = 2 on a 6 um copy leaves it at 6 um.  | the same width (W = 12 um, nf = 2).        | are not built.                             |
+|    | fault                        |         |                                        |                                            |                                            |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 20 | The stretch mismatch figure  | minor   | A sigma from 50 samples is uncertain   | A 300-sample run outside CI.               | make mismatch-long, recorded in the        |
+|    | rests on 50 samples          |         | by about 10%.                          |                                            | mismatch record.                           |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+| 21 | The temperature coefficient  | minor   | The tempco rows judge the nominal      | The tempco bench over 30 mismatch samples  | make mismatch-long, recorded in the        |
+|    | under mismatch is unknown    |         | corner only, while 1% of weight costs  | at typical and slow_cold.                  | mismatch record.                           |
+|    |                              |         | 17 to 20 ppm/C.                        |                                            |                                            |
++----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
+
+The start-up's design failures, with the three attempts on the release margin, are kept among the design failure notes.

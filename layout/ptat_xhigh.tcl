@@ -136,8 +136,8 @@ set startup_buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
 set spans [small_row 28.7 $y_vss $y_vdd {
     {xcp   pfet_01v8     p 1    1  vdd pg  en_on}
     {xset  pfet_01v8     p 1    1  vdd nsb en_on}
-    {xsu1  pfet_01v8     p 0.42 20 vdd pu1 ng}
-    {xsu2  pfet_01v8     p 0.42 20 pu1 nsb ng}
+    {xsu1  pfet_01v8     p 0.5  20 vdd pu1 ng}
+    {xsu2  pfet_01v8     p 0.5  20 pu1 nsb ng}
     {xsd   nfet_01v8_lvt n 3    1  vss nsb ng}
     {xkick nfet_01v8     n 0.5  20 ps  pg  nsb}
     {xkon  nfet_01v8     n 1    1  vss ps  en_on}

@@ -65,10 +65,14 @@ mismatch-long: netlists
 	    --tempco-samples $(TEMPCO_SAMPLES) --workers $(WORKERS)
 
 # ==== Tests and sign-off ===========================================
+# Every configuration is run, and the target fails afterwards if any did.
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG) -j $$(nproc)
-	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	status=0; \
+	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	    signoff run $$config -j $$(nproc) || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

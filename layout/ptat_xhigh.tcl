@@ -135,7 +135,7 @@ set startup_buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
     pu1 [expr {$y_bus + 6}] kn [expr {$y_bus + 7}]]
 set spans [small_row 28.7 $y_vss $y_vdd {
     {xcp   pfet_01v8     p 1    1  vdd pg  en_on}
-    {xset  pfet_01v8     p 1    1  vdd nsb en_on}
+    {xset  pfet_01v8     p 2    1  vdd nsb en_on}
     {xsu1  pfet_01v8     p 0.5  20 vdd pu1 ng}
     {xsu2  pfet_01v8     p 0.5  20 pu1 nsb ng}
     {xsd   nfet_01v8_lvt n 3    1  vss nsb ng}
@@ -158,7 +158,7 @@ via2 $x_ng [dict get $startup_buses ng]
 # ramp arming capacitor, top plate nsb, bottom plate vdd
 set x_cap [expr {$x_vdd + 8}]
 set y_cap [expr {$y_bus + 1}]
-place xkc cap_mim_m3_1 $x_cap $y_cap w 7 l 7
+place xkc cap_mim_m3_1 $x_cap $y_cap w 10 l 10
 set x_nsb [expr {[lindex [dict get $spans nsb] 1] + 0.7}]
 hwire metal3 [expr {$x_nsb - 0.7}] $x_nsb [dict get $startup_buses nsb] 0.4
 via3 $x_nsb [dict get $startup_buses nsb]

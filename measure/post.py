@@ -34,7 +34,8 @@ IDD_FLOOR = -1e-12
 LINE_RISE  = 0.1
 LINE_START = 0.001
 RAMP_END   = 0.99
-SUPPLY_OK  = 0.99
+SUPPLY_OK     = 0.99
+SUPPLY_STEADY = 0.999
 
 
 # ==== Helpers ===============================================================
@@ -173,8 +174,17 @@ def rearm(wave):
                           after=t_pulse)
     t_back = crossing_time(t, vdd, SUPPLY_OK * vdd_final, after=t_dip)
 
+    # The outputs follow the supply edge within nanoseconds, so the pulse is
+    # judged up to the last sample before the supply starts to fall.
+    steady = np.flatnonzero((t > t_pulse) & (t < t_dip)
+                            & (vdd >= SUPPLY_STEADY * vdd_final))
+    if steady.size == 0:
+        raise ValueError("the supply never settles between the enable pulse "
+                         "and the dip")
+    t_dip_start = float(t[steady[-1]])
+
     figures = {}
-    for name, event, stop in (("pulse", t_pulse, t_dip),
+    for name, event, stop in (("pulse", t_pulse, t_dip_start),
                               ("dip",   t_back,  t[-1])):
         started_flag, t_settle = rearm_event(t, wave, event, stop, window)
         figures[f"started_{name}"] = started_flag

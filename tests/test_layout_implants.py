@@ -16,7 +16,9 @@ import pytest
 ROOT    = Path(__file__).resolve().parent.parent
 HELPER  = ROOT / "tests" / "implants.py"
 CASES   = ROOT / "tests" / "cases"
-DRAWN   = sorted(path.stem for path in (ROOT / "layout").glob("*.tcl"))
+# A drawn cell has its own configuration beside its script.
+DRAWN   = sorted(path.stem for path in (ROOT / "layout").glob("*.tcl")
+                 if (ROOT / "signoff" / f"{path.stem}.toml").is_file())
 
 sys.path.insert(0, str(HELPER.parent))
 import implants  # noqa: E402

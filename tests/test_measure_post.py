@@ -172,7 +172,8 @@ REARM_SLOWER = {"started_pulse": 1, "t_settle_pulse": approx(419 - 330.5),
                 "started_dip": 1, "t_settle_dip": approx(809 - 681 - 0.59 / 0.6)}
 
 
-@pytest.mark.parametrize("name", ["rearm_a_slower.txt", "rearm_b_slower.txt"])
+@pytest.mark.parametrize("name", ["rearm_a_slower.txt", "rearm_b_slower.txt",
+                                  "rearm_dip_edge.txt"])
 def test_rearm_takes_slower_output(run_post, name):
     result = run_post("rearm", case(name))
     assert result.code == 0, result.stderr
@@ -280,7 +281,7 @@ def test_generated_cases_are_current(tmp_path):
     spec.loader.exec_module(make_cases)
     make_cases.main(str(tmp_path))
     names = sorted(os.listdir(tmp_path))
-    assert len(names) == 28
+    assert len(names) == 29
     match, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, names,
                                                shallow=False)
     assert mismatch == [] and errors == []

@@ -203,6 +203,28 @@ def rearm_cases(folder):
         t, iout_a=events(10e-9, 371e-6, 732e-6),
         iout_b=events(11e-9, 421e-6, 812e-6), **cores))
 
+    # Both outputs drop 10% in the first nanoseconds of the supply edge, before
+    # the supply crosses 99%, which must not count as a late exit of the pulse.
+    edge = np.union1d(t, [630.002e-6, 630.004e-6, 630.006e-6])
+    dip_edge = np.interp(edge, [0, 630e-6, 631e-6, 681e-6, 682e-6], [1.0, 1.0, 0.4, 0.4, 1.0])
+    en_edge = np.minimum(dip_edge, np.interp(
+        edge, [0, 10e-6, 11e-6, 310e-6, 311e-6, 330e-6, 331e-6],
+        [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0]))
+
+    def edge_events(final, pulse_stop, dip_stop):
+        return np.interp(
+            edge, [0, 11e-6, 100e-6, 310e-6, 311e-6, 331e-6, pulse_stop,
+                   630.002e-6, 630.004e-6, 631e-6, 682e-6, dip_stop],
+            [0, 0, final, final, 0, 0, final, final, 0.9 * final, 0, 0, final])
+
+    core_edge = np.interp(
+        edge, [0, 11e-6, 100e-6, 310e-6, 311e-6, 331e-6, 341e-6, 630e-6, 631e-6, 682e-6, 692e-6],
+        [0, 0, 57e-3, 57e-3, 0, 0, 57e-3, 57e-3, 0, 0, 57e-3])
+    write(folder, "rearm_dip_edge.txt", steady(
+        edge, iout_a=edge_events(11e-9, 421e-6, 812e-6),
+        iout_b=edge_events(10e-9, 371e-6, 732e-6),
+        vdd=dip_edge, en=en_edge, vr_high=core_edge, vr_xhigh=core_edge))
+
     # A core that dies at one event and starts again at the other
     write(folder, "rearm_dead_after_pulse.txt", steady(
         t, iout_a=events(10e-9, 371e-6, 732e-6, pulse_final=14.8e-9),

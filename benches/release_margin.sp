@@ -21,7 +21,7 @@ vpa   pa     0 0
 xpa1  pa1    xdut.xa.ng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0
 xpa2  pa     xdut.xa.ng pa1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0
 vra   ra     0 0
-xra   ra     vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra   ra     vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsb   sb     0 {vdd/2}
 xsb   sb     xdut.xb.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 vpb   pb     0 0

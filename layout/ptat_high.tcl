@@ -40,7 +40,7 @@ set x_xc      347
 
 # start-up row, its first two buses pg and ng
 set y_bus     121
-set x_cap     140
+set x_cap     155
 set x_vdd     146
 
 # ==== Resistor =====================================================
@@ -145,8 +145,11 @@ set startup_buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
     en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}] \
     pu1 [expr {$y_bus + 6}] kn [expr {$y_bus + 7}]]
 set spans [small_row 28.7 $y_vss $y_vdd {
-    {xcp   pfet_01v8     p 1    1  vdd pg  en_on}
-    {xset  pfet_01v8     p 2    1  vdd nsb en_on}
+    {xcp1  pfet_01v8     p 3    1  vdd pg  en_on}
+    {xcp2  pfet_01v8     p 3    1  vdd pg  en_on}
+    {xcp3  pfet_01v8     p 3    1  vdd pg  en_on}
+    {xset1 pfet_01v8     p 2    1  vdd nsb en_on}
+    {xset2 pfet_01v8     p 2    1  vdd nsb en_on}
     {xsu1  pfet_01v8     p 0.5  20 vdd pu1 ng}
     {xsu2  pfet_01v8     p 0.5  20 pu1 nsb ng}
     {xsd   nfet_01v8_lvt n 3    1  vss nsb ng}

@@ -47,7 +47,7 @@ xr8   r7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=145 mult=1 ; segment 8 of 8
 * static path whenever the core dies.
 xsu1  pu1 ng  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; two in series, w = 0.42 um fails the ss model check
 xsu2  nsb ng  pu1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; pull-up 2 of 2
-xset  nsb en_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; presets nsb within a 20 us enable pulse at sf, 0 C, standard Vt for low leakage
+xset  nsb en_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; presets nsb within a 20 us enable pulse at sf, 0 C, standard Vt for low leakage
 xsd   nsb ng  vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three times M1's W/L, ten times the pull-up at the operating point
 xkick pg  nsb ps  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; pulls pg down with a few hundred nA, its gate load slows the release
 xkon  ps  en_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series switch, open in power-down
@@ -56,7 +56,7 @@ xknon vdd en_on kn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2
 xkc   nsb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 ; arms nsb during a supply ramp with en tied high, 8.5 um is too small once extracted
 
 * power-down clamps
-xcp   pg en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet gates to vdd
+xcp   pg en_on vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; pfet gates to vdd, resets pg within a 20 us enable pulse at sf, 0 C
 xcn   ng en_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt gates to vss
 
 * copy of I_B out of the difference node

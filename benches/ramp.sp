@@ -15,6 +15,10 @@ ven   en_src  0 pwl(0 0 1m {vdd})
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* With every node near zero at the start of the ramp the default gmin of
+* 1 pS stalls the first steps at slow_cold on the extracted core, so it is
+* lowered here to 1 fS, which leaks at most 1 fA a node.
+option gmin=1e-15
 tran 1u 1.6m
 let iout_a = i(vmeas_a)
 let iout_b = i(vmeas_b)

@@ -12,4 +12,6 @@ Three faults were met on the way, each in ``signoff sim`` runs of the wakeup and
 - An nfet_01v8 of w = 0.42, l = 20 um failed the operating point at slow_cold (gmin stepping ended in an overflow in the res_xhigh_po body), while w = 0.5 um and every other size tried converged. The kick and follower use w = 0.5 um.
 - A kick with a short gate (0.5 / 1 um over a long series switch) left ``nsb`` light, so the sense released it before ``pg`` reached conduction. Core A then stayed near 2 mV of resistor voltage at sf_cold. The long-gate kick keeps about 90 fF on ``nsb``, which holds the kick on until the pfets conduct.
 
-On a 1 ms supply ramp with ``en`` tied high the preset never acts, and the two-pfet pull-up arms ``nsb`` too slowly at sf_cold (ramp settling 610 us). A 7 x 7 um MIM from ``nsb`` to vdd arms it during the ramp and brings the ramp settling to 160 us. A 10 x 10 um MIM raised the wake-up peak to 4.8 times at slow_cold, and 5 x 5 um left core A dead after the ramp at sf_cold.
+On a 1 ms supply ramp with ``en`` tied high the preset never acts, and the two-pfet pull-up arms ``nsb`` too slowly at sf_cold (ramp settling 610 us on the schematic). A MIM from ``nsb`` to vdd arms it during the ramp. On the schematic 7 x 7 um brought the ramp settling to 160 us, while 5 x 5 um left core A dead after the ramp at sf_cold. Once the core was extracted, 7 x 7 um again left the ramp unsettled at slow_cold, 8.5 x 8.5 um gave 250 us (slow_cold) and 329 us (sf_cold), and 10 x 10 um gave 95 and 64 us. The larger MIM delays the release, so the wake-up peak at slow_cold rose from 3.0 to 3.45 times its settled value. The ramp row is the specification's and the overshoot row the project's, so the MIM is 10 x 10 um and wakeup_overshoot stays on the pending list.
+
+A 20 us enable pulse at sf_cold left ``pg`` at 0.29 V and ``nsb`` at 0.46 V on the extracted core, because the 1 x 1 um clamp and preset could not move their nodes in that time. The restart then took 300 us. The ``pg`` clamp was widened to 9 / 1 um and the preset to 4 / 1 um, each drawn as parallel units, and the restart at sf_cold now settles in 102 us.

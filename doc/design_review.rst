@@ -43,8 +43,9 @@ The findings of the first review are listed in the following table.
 | 9  | Temperature sweeps from        | minor    | Sixteen started transients a corner.      | Points run as parallel one-thread ngspice    | CPU time in each bench's log; the run time in  |
 |    | power-down multiply run time   |          |                                           | runs and every bench logs its CPU time.      | the ``.ci/run`` log                            |
 +----+--------------------------------+----------+-------------------------------------------+----------------------------------------------+------------------------------------------------+
-| 10 | pfet_01v8 is too weak for the  | minor    | A small pfet_01v8 inverter misses the     | Enable buffer, clamps and start-ups use      | wakeup_time at slow_cold                       |
-|    | enable path                    |          | 2 us budget at slow and 0 C.              | pfet_01v8_lvt pull-ups.                      |                                                |
+| 10 | pfet_01v8 is too weak for the  | minor    | A small pfet_01v8 inverter misses the     | The first cut used pfet_01v8_lvt pull-ups,   | wakeup_time at slow_cold and sf_cold           |
+|    | enable path                    |          | 2 us budget at slow and 0 C.              | which leak at fs (finding 12). The enable    |                                                |
+|    |                                |          |                                           | buffer now uses pfet_01v8 of W/L 4.          |                                                |
 +----+--------------------------------+----------+-------------------------------------------+----------------------------------------------+------------------------------------------------+
 
 The model fault of finding 5, an output copy drawn with one finger more, is planned but not planted, because the model and its bench are not built.
@@ -58,9 +59,9 @@ The second review found one case, which holds for the plan.
 | #  | Case                           | Check run here                                 | Fix                                           | Covered by                                    |
 +====+================================+================================================+===============================================+===============================================+
 | 11 | A 1 % weight error costs 23 to | ``signoff sim ... tempco --corner typical``    | The transistor-caused drift of I_A / I_B over | Project row weight_drift on the line bench,   |
-|    | 30 ppm/C, not the planned 10   | with core B's resistor 1 % longer and 1 %      | the supply range is budgeted at 1.5 %. Core   | at most 1.5 % at every corner (worst 0.11 %,  |
-|    |                                | shorter on the schematic moved tc_ppm from     | B's mirror and pair are self-cascoded, so the | slow_cold); tempco at every corner            |
-|    |                                | 174.7 to 194.6 and 158.0 ppm/C, so about 17 to | plain mirror's 4.6 %/V does not arise.        |                                               |
+|    | 30 ppm/C, not the planned 10   | with core B's resistor 1 % longer and 1 %      | the supply range is budgeted at 1.5 %. Core   | at most 1.5 % at every corner (worst 0.04 %,  |
+|    |                                | shorter on the schematic moved tc_ppm from     | B's mirror and pair are self-cascoded, so the | typical, extracted core); tempco at every     |
+|    |                                | 174.7 to 194.6 and 158.0 ppm/C, so about 17 to | plain mirror's 4.6 %/V does not arise.        | corner                                        |
 |    |                                | 20 ppm/C per 1 % at typical.                   |                                               |                                               |
 +----+--------------------------------+------------------------------------------------+-----------------------------------------------+-----------------------------------------------+
 
@@ -69,29 +70,29 @@ The weight_drift figure is the change of the ratio of the two resistor voltages 
 3 Findings of the second review
 ===============================
 
-The first cut was run at the skewed corners and its wake-up waveforms were read, and the revised plan was reviewed again. Each finding is listed in the following table with the fix in the circuit and the row or run that covers it. Figures are from ``signoff sim`` runs on the schematic netlists.
+The first cut was run at the skewed corners and its wake-up waveforms were read, and the revised plan was reviewed again. Each finding is listed in the following table with the fix in the circuit and the row or run that covers it. Figures are from ``signoff run signoff/squeezebias.toml`` with the three core leaves extracted.
 
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 | #  | Finding                      | Severit | Failing case                           | Fix                                        | Covered by                                 |
 |    |                              | y       |                                        |                                            |                                            |
 +====+==============================+=========+========================================+============================================+============================================+
-| 12 | pfet_01v8_lvt leakage breaks | serious | At fs, 1.2 V, 70 C the lvt preset      | Preset, enable buffer, clamps and kick use | Every row at fs_hot; powerdown_current_fs  |
-|    | the start-up release and     |         | outran the sense, the kick stayed on   | standard-threshold devices. The kick is    | (0.19 nA, schematic). The release margin   |
-|    | power-down at fs and 70 C    |         | and each output carried 31 nA. The lvt | armed by a pull-up gated by ng and         | rows read 4.4 and 4.6 at fs_hot against 10 |
-|    |                              |         | pull-up of the enable buffer gave 9.0  | released by an lvt sense on ng.            | and stay pending.                          |
+| 12 | pfet_01v8_lvt leakage breaks | serious | At fs, 1.2 V, 70 C the lvt preset      | Preset, enable buffer, clamps and kick use | Every row at fs_hot (outputs 12.7 nA);     |
+|    | the start-up release and     |         | outran the sense, the kick stayed on   | standard-threshold devices. The kick is    | powerdown_current_fs (0.33 nA). The        |
+|    | power-down at fs and 70 C    |         | and each output carried 31 nA. The lvt | armed by a pull-up gated by ng and         | release margin rows read 4.3 and 4.6 at    |
+|    |                              |         | pull-up of the enable buffer gave 9.0  | released by an lvt sense on ng.            | fs_hot against 10 and stay pending.        |
 |    |                              |         | nA of power-down current.              |                                            |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
-| 13 | Wake-up overshoot of 150 to  | serious | The unbounded kick gave output peaks   | Kick and ng lift are long-channel devices  | wakeup_overshoot at every corner (at most  |
-|    | 700 times                    |         | of 156 (typical) and 591 (fast_hot)    | of a few hundred nA behind en_on switches, | 2.6 on the schematic).                     |
-|    |                              |         | times the settled value.               | released by the core's own M1 current.     |                                            |
+| 13 | Wake-up overshoot of 150 to  | serious | The unbounded kick gave output peaks   | Kick and ng lift are long-channel devices  | wakeup_overshoot at every corner: at most  |
+|    | 700 times                    |         | of 156 (typical) and 591 (fast_hot)    | of a few hundred nA behind en_on switches, | 2.7, but 3.48 at slow_cold, which stays    |
+|    |                              |         | times the settled value.               | released by the core's own M1 current.     | pending because the ramp row needs the     |
+|    |                              |         |                                        |                                            | larger MIM on nsb.                         |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
-| 14 | A bounded kick cannot meet   | serious | A kick held near 28 nA needs about 120 | The kick on pg is bounded near 0.3 uA at   | wakeup_time and wakeup_overshoot at        |
-|    | the 3x rule and 200 us       |         | us to move the 3.4 pC on core A's pg   | slow_cold and moves about 2.8 pC in about  | slow_cold and sf_cold (wake-up 100 and 102 |
-|    | together                     |         | and ng at slow_cold.                   | 10 us. The ng lift starts M1 and M2 with   | us, schematic).                            |
-|    |                              |         |                                        | it, and the release waits on the ng sense, |                                            |
-|    |                              |         |                                        | whose gate load holds the kick until the   |                                            |
-|    |                              |         |                                        | pfets conduct. The replica cut of the plan |                                            |
-|    |                              |         |                                        | was not built.                             |                                            |
+| 14 | A bounded kick cannot meet   | serious | A kick held near 28 nA needs about 120 | The kick on pg is bounded near 0.27 uA at  | wakeup_time and wakeup_overshoot at        |
+|    | the 3x rule and 200 us       |         | us to move the 3.4 pC on core A's pg   | slow_cold and the ng lift starts M1 and M2 | slow_cold and sf_cold (wake-up 113 and 118 |
+|    | together                     |         | and ng at slow_cold.                   | with it. The release waits on the ng       | us). The budget below.                     |
+|    |                              |         |                                        | sense, whose gate load holds the kick      |                                            |
+|    |                              |         |                                        | until the pfets conduct. The replica cut   |                                            |
+|    |                              |         |                                        | of the plan was not built.                 |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 | 15 | sf_cold is a harder pfet     | minor   | The core diode needs 31 to 36 mV more  | sf_cold is a project corner.               | Every row at sf_cold.                      |
 |    | corner than slow_cold        |         | V_SG at sf than at ss.                 |                                            |                                            |
@@ -100,10 +101,11 @@ The first cut was run at the skewed corners and its wake-up waveforms were read,
 |    | the simulation once a leaf   |         | never reaches the extracted netlist.   | schematic source and the layout script of  | the extracted leaves.                      |
 |    | is drawn                     |         |                                        | ptat_high, and its build remakes both.     |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
-| 17 | The re-arm rule cannot fail  | serious | No bench lowered en after start-up or  | The rearm bench pulses en low for 20 us,   | The four rearm rows at every corner. After |
-|    |                              |         | dipped the supply.                     | then dips the supply to 0.4 V for 50 us    | the dip the cores restart too late at      |
-|    |                              |         |                                        | with en high.                              | slow_cold and sf_cold, and those rows stay |
-|    |                              |         |                                        |                                            | pending.                                   |
+| 17 | The re-arm rule cannot fail  | serious | No bench lowered en after start-up or  | The rearm bench pulses en low for 20 us,   | The four rearm rows at every corner. The   |
+|    |                              |         | dipped the supply.                     | then dips the supply to 0.4 V for 50 us    | pulse rows are met (at most 106 us). After |
+|    |                              |         |                                        | with en high. The pg clamp and the preset  | the dip the cores restart in 300 us at     |
+|    |                              |         |                                        | were widened so that a 20 us pulse resets  | slow_cold and not within 300 us at         |
+|    |                              |         |                                        | the core.                                  | sf_cold, and those rows stay pending.      |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 | 18 | Interleaved resistor strips  | minor   | At a pitch under about 1.06 um each    | Each resistor array holds one type. The    | tests/test_layout_implants.py on every     |
 |    | merge their implants         |         | RPM or URPM implant bridges over the   | two arrays are never interleaved.          | drawn cell and on generated cases.         |
@@ -121,4 +123,20 @@ The first cut was run at the skewed corners and its wake-up waveforms were read,
 |    |                              |         | 17 to 20 ppm/C.                        |                                            |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 
-The start-up's design failures, with the three attempts on the release margin, are kept among the design failure notes.
+The wake-up of the built start-up at slow_cold, 0.9 V and 0 C is budgeted from Q = C dV in the following table. The kick is an nfet_01v8 of 0.5 / 20 um at a gate drive of 0.9 V, which carries about 0.27 uA there, and core A's pg carries about 4.2 pF of gate and 1.7 pF of extracted wiring at most.
+
++----------------------------------------------+--------------------------------------+---------+
+| Step                                         | Charge and current                   | Time    |
++==============================================+======================================+=========+
+| Enable buffer and clamp release              | about 20 fF at 0.1 uA                | 1 us    |
++----------------------------------------------+--------------------------------------+---------+
+| Kick pulls pg to conduction                  | 5.9 pF x 0.6 V = 3.5 pC at 0.27 uA   | 13 us   |
++----------------------------------------------+--------------------------------------+---------+
+| ng lift to the release level                 | 1.8 pF x 0.3 V = 0.5 pC at about 1 uA| 1 us    |
++----------------------------------------------+--------------------------------------+---------+
+| Growth to the operating point and 2% settling| measured remainder                   | 99 us   |
++----------------------------------------------+--------------------------------------+---------+
+| Total, measured on the extracted core        |                                      | 114 us  |
++----------------------------------------------+--------------------------------------+---------+
+
+The start-up's design failures, with the three attempts on the release margin and on the re-arm after a supply dip, are kept among the design failure notes.

@@ -27,29 +27,32 @@ The top cell `squeezebias` has the following ports.
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` on the schematic netlists (no layout is in that configuration yet). Each row holds at every corner that it names, and the worst value is given. The corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C).
+The figures below come from one `signoff run signoff/squeezebias.toml` with ptat_high, ptat_xhigh and output_bank simulated from their extracted layouts (capacitance only) and enable_buffer from its schematic, which is not drawn yet. Because one leaf is still a schematic, the sign-off report marks every figure as a schematic figure. Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five.
 
-| Row | Limit | Worst, schematic | Where |
-|-----|-------|------------------|-------|
-| function_typical | 9 to 11 nA | 9.93 nA | typical |
-| output_current | 6 to 15 nA | 8.63 to 12.0 nA | slow_cold 0 C 0.9 V, fast_hot |
-| tempco (card coefficient) | at most 400 ppm/C | 266 ppm/C | slow_cold |
-| tempco_stretch | at most 200 ppm/C | 266 ppm/C, missed | slow_cold |
-| line_sensitivity | at most 10 %/V | 6.6 %/V | slow_cold |
+| Row | Limit | Worst, extracted core | Where |
+|-----|-------|-----------------------|-------|
+| function_typical | 9 to 11 nA | 9.92 nA | typical |
+| output_current | 6 to 15 nA | 8.13 to 12.74 nA | sf_cold 0 C 0.9 V, fs_hot |
+| tempco (card coefficient) | at most 400 ppm/C | 272 ppm/C | slow_cold |
+| tempco_stretch | at most 200 ppm/C | 272 ppm/C, missed | slow_cold |
+| line_sensitivity | at most 10 %/V | 7.4 %/V | sf_cold |
 | supply_current | at most 400 nA | 84 nA | typical |
-| powerdown_current | at most 5 nA | 2.75 nA | fast_hot |
-| wakeup_time | at most 200 us | 88 us | slow_cold |
-| ramp_wakeup | at most 200 us | 22.5 us | slow_cold |
+| powerdown_current | at most 5 nA | 0.50 nA | fast_hot |
+| wakeup_time | at most 200 us | 118 us | sf_cold |
+| ramp_wakeup | at most 200 us | 90 us | slow_cold |
 | startup_high, startup_xhigh | started | started | every corner |
 | mismatch_startup | every sample starts | 50 of 50 | slow_cold |
-| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.049, 0.047 | slow_cold, 50 samples |
+| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.049, 0.048 | slow_cold, 50 samples |
 | model_agreement | at most 3 % | not measured, the model is not built | |
-| output_current_card (project) | 6 to 15 nA | 8.99 to 11.09 nA | slow_cold, fast_hot |
-| weight_drift (project) | at most 1.5 % | 0.11 % | slow_cold |
+| output_current_card (project) | 6 to 15 nA | 8.49 to 11.79 nA | sf_cold, fs_hot |
+| weight_drift (project) | at most 1.5 % | 0.04 % | typical |
+| powerdown_current_fs (project) | at most 5 nA | 0.33 nA | fs_hot |
+| wakeup_overshoot (project) | at most 3 | 3.48, missed | slow_cold |
+| rearm_pulse_started, _settle (project) | started, at most 200 us | started, 106 us | fast_hot |
+| rearm_dip_started, _settle (project) | started, at most 200 us | 300 us at slow_cold, not started within 300 us at sf_cold, missed | slow_cold, sf_cold |
+| release_margin_high, _xhigh (project) | at least 10 | 4.3, 4.6, missed | fs_hot |
 
-In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads about 1,950 ppm/C at typical. Every row that is not met, and every part not built yet, is listed in `signoff/pending`.
-
-The project adds two corners of its own, fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), and the rows powerdown_current_fs, wakeup_overshoot and the four rearm rows. They are not yet in the table above. Their misses, and those of the older rows at the two new corners, were found with `signoff sim` one bench at a time and are listed in `signoff/pending`.
+The ramp figure comes from a separate `signoff sim` run of the ramp bench at the five corners after its gmin was lowered, because the whole run above stopped at the first steps of the ramp at slow_cold. In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads about 2,000 ppm/C. Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason.
 
 ### 2.1 Output bank layout
 
@@ -81,7 +84,7 @@ Each bench enables the core with an edge after a stretch of power-down and loads
 | DRC, KLayout deck and Magic full rules | no error | 0 errors | 0 errors |
 | LVS | match | match | match |
 | source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 14.06 to 21.21 nA | 5.45 to 9.34 nA |
-| Area | | 33,511 um² | 13,854 um² |
+| Area | | 33,511 um² | 13,981 um² |
 
 A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_open_unit.patch`).
 

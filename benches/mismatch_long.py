@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -159,6 +160,16 @@ def draw_histogram(currents):
 
 # ==== Document ===============================================================
 
+def netlists():
+    with open(ROOT / CONFIG, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    drawn = sorted(cell["name"] for cell in cells if cell.get("layout"))
+    if not drawn:
+        return "the schematic netlists"
+    return (f"{', '.join(drawn)} extracted from their layouts (capacitance only) and the "
+            "other leaves from their schematics")
+
+
 def number(value, digits=4):
     return "none" if value is None else f"{value:.{digits}g}"
 
@@ -216,7 +227,7 @@ def write_document(mismatch, tempco, commands, pictured, timing):
         "current and both outputs lie within 6 to 15 nA.",
         "",
         *short,
-        f"Every figure in this document comes from the schematic netlists at {state}, simulated by "
+        f"Every figure in this document comes from {netlists()}, at {state}, simulated by "
         "``signoff sim``. Each sample's deck, log and figures are kept under "
         "``build/mismatch_long/mismatch/spec/mismatch/slow_cold_sample_N``.",
         "",

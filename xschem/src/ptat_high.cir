@@ -48,7 +48,7 @@ xr8   r7 vss vss sky130_fd_pr__res_high_po_0p35 l=437 mult=1 ; segment 8 of 8
 xsu1  pu1 ng  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; two in series, w = 0.42 um fails the ss model check
 xsu2  nsb ng  pu1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; pull-up 2 of 2
 xset  nsb en_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; presets nsb within a 20 us enable pulse at sf, 0 C, standard Vt for low leakage
-xsd   nsb ng  vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three times M1's W/L, ten times the pull-up at the operating point
+xsd   nsb ng  vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three times M1's W/L, a wider sense releases too early on a cold supply ramp
 xkick pg  nsb ps  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; pulls pg down with a few hundred nA, its gate load slows the release
 xkon  ps  en_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series switch, open in power-down
 xkng  kn  nsb ng  vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 ; lifts ng to the release level, so M1 and M2 start with pg

@@ -99,7 +99,7 @@ The project needs `signoff`, the project's sign-off tool, besides ngspice, xsche
 | `make pictures` | Writes the PNG picture of each drawn cell into `layout/` |
 | `make test` | Runs pytest and the whole `signoff run` of each configuration |
 | `make crossings` | Runs the short benches at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
-| `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
+| `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). The recorded run used `TEMPCO_SAMPLES=10`, because one tempco sample on the extracted core takes about 100 s. `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
 
 `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
 

@@ -12,7 +12,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout pictures operating crossings mismatch-long test clean
+.PHONY: all netlists layout pictures operating crossings mismatch-long datasheet test clean
 
 all: operating
 
@@ -63,6 +63,14 @@ mismatch-long: netlists
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) benches/mismatch_long.py --samples $(SAMPLES) \
 	    --tempco-samples $(TEMPCO_SAMPLES) --workers $(WORKERS)
+
+# ==== Datasheet ====================================================
+# The curves come from their own signoff sim runs in build/datasheet.
+JOBS ?= $(shell nproc)
+
+datasheet: netlists layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/datasheet.py --jobs $(JOBS)
 
 # ==== Tests and sign-off ===========================================
 # Every configuration is run, and the target fails afterwards if any did.

@@ -15,9 +15,9 @@ sys.path[:] = [entry for entry in sys.path
                if os.path.abspath(entry or ".") != HERE]
 sys.path.insert(0, os.path.dirname(HERE))
 
-from measure.settle import (FINAL_FRACTION, crossing_time,  # noqa: E402
-                            final_value, last_exit, ramp_settle_time,
-                            window_mean)
+from measure.settle import (BAND, FINAL_FRACTION,          # noqa: E402
+                            crossing_time, final_value, last_exit,
+                            ramp_settle_time, window_mean)
 from measure.started import core_started, started        # noqa: E402
 from measure.wave import read_wave                       # noqa: E402
 
@@ -193,6 +193,23 @@ def rearm(wave):
     return figures
 
 
+# The reference current is read where the forced voltage on out_a passes the
+# voltage that the next stage's diode sets on out_b.
+def compliance(wave):
+    t, vout, iout = wave["time"], wave["vout_a"], wave["iout_a"]
+    v_load = final_value(t, wave["vout_b"])
+    t_load = crossing_time(t, vout, v_load, rising=False)
+    i_load = float(np.interp(t_load, t, iout))
+    if i_load <= 0:
+        raise ValueError(f"out_a sinks {i_load:g} A at the load's voltage")
+
+    error = np.abs(np.asarray(iout) / i_load - 1)
+    t_knee = crossing_time(t, error, BAND, after=t_load)
+    v_knee = float(np.interp(t_knee, t, vout))
+    return {"iout_load": i_load * NANO, "vout_load": v_load,
+            "vout_knee": v_knee, "headroom": v_load - v_knee}
+
+
 def mismatch(wave):
     values = finals(wave, OUTPUTS + CORES)
     figures = {"started": int(all_started(values))}
@@ -209,6 +226,7 @@ BENCHES = {
     "wakeup":    (wakeup,    CORE_COLUMNS + ("vdd", "en", "idd")),
     "ramp":      (ramp,      CORE_COLUMNS + ("vdd",)),
     "rearm":     (rearm,     CORE_COLUMNS + ("vdd", "en")),
+    "compliance": (compliance, ("time", "vout_a", "iout_a", "vout_b")),
     "mismatch":  (mismatch,  CORE_COLUMNS),
 }
 

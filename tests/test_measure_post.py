@@ -272,6 +272,38 @@ def test_signoff_dir_without_wave_exits_2(run_post, tmp_path):
     assert result.code == 2
 
 
+# ==== Output compliance =====================================================
+
+@pytest.mark.parametrize("name, knee", [
+    ("compliance_flat.txt",   0.196),
+    ("compliance_sloped.txt", 0.25),
+])
+def test_compliance_knee(run_post, name, knee):
+    result = run_post("compliance", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {
+        "iout_load": approx(10), "vout_load": approx(0.45),
+        "vout_knee": approx(knee), "headroom": approx(0.45 - knee)}
+
+
+def test_compliance_load_outside_the_sweep_fails(run_post):
+    result = run_post("compliance", case("compliance_load_above_sweep.txt"))
+    assert result.code == 2
+    assert "crossing" in result.stderr
+
+
+def test_compliance_needs_the_load_voltage(run_post, tmp_path):
+    lines = open(case("compliance_flat.txt"), encoding="ascii").read().splitlines()
+    names = lines[1].split()
+    drop = names.index("vout_b")
+    kept = [lines[0]] + [" ".join(token for index, token in enumerate(line.split())
+                                  if index != drop) for line in lines[1:]]
+    (tmp_path / "wave.txt").write_text("\n".join(kept) + "\n")
+    result = run_post("compliance", str(tmp_path / "wave.txt"))
+    assert result.code == 2
+    assert "vout_b" in result.stderr
+
+
 # ==== Generated cases =======================================================
 
 def test_generated_cases_are_current(tmp_path):
@@ -281,7 +313,7 @@ def test_generated_cases_are_current(tmp_path):
     spec.loader.exec_module(make_cases)
     make_cases.main(str(tmp_path))
     names = sorted(os.listdir(tmp_path))
-    assert len(names) == 29
+    assert len(names) == 32
     match, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, names,
                                                shallow=False)
     assert mismatch == [] and errors == []

@@ -254,6 +254,23 @@ def mismatch_cases(folder):
         t, vdd=vdd, en=vdd, iout_a=14.8e-9, iout_b=9e-9, vr_xhigh=0.1e-3))
 
 
+# ==== Output compliance =====================================================
+# out_a is forced from 1.0 V down to 0 V between 0.6 and 2.6 ms, and the
+# next stage's diode holds out_b at 0.45 V.
+
+def compliance_cases(folder):
+    t = np.linspace(0, 2.6e-3, 1301)
+    vout = ramp_to(t, 0.0, 0.6e-3, 2.6e-3, initial=1.0)
+
+    write(folder, "compliance_flat.txt", steady(
+        t, vout_a=vout, iout_a=10e-9 * np.minimum(1.0, vout / 0.2)))
+    write(folder, "compliance_sloped.txt", steady(
+        t, vout_a=vout, iout_a=10e-9 * np.where(
+            vout > 0.2, 1 + 0.1 * (vout - 0.45), (1 - 0.025) * vout / 0.2)))
+    write(folder, "compliance_load_above_sweep.txt", steady(
+        t, vout_a=vout, vout_b=1.1))
+
+
 def main(folder=HERE):
     operating_cases(folder)
     line_cases(folder)
@@ -261,6 +278,7 @@ def main(folder=HERE):
     wakeup_cases(folder)
     ramp_cases(folder)
     rearm_cases(folder)
+    compliance_cases(folder)
     mismatch_cases(folder)
 
 

@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# datasheet.py    Curves of the datasheet from one named run
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.wave import read_wave  # noqa: E402
+
+import matplotlib                   # noqa: E402
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt     # noqa: E402
+
+CONFIG   = "signoff/squeezebias.toml"
+CORNERS  = ["typical", "slow_cold", "fast_hot", "fs_hot", "sf_cold"]
+SUPPLIES = [0.9, 1.0, 1.1, 1.2]
+BENCHES  = ["tempco", "compliance", "wakeup", "ramp", "rearm"]
+COLORS   = {"typical": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red",
+            "fs_hot": "tab:orange", "sf_cold": "tab:cyan"}
+NANO     = 1e9
+MICRO    = 1e6
+
+RUN_FOLDER    = ROOT / "build" / "datasheet"
+FIGURE_FOLDER = ROOT / "doc" / "figures"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ==== Runs ==================================================================
+
+def simulate(out, benches, jobs, extra=()):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CORNERS),
+               "--out", str(out), "-j", str(jobs), *extra]
+    print(" ".join(command), flush=True)
+    # Exit status 1 means only that a row was missed, and the misses are the
+    # pending list's. Every curve still needs its wave file below.
+    result = subprocess.run(command, cwd=ROOT)
+    if result.returncode not in (0, 1):
+        raise DatasheetError(f"signoff sim exited with {result.returncode}")
+
+
+def bench_folder(run, bench, corner):
+    folder = run / "spec" / bench / corner
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} is missing")
+    return folder
+
+
+def printed_value(log, name):
+    matches = re.findall(r"^\s*%s\s*=\s*([-+0-9.eE]+)\s*$" % name,
+                         log.read_text(errors="replace"), re.M)
+    if not matches:
+        raise DatasheetError(f"{log}: no value of {name}")
+    return float(matches[-1])
+
+
+# ==== Curves ================================================================
+
+def temperature_curves(run):
+    curves = {}
+    for corner in CORNERS:
+        folder = bench_folder(run, "tempco", corner)
+        for variant in ("card", "stock"):
+            points = sorted(folder.glob(f"{variant}_*C"))
+            if not points:
+                raise DatasheetError(f"{folder}: no {variant} points")
+            temperatures = [printed_value(point / "run.log", "temp_sim") for point in points]
+            currents = [printed_value(point / "run.log", "iout_a") * NANO for point in points]
+            curves[corner, variant] = (np.array(temperatures), np.array(currents))
+    return curves
+
+
+def supply_curves(run):
+    curves = {}
+    for corner in CORNERS:
+        supplies, currents = [], []
+        for vdd in SUPPLIES:
+            folder = bench_folder(run, "operating", f"{corner}_vdd_{vdd:g}")
+            wave = read_wave(folder / "wave.txt", require=("time", "iout_a"))
+            tail = wave["time"] >= 0.95 * wave["time"][-1]
+            supplies.append(vdd)
+            currents.append(float(np.mean(wave["iout_a"][tail])) * NANO)
+        curves[corner] = (np.array(supplies), np.array(currents))
+    return curves
+
+
+def plot_temperature(curves, path):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for corner in CORNERS:
+        for variant, style in (("card", "-"), ("stock", ":")):
+            temperature, current = curves[corner, variant]
+            label = corner if variant == "card" else None
+            axis.plot(temperature, current, style, color=COLORS[corner], marker=".",
+                      label=label)
+    axis.plot([], [], "k-", label="card coefficient")
+    axis.plot([], [], "k:", label="stock ngspice")
+    axis.set_xlabel("Temperature (C)")
+    axis.set_ylabel("out_a (nA)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, path)
+
+
+def plot_supply(curves, path):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        vdd, current = curves[corner]
+        axis.plot(vdd, current, "-", marker=".", color=COLORS[corner], label=corner)
+    axis.set_xlabel("vdd (V)")
+    axis.set_ylabel("out_a (nA)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    save(figure, path)
+
+
+def plot_compliance(run, path):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        folder = bench_folder(run, "compliance", corner)
+        wave = read_wave(folder / "wave.txt", require=("time", "vout_a", "iout_a"))
+        sweep = wave["time"] > 0.6e-3
+        axis.plot(wave["vout_a"][sweep], wave["iout_a"][sweep] * NANO,
+                  color=COLORS[corner], label=corner)
+        knee = printed_value(folder / "post.log", "vout_knee")
+        axis.axvline(knee, color=COLORS[corner], linestyle=":", linewidth=0.8)
+    axis.set_xlabel("Voltage on out_a (V)")
+    axis.set_ylabel("out_a (nA)")
+    axis.set_xlim(0, 1.2)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    save(figure, path)
+
+
+def plot_events(run, bench, path, columns):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True,
+                                         gridspec_kw={"height_ratios": [1, 2]})
+    for corner in CORNERS:
+        wave = read_wave(bench_folder(run, bench, corner) / "wave.txt",
+                         require=("time", "iout_a", "iout_b", *columns))
+        time = wave["time"] * MICRO
+        for column, style in zip(columns, ("-", "--")):
+            top.plot(time, wave[column], style, color=COLORS[corner], linewidth=0.8)
+        bottom.plot(time, wave["iout_a"] * NANO, color=COLORS[corner], label=corner)
+        bottom.plot(time, wave["iout_b"] * NANO, color=COLORS[corner], linestyle=":")
+    top.set_ylabel(" and ".join(columns) + " (V)")
+    bottom.set_ylabel("out_a, out_b (nA)")
+    bottom.set_xlabel("Time (us)")
+    bottom.set_ylim(0, 40)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    bottom.legend(fontsize=7, ncol=3)
+    save(figure, path)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    print(f"datasheet.py: wrote {path.relative_to(ROOT)}")
+
+
+# ==== Main ==================================================================
+
+def main():
+    parser = argparse.ArgumentParser(prog="datasheet.py")
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep the runs already finished in build/datasheet")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args()
+
+    benches_run = RUN_FOLDER / "benches"
+    supply_run = RUN_FOLDER / "supply"
+    try:
+        runs = [(benches_run, BENCHES, ()),
+                (supply_run, ["operating"],
+                 ("--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in SUPPLIES)))]
+        for folder, benches, extra in runs:
+            if not (args.reuse and (folder / "spec" / "values.csv").is_file()):
+                simulate(folder, benches, args.jobs, extra)
+
+        FIGURE_FOLDER.mkdir(parents=True, exist_ok=True)
+        plot_temperature(temperature_curves(benches_run), FIGURE_FOLDER / "iout_temperature.png")
+        plot_supply(supply_curves(supply_run), FIGURE_FOLDER / "iout_supply.png")
+        plot_compliance(benches_run, FIGURE_FOLDER / "iout_vout.png")
+        plot_events(benches_run, "wakeup", FIGURE_FOLDER / "wakeup.png", ("en",))
+        plot_events(benches_run, "ramp", FIGURE_FOLDER / "ramp.png", ("vdd",))
+        plot_events(benches_run, "rearm", FIGURE_FOLDER / "rearm.png", ("vdd", "en"))
+    except (DatasheetError, ValueError, OSError) as problem:
+        print(f"datasheet.py: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

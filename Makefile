@@ -17,10 +17,6 @@ PYTHON_EXE ?= python3
 all: operating
 
 # ==== Schematics and netlists ======================================
-# The schematics are generated from their source netlists and committed.
-xschem/%.sch: xschem/src/%.cir xschem/draw.py
-	$(PYTHON) xschem/draw.py $<
-
 build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
 	bash xschem/netlist.sh $*
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_schematics.py  Leaf cell schematics against their SPICE sources
+# test_schematics.py  Leaf cell schematics against the LVS netlists
 # ----------------------------------------------------------------------
 
 import math
@@ -8,18 +8,17 @@ import re
 import shlex
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = sorted((ROOT / "xschem" / "src").glob("*.cir"))
-CELLS = [path.stem for path in SOURCES]
+CASES = ROOT / "tests" / "cases"
+SCHEMATICS = sorted((ROOT / "xschem").glob("*.sch"))
+CELLS = [path.stem for path in SCHEMATICS]
+BUILD = ROOT / "build" / "xschem"
 
-MOS_FIELDS = ("w", "l", "nf", "ad", "as", "pd", "ps", "mult")
-RESISTOR_FIELDS = ("l", "mult")
-DEFAULTS = {"nf": "1", "mult": "1", "m": "1", "mf": "1"}
+JUNCTION_FIELDS = ("ad", "as", "pd", "ps")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
@@ -35,12 +34,11 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def read_subckt(text, strip_comments):
+def read_subckt(text):
     """Ports and devices of the single .subckt in a SPICE text."""
     joined = []
     for raw in text.splitlines():
-        line = raw.split(";", 1)[0] if strip_comments else raw
-        line = line.strip()
+        line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -63,8 +61,8 @@ def read_subckt(text, strip_comments):
         if keyword == ".ends":
             inside = False
             continue
-        if keyword.startswith(".") or not inside:
-            continue
+        assert not keyword.startswith("."), f"unexpected control line: {line}"
+        assert inside, f"device outside the .subckt: {line}"
 
         positional = [token for token in tokens if "=" not in token]
         parameters = {}
@@ -72,36 +70,73 @@ def read_subckt(text, strip_comments):
             if "=" in token:
                 key, value = token.split("=", 1)
                 parameters[key.lower()] = value
-        name = keyword
-        if name.startswith("x"):
+        assert keyword not in devices, f"duplicate device {keyword}"
+        if keyword.startswith("x"):
             device = {"nets": positional[1:-1], "model": positional[-1].lower()}
-            if "m" in parameters:
-                parameters.setdefault("mult", parameters["m"])
-                assert parameters["m"] == parameters["mult"], f"{name}: m and mult differ"
-        elif name.startswith("c"):
-            assert len(positional) == 4, f"{name}: expected c<name> a b value"
-            device = {"nets": positional[1:3], "model": None}
+        elif keyword[0] in "crl":
+            assert len(positional) == 4, f"expected {keyword} a b value: {line}"
+            device = {"nets": positional[1:3], "model": f"ideal {keyword[0]}"}
             parameters["value"] = positional[3]
         else:
             pytest.fail(f"unexpected device line: {line}")
-        assert name not in devices, f"duplicate device {name}"
         device["parameters"] = parameters
-        devices[name] = device
+        devices[keyword] = device
 
     assert ports is not None, "no .subckt line"
     assert not inside, "no .ends line"
     return ports, devices
 
 
-def compared_fields(device):
-    model = device["model"]
-    if model is None:
-        return ("value", "m")
-    if "res_" in model:
-        return RESISTOR_FIELDS
-    if "cap_mim" in model:
-        return ("w", "l", "mf")
-    return MOS_FIELDS
+def same_value(first, second):
+    try:
+        return math.isclose(spice_number(first), spice_number(second), rel_tol=1e-9)
+    except AssertionError:
+        return first == second
+
+
+def differences(expected, actual):
+    """Device by device differences between two netlists of one cell."""
+    expected_ports, expected_devices = expected
+    actual_ports, actual_devices = actual
+    found = []
+    if actual_ports != expected_ports:
+        found.append(f"ports {actual_ports} instead of {expected_ports}")
+    for name in sorted(set(expected_devices) - set(actual_devices)):
+        found.append(f"{name} missing")
+    for name in sorted(set(actual_devices) - set(expected_devices)):
+        found.append(f"{name} added")
+    for name in sorted(set(expected_devices) & set(actual_devices)):
+        want, have = expected_devices[name], actual_devices[name]
+        if have["model"] != want["model"]:
+            found.append(f"{name}: model {have['model']} instead of {want['model']}")
+        if have["nets"] != want["nets"]:
+            found.append(f"{name}: nets {have['nets']} instead of {want['nets']}")
+        for key in sorted(set(want["parameters"]) | set(have["parameters"])):
+            first, second = want["parameters"].get(key), have["parameters"].get(key)
+            if first is None or second is None or not same_value(first, second):
+                found.append(f"{name}: {key}={second} instead of {first}")
+    return found
+
+
+def junction_problems(devices):
+    """MOS devices without positive ad, as, pd and ps."""
+    problems = []
+    for name, device in sorted(devices.items()):
+        if "fet" not in device["model"]:
+            continue
+        for field in JUNCTION_FIELDS:
+            value = device["parameters"].get(field)
+            if value is None:
+                problems.append(f"{name}: no {field}")
+                continue
+            try:
+                number = spice_number(value)
+            except AssertionError:
+                problems.append(f"{name}: {field}={value} is not a number")
+                continue
+            if number <= 0:
+                problems.append(f"{name}: {field}={value}")
+    return problems
 
 
 # ----------------------------------------------------------------------
@@ -125,50 +160,47 @@ def netlists(tmp_path_factory):
 # Tests
 # ----------------------------------------------------------------------
 
-def test_sources_present():
-    assert SOURCES, "no xschem/src/*.cir files"
+def test_schematics_present():
+    assert CELLS, "no xschem/*.sch files"
+    for cell in CELLS:
+        assert (ROOT / "xschem" / f"{cell}.sym").is_file(), f"xschem/{cell}.sym missing"
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_schematic_up_to_date(cell, tmp_path):
-    run = subprocess.run([sys.executable, str(ROOT / "xschem" / "draw.py"),
-                          str(ROOT / "xschem" / "src" / f"{cell}.cir"), "-o", str(tmp_path)],
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stderr
-    for suffix in (".sch", ".sym"):
-        fresh = (tmp_path / f"{cell}{suffix}").read_text()
-        stored = ROOT / "xschem" / f"{cell}{suffix}"
-        assert stored.exists(), f"{stored} missing, run xschem/draw.py"
-        assert stored.read_text() == fresh, f"{stored} is stale, run xschem/draw.py"
+def test_lvs_netlist_matches_schematic(cell, netlists):
+    built = BUILD / f"{cell}.spice"
+    assert built.is_file(), f"{built} missing, run make netlists"
+    found = differences(read_subckt(built.read_text()), read_subckt(netlists[cell].read_text()))
+    assert not found, f"{built} is stale, run make -B netlists:\n" + "\n".join(found)
+
+
+def test_comparison_catches_a_moved_gate(netlists):
+    ports, devices = read_subckt(netlists["enable_buffer"].read_text())
+    moved = {name: {**device, "nets": list(device["nets"])} for name, device in devices.items()}
+    moved["xn2"]["nets"][1] = "en"
+    assert differences((ports, devices), (ports, moved)) == [
+        "xn2: nets ['en_on', 'en', 'vss', 'vss'] instead of ['en_on', 'en_off', 'vss', 'vss']"]
+    assert differences((ports, devices), (ports[::-1], devices))
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_netlist_matches_source(cell, netlists):
-    source_ports, source = read_subckt((ROOT / "xschem" / "src" / f"{cell}.cir").read_text(),
-                                       strip_comments=True)
-    ports, netlisted = read_subckt(netlists[cell].read_text(), strip_comments=False)
+def test_only_kit_devices(cell, netlists):
+    _, devices = read_subckt(netlists[cell].read_text())
+    ideal = sorted(name for name, device in devices.items()
+                   if not device["model"].startswith("sky130_fd_pr__"))
+    assert not ideal, f"LVS refuses ideal elements: {ideal}"
 
-    assert ports == source_ports
-    assert sorted(netlisted) == sorted(source)
 
-    # nets may be renamed, but consistently and one to one
-    renamed = {port: port for port in ports}
-    for name, device in source.items():
-        other = netlisted[name]
-        assert other["model"] == device["model"], name
-        assert len(other["nets"]) == len(device["nets"]), name
-        for net, other_net in zip(device["nets"], other["nets"]):
-            assert renamed.setdefault(net, other_net) == other_net, f"{name}: net {net}"
-    assert len(set(renamed.values())) == len(renamed), "two source nets merged"
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_mos_has_junctions(cell, netlists):
+    _, devices = read_subckt(netlists[cell].read_text())
+    assert any("fet" in device["model"] for device in devices.values()), f"{cell} has no MOS"
+    assert junction_problems(devices) == []
 
-    for name, device in source.items():
-        other = netlisted[name]
-        for field in compared_fields(device):
-            expected = device["parameters"].get(field, DEFAULTS.get(field))
-            assert expected is not None, f"{name}: {field} missing in the source"
-            assert field in other["parameters"], f"{name}: {field} missing in the netlist"
-            assert math.isclose(spice_number(other["parameters"][field]), spice_number(expected),
-                                rel_tol=1e-9), f"{name}: {field}"
+
+def test_junction_check_catches_missing_areas():
+    _, devices = read_subckt((CASES / "schematic_no_junctions.spice").read_text())
+    assert junction_problems(devices) == ["xn1: no ad", "xn1: no pd", "xp1: as=0"]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -178,9 +210,8 @@ def test_netlist_loads_in_ngspice(cell, netlists, tmp_path):
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert library.exists(), f"{library} missing"
 
-    ports, devices = read_subckt(netlists[cell].read_text(), strip_comments=False)
-    mos = {name: device for name, device in devices.items()
-           if device["model"] and "fet" in device["model"]}
+    ports, devices = read_subckt(netlists[cell].read_text())
+    mos = {name: device for name, device in devices.items() if "fet" in device["model"]}
     sources = [f"v{index} {port} 0 0" for index, port in enumerate(ports)]
     probes = [f"print @m.x1.{name}.m{device['model']}[w] @m.x1.{name}.m{device['model']}[l]"
               for name, device in mos.items()]

@@ -59,5 +59,11 @@ if grep -q 'IS MISSING' "$netlist"; then
 fi
 grep -Eq "^\.subckt $cell( |\$)" "$netlist" || fail "$netlist has no .subckt $cell line"
 grep -Eq '^\.ends' "$netlist" || fail "$netlist has no .ends line"
+# The vdd and gnd rail symbols are global labels unless the instance sets
+# global=false, and a .GLOBAL line would tie the rail across every cell.
+if grep -q '^\.GLOBAL' "$netlist"; then
+  grep '^\.GLOBAL' "$netlist" >&2
+  fail "$netlist has a .GLOBAL line, a rail symbol lacks global=false"
+fi
 
 echo "netlist.sh: wrote $netlist"

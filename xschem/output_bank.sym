@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------
+* output_bank.sym  Symbol of the difference diode and output sinks
+* ------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"

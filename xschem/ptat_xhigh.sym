@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------
+* ptat_xhigh.sym  Symbol of PTAT core B with copy
+* ------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"

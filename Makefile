@@ -2,17 +2,19 @@
 # Makefile  Netlists, layouts, typical bench, tests and sign-off
 # ------------------------------------------------------------------
 
-CELLS      := enable_buffer ptat_high ptat_xhigh output_bank
-DRAWN      := ptat_high ptat_xhigh output_bank
-CONFIG     := signoff/squeezebias.toml
-NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS    := $(DRAWN:%=build/layout/%.mag)
-PICTURES   := $(DRAWN:%=layout/%.png)
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON     ?= python3
-PYTHON_EXE ?= python3
+CELLS              := enable_buffer ptat_high ptat_xhigh output_bank
+DRAWN              := ptat_high ptat_xhigh output_bank
+CONFIG             := signoff/squeezebias.toml
+NETLISTS           := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS            := $(DRAWN:%=build/layout/%.mag)
+PICTURES           := $(DRAWN:%=layout/%.png)
+SCHEMATIC_PICTURES := $(CELLS:%=xschem/%.png)
+MAGICRC            := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON             ?= python3
+PYTHON_EXE         ?= python3
 
-.PHONY: all netlists layout pictures operating crossings mismatch-long test clean
+.PHONY: all netlists schematic-pictures picture-tools layout pictures operating \
+        crossings mismatch-long test clean
 
 all: operating
 
@@ -21,6 +23,18 @@ build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
 	bash xschem/netlist.sh $*
 
 netlists: $(NETLISTS)
+
+# The schematic pictures are committed beside the schematics. xschem writes
+# SVG without X, rsvg-convert turns it into PNG and pngquant cuts it to 32
+# colours. Both converters come from Debian and are installed when missing.
+picture-tools:
+	@command -v rsvg-convert >/dev/null && command -v pngquant >/dev/null || \
+	    { apt-get update -q && apt-get install -y -q librsvg2-bin pngquant; }
+
+xschem/%.png: xschem/%.sch xschem/picture.py xschem/xschemrc | picture-tools
+	$(PYTHON) xschem/picture.py $* $@
+
+schematic-pictures: $(SCHEMATIC_PICTURES)
 
 # ==== Layouts ======================================================
 # Magic may end without an error status after a failed script, so the rule

@@ -25,9 +25,21 @@ The top cell `squeezebias` has the following ports.
 | out_a | output    | Sinks 10 nA from the next stage's pfet diode |
 | out_b | output    | Sinks 10 nA from the next stage's pfet diode |
 
+### 1.1 Leaf schematics
+
+Each leaf is drawn in xschem as `xschem/CELL.sch`, with the devices grouped by function and the reason for each size written beside the device. `xschem/netlist.sh` netlists it into `build/xschem/CELL.spice`, which the benches simulate and LVS matches the layout against. The pictures below are written by `make schematic-pictures`.
+
+![enable_buffer schematic](xschem/enable_buffer.png)
+
+![output_bank schematic](xschem/output_bank.png)
+
+![ptat_high schematic](xschem/ptat_high.png)
+
+![ptat_xhigh schematic](xschem/ptat_xhigh.png)
+
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` with ptat_high, ptat_xhigh and output_bank simulated from their extracted layouts (capacitance only) and enable_buffer from its schematic, which is not drawn yet. Because one leaf is still a schematic, the sign-off report marks every figure as a schematic figure. Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five.
+The figures below come from one `signoff run signoff/squeezebias.toml` with ptat_high, ptat_xhigh and output_bank simulated from their extracted layouts (capacitance only) and enable_buffer from its schematic, which is not drawn yet. Because one leaf is still a schematic, the sign-off report marks every figure as a schematic figure. Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The run was made while the enable_buffer schematic still held two wire-load capacitors (20 fF on en_off, 10 fF on en_on), which it no longer holds because LVS of its layout refuses ideal elements. Without them the operating bench at typical, on the extracted cores, reads the same 9.92 nA and 84 nA (`signoff sim signoff/squeezebias.toml operating --corner typical`).
 
 | Row | Limit | Worst, extracted core | Where |
 |-----|-------|-----------------------|-------|
@@ -90,13 +102,14 @@ A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_op
 
 ## 3 Using the repository
 
-The project needs `signoff`, the project's sign-off tool, besides ngspice, xschem, Magic, Python 3 with numpy and pytest (and matplotlib, which `make mismatch-long` installs if it is missing), a Python with the `klayout` module in `$PYTHON_EXE`, and the sky130A kit under `$PDK_ROOT`. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the project's sign-off tool, besides ngspice, xschem, Magic, Python 3 with numpy and pytest (and matplotlib, which `make mismatch-long` installs if it is missing), a Python with the `klayout` module in `$PYTHON_EXE`, and the sky130A kit under `$PDK_ROOT`. `make schematic-pictures` also needs rsvg-convert and pngquant, which it installs from Debian if they are missing. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | Action |
 |---------|--------|
 | `make` | Netlists the schematics and runs the operating bench at typical |
 | `make layout` | Draws the layouts in batch Magic into `build/layout/` |
 | `make pictures` | Writes the PNG picture of each drawn cell into `layout/` |
+| `make schematic-pictures` | Writes the PNG picture of each leaf schematic into `xschem/` |
 | `make test` | Runs pytest and the whole `signoff run` of each configuration |
 | `make crossings` | Runs the short benches at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
 | `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). The recorded run used `TEMPCO_SAMPLES=10`, because one tempco sample on the extracted core takes about 100 s. `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
@@ -109,7 +122,7 @@ The folders of the repository are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| `xschem/` | Leaf schematics, generated by `xschem/draw.py` from the source netlists in `xschem/src/`, and the netlister |
+| `xschem/` | Leaf schematics and symbols, the netlister, and the picture script with its pictures |
 | `spice/` | The top cell `squeezebias` |
 | `layout/` | Magic scripts of the drawn cells with the core placement in `layout/core.tcl`, the picture script and the pictures |
 | `benches/` | ngspice decks, the shared fixture, the `tempco` command bench, the crossing configuration and the scripts of the records outside CI |

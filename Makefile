@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 CELLS      := enable_buffer ptat_high ptat_xhigh output_bank
-DRAWN      := ptat_high ptat_xhigh output_bank
+DRAWN      := enable_buffer ptat_high ptat_xhigh output_bank
 CONFIG     := signoff/squeezebias.toml
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS    := $(DRAWN:%=build/layout/%.mag)
@@ -35,7 +35,7 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@ && test -s build/layout/$*.gds
 
-build/layout/ptat_high.mag build/layout/ptat_xhigh.mag: layout/core.tcl
+build/layout/ptat_high.mag build/layout/ptat_xhigh.mag build/layout/enable_buffer.mag: layout/core.tcl
 
 layout: $(LAYOUTS)
 

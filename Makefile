@@ -5,9 +5,10 @@
 CELLS      := enable_buffer ptat_high ptat_xhigh output_bank
 DRAWN      := enable_buffer ptat_high ptat_xhigh output_bank
 CONFIG     := signoff/squeezebias.toml
+MACRO      := signoff/macro.toml
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS    := $(DRAWN:%=build/layout/%.mag)
-PICTURES   := $(DRAWN:%=layout/%.png)
+LAYOUTS    := $(DRAWN:%=build/layout/%.mag) build/layout/squeezebias.mag
+PICTURES   := $(DRAWN:%=layout/%.png) layout/squeezebias.png
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
@@ -24,7 +25,12 @@ xschem/%.sch: xschem/src/%.cir xschem/draw.py
 build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
 	bash xschem/netlist.sh $*
 
-netlists: $(NETLISTS)
+# The macro's LVS netlist holds the top cell and every leaf.
+build/spice/squeezebias.spice: spice/squeezebias.spice $(NETLISTS)
+	@mkdir -p build/spice
+	cat $^ > $@
+
+netlists: $(NETLISTS) build/spice/squeezebias.spice
 
 # ==== Layouts ======================================================
 # Magic may end without an error status after a failed script, so the rule
@@ -36,6 +42,12 @@ build/layout/%.mag: layout/%.tcl
 	test -s $@ && test -s build/layout/$*.gds
 
 build/layout/ptat_high.mag build/layout/ptat_xhigh.mag build/layout/enable_buffer.mag: layout/core.tcl
+
+# The macro places the leaves as they are on disk and writes its LEF.
+build/layout/squeezebias.mag: layout/squeezebias.tcl layout/core.tcl $(DRAWN:%=build/layout/%.mag)
+	rm -f $@ build/layout/squeezebias.gds build/layout/squeezebias.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@ && test -s build/layout/squeezebias.gds && test -s build/layout/squeezebias.lef
 
 layout: $(LAYOUTS)
 
@@ -69,7 +81,7 @@ mismatch-long: netlists
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml) $(MACRO); do \
 	    signoff run $$config -j $$(nproc) || status=1; \
 	done; \
 	exit $$status

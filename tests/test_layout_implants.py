@@ -16,9 +16,10 @@ import pytest
 ROOT    = Path(__file__).resolve().parent.parent
 HELPER  = ROOT / "tests" / "implants.py"
 CASES   = ROOT / "tests" / "cases"
-# A drawn cell has its own configuration beside its script.
+# A script that writes a GDS draws a cell, the leaves and the whole macro
+# alike. core.tcl only holds shared procedures.
 DRAWN   = sorted(path.stem for path in (ROOT / "layout").glob("*.tcl")
-                 if (ROOT / "signoff" / f"{path.stem}.toml").is_file())
+                 if "gds write" in path.read_text())
 
 sys.path.insert(0, str(HELPER.parent))
 import implants  # noqa: E402

@@ -1,0 +1,273 @@
+# ------------------------------------------------------------------
+# squeezebias.tcl  Layout of the whole macro from its leaves
+# ------------------------------------------------------------------
+
+source layout/core.tcl
+cd build/layout
+file delete -force squeezebias.mag squeezebias.lef
+load squeezebias
+catch {cellname delete "(UNNAMED)"}
+units internal
+snap internal
+
+# ==== Floor plan ===================================================
+# Core A on top, core B turned upside down below it, so the two
+# resistor arrays lie back to back, centred on one vertical line and
+# mirrored about the horizontal line between them. The enable
+# buffer sits left of core B, the output bank (also upside down) right
+# of it on the bottom edge. Wires between the leaves run in m4, which
+# the leaves use only over their MIM capacitors.
+
+# leaf origins; core B and the bank map local y to origin minus y. The
+# resistor arrays are centred at x = 222 in core A and 76 in core B.
+set a_x       6
+set a_y       -11.315
+set b_x       [expr {$a_x + 222 - 76}]
+set b_y       193.4
+set bank_x    368
+set bank_y    21
+set buffer_x  20
+set buffer_y  40
+
+# guard ring centre line
+set ring_x0   0
+set ring_y0   0
+set ring_x1   455
+set ring_y1   172
+
+# supply buses
+set x_vdd     3.0
+set y_vdd_low 2.5
+set y_vdd_top 169.5
+
+# m4 tracks
+set y_en_off  3.5
+set y_en_on   98
+set x_en_off  190
+set x_diff    [expr {$bank_x + 44.89}]
+
+proc at_a {x y} {
+    global a_x a_y
+    return [list [expr {$a_x + $x}] [expr {$a_y + $y}]]
+}
+
+proc at_b {x y} {
+    global b_x b_y
+    return [list [expr {$b_x + $x}] [expr {$b_y - $y}]]
+}
+
+proc at_bank {x y} {
+    global bank_x bank_y
+    return [list [expr {$bank_x + $x}] [expr {$bank_y - $y}]]
+}
+
+proc at_buffer {x y} {
+    global buffer_x buffer_y
+    return [list [expr {$buffer_x + $x}] [expr {$buffer_y + $y}]]
+}
+
+proc leaf {cell name orientation x y} {
+    box values 0 0 0 0
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent [iu $x] [iu $y]
+    } else {
+        getcell $cell $orientation child 0 0 parent [iu $x] [iu $y]
+    }
+    identify $name
+    select clear
+}
+
+# m4 down to an m2 shape, or to m3 with from 3. A lone m3 pad is
+# stretched to its minimum area.
+proc stack {x y {from 2}} {
+    if {$from <= 1} { via1 $x $y }
+    if {$from <= 2} {
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
+        via2 $x $y
+    }
+    via3 $x $y
+}
+
+# m4 path through a list of points, one leg at a time
+proc path4 {points} {
+    set count [expr {[llength $points] / 2}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] x0 y0 x1 y1
+        if {$y0 == $y1} {
+            hwire metal4 [expr {min($x0, $x1) - 0.15}] [expr {max($x0, $x1) + 0.15}] $y0 0.3
+        } else {
+            vwire metal4 $x0 [expr {min($y0, $y1) - 0.15}] [expr {max($y0, $y1) + 0.15}] 0.3
+        }
+    }
+}
+
+# p+ tap ring from its inner edge outwards: metal1 over mcon, then the
+# tap under its contacts. The kit's ring generator marks its whole
+# inside as substrate, which the leaves' n-wells may not overlap.
+proc guard_ring {x0 y0 x1 y1} {
+    foreach {layer inner outer corners} {
+        psubdiff     0.31 0.6  1
+        locali       0.03 0.57 1
+        psubdiffcont 0.37 0.54 0
+        metal1       0    0.23 1
+        viali        0.03 0.2  0
+    } {
+        if {$corners} {
+            set low  [expr {$y0 - $outer}]
+            set high [expr {$y1 + $outer}]
+            set west [expr {$x0 - $outer}]
+            set east [expr {$x1 + $outer}]
+        } else {
+            set low  $y0
+            set high $y1
+            set west [expr {$x0 + 0.2}]
+            set east [expr {$x1 - 0.2}]
+        }
+        rect $layer [expr {$x0 - $outer}] $low [expr {$x0 - $inner}] $high
+        rect $layer [expr {$x1 + $inner}] $low [expr {$x1 + $outer}] $high
+        rect $layer $west [expr {$y0 - $outer}] $east [expr {$y0 - $inner}]
+        rect $layer $west [expr {$y1 + $inner}] $east [expr {$y1 + $outer}]
+    }
+}
+
+# ==== Leaves =======================================================
+
+leaf ptat_high     xa    ""  $a_x      $a_y
+leaf ptat_xhigh    xb    v   $b_x      $b_y
+leaf output_bank   xbank v   $bank_x   $bank_y
+leaf enable_buffer xen   ""  $buffer_x $buffer_y
+
+# ==== Guard ring and vss ===========================================
+# The strip between the resistor arrays joins both arrays' rings, and
+# through them the vss of both cores, to the guard ring.
+
+guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
+rect metal1 $ring_x0 89.5 $ring_x1 92.5
+
+# bank ring and buffer rail
+lassign [at_bank -40 16.375] x y
+vwire metal1 $x $ring_y0 $y 0.5
+lassign [at_buffer 0.45 1.0] x y
+hwire metal1 $ring_x0 $x $y 0.3
+
+# ==== vdd ==========================================================
+# A trunk in m2 up the left side joins a bus under core B and a bus
+# over core A, each strapped to its core's n-well tap ring.
+
+vwire metal2 $x_vdd $y_vdd_low $y_vdd_top 0.8
+foreach y [list $y_vdd_low $y_vdd_top] { via1 $x_vdd $y }
+hwire metal1 [expr {$x_vdd - 0.4}] [lindex [at_b 60 0] 0] $y_vdd_low 1.0
+hwire metal1 [expr {$x_vdd - 0.4}] [lindex [at_a 250 0] 0] $y_vdd_top 1.0
+
+lassign [at_b 60 187.5] x y
+vwire metal1 $x $y_vdd_low $y 0.5
+lassign [at_a 250 156.5] x y
+vwire metal1 $x $y $y_vdd_top 0.5
+
+lassign [at_buffer 0.45 8.5] x y
+hwire metal1 $x_vdd $x $y 0.3
+via1 $x_vdd $y
+
+# ==== en_on ========================================================
+# From the buffer up to a track over core A's resistor, then to each
+# core's en_on bus between its first two gate taps.
+
+set from   [at_buffer 11.0 12.5]
+set core_a [at_a 32 125]
+set core_b [at_b 32 125]
+stack {*}$from 3
+stack {*}$core_a 3
+stack {*}$core_b 3
+path4 [list {*}$from [lindex $from 0] $y_en_on [lindex $core_b 0] $y_en_on {*}$core_b]
+path4 [list [lindex $core_a 0] $y_en_on {*}$core_a]
+
+# ==== en_off =======================================================
+# The buffer feeds a track along the bottom edge to the bank and a
+# riser between the cores. Each core's en_off bus lies beside its MIM
+# top plate and nsb wire, so the riser reaches it round their far side.
+
+set from   [at_buffer 12.6 11.5]
+set core_a [at_a 143.6 126]
+set core_b [at_b 143.6 126]
+set bank   [at_bank 46.07 1.025]
+stack {*}$from 3
+stack {*}$core_a 3
+stack {*}$core_b 3
+stack {*}$bank 1
+set y_a [lindex [at_a 0 128.5] 1]
+set y_b [lindex [at_b 0 128.5] 1]
+path4 [list {*}$from [lindex $from 0] $y_en_off [lindex $bank 0] $y_en_off {*}$bank]
+path4 [list $x_en_off $y_en_off $x_en_off $y_a [lindex $core_a 0] $y_a {*}$core_a]
+path4 [list $x_en_off $y_b [lindex $core_b 0] $y_b {*}$core_b]
+
+# ==== diff =========================================================
+# Core A's src and core B's snk meet on the bank's diff strap.
+
+set source [at_a 341.2 138.3]
+set sink   [at_b 147.2 138.4]
+set strap  [at_bank 44.89 10]
+stack {*}$source
+stack {*}$sink
+stack {*}$strap
+path4 [list {*}$source $x_diff [lindex $source 1] {*}$strap]
+path4 [list {*}$sink $x_diff [lindex $sink 1]]
+
+# ==== Pins =========================================================
+# Each pin runs out over the guard ring to the macro's left or bottom
+# edge, 0.4 um beyond the ring.
+
+set edge_left   [expr {$ring_x0 - 1.0}]
+set edge_bottom [expr {$ring_y0 - 1.0}]
+set y_pin_vdd   120
+set y_pin_vss   60.5
+set en          [at_buffer 2.1 10.5]
+set out_a       [at_bank -10 14.41]
+set out_b       [at_bank 2.5 15.01]
+
+hwire metal2 $edge_left $x_vdd $y_pin_vdd 0.8
+hwire metal1 $edge_left $ring_x0 $y_pin_vss 1.0
+hwire metal3 $edge_left {*}$en 0.4
+foreach point [list $out_a $out_b] {
+    lassign $point x y
+    via1 $x $y
+    vwire metal2 $x $edge_bottom $y 0.4
+}
+
+# ==== Ports ========================================================
+
+proc left_pin {name layer y width index} {
+    global edge_left
+    port_box $name $layer $edge_left [expr {$y - $width / 2.0}] \
+        [expr {$edge_left + 0.4}] [expr {$y + $width / 2.0}] $index
+}
+
+proc bottom_pin {name layer x width index} {
+    global edge_bottom
+    port_box $name $layer [expr {$x - $width / 2.0}] $edge_bottom \
+        [expr {$x + $width / 2.0}] [expr {$edge_bottom + 0.4}] $index
+}
+
+proc port_box {name layer x0 y0 x1 y1 index} {
+    box values [iu $x0] [iu $y0] [iu $x1] [iu $y1]
+    label $name c $layer
+    port make $index
+}
+
+left_pin   vdd   metal2 $y_pin_vdd           0.8 1
+left_pin   vss   metal1 $y_pin_vss           1.0 2
+left_pin   en    metal3 [lindex $en 1]       0.4 3
+bottom_pin out_a metal2 [lindex $out_a 0]    0.4 4
+bottom_pin out_b metal2 [lindex $out_b 0]    0.4 5
+
+# ==== Output =======================================================
+
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "squeezebias.tcl: [drc list count total] Magic DRC errors"
+
+save squeezebias
+gds write squeezebias
+lef write squeezebias -pinonly
+quit -noprompt

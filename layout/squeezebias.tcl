@@ -267,6 +267,10 @@ drc check
 drc catchup
 puts "squeezebias.tcl: [drc list count total] Magic DRC errors"
 
+# The ring's implant reaches 0.125 um past its tap, beyond Magic's own
+# bounding box, so the LEF outline is set to clear it on every side.
+property FIXED_BBOX "[iu $edge_left] [iu $edge_bottom] [iu [expr {$ring_x1 + 1.0}]] [iu [expr {$ring_y1 + 1.0}]]"
+
 save squeezebias
 gds write squeezebias
 lef write squeezebias -pinonly

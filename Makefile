@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------
 
 CELLS              := enable_buffer ptat_high ptat_xhigh output_bank
-DRAWN              := ptat_high ptat_xhigh output_bank
+DRAWN              := enable_buffer ptat_high ptat_xhigh output_bank
 CONFIG             := signoff/squeezebias.toml
+MACRO              := signoff/macro.toml
 NETLISTS           := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS            := $(DRAWN:%=build/layout/%.mag)
-PICTURES           := $(DRAWN:%=layout/%.png)
+LAYOUTS            := $(DRAWN:%=build/layout/%.mag) build/layout/squeezebias.mag
+PICTURES           := $(DRAWN:%=layout/%.png) layout/squeezebias.png
 SCHEMATIC_PICTURES := $(CELLS:%=xschem/%.png)
 MAGICRC            := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON             ?= python3
@@ -22,7 +23,12 @@ all: operating
 build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
 	bash xschem/netlist.sh $*
 
-netlists: $(NETLISTS)
+# The macro's LVS netlist holds the top cell and every leaf.
+build/spice/squeezebias.spice: spice/squeezebias.spice $(NETLISTS)
+	@mkdir -p build/spice
+	cat $^ > $@
+
+netlists: $(NETLISTS) build/spice/squeezebias.spice
 
 # The schematic pictures are committed beside the schematics. xschem writes
 # SVG without X, rsvg-convert turns it into PNG and pngquant cuts it to 32
@@ -45,7 +51,13 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@ && test -s build/layout/$*.gds
 
-build/layout/ptat_high.mag build/layout/ptat_xhigh.mag: layout/core.tcl
+build/layout/ptat_high.mag build/layout/ptat_xhigh.mag build/layout/enable_buffer.mag: layout/core.tcl
+
+# The macro places the leaves as they are on disk and writes its LEF.
+build/layout/squeezebias.mag: layout/squeezebias.tcl layout/core.tcl $(DRAWN:%=build/layout/%.mag)
+	rm -f $@ build/layout/squeezebias.gds build/layout/squeezebias.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@ && test -s build/layout/squeezebias.gds && test -s build/layout/squeezebias.lef
 
 layout: $(LAYOUTS)
 
@@ -87,7 +99,7 @@ datasheet: netlists layout
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml) $(MACRO); do \
 	    signoff run $$config -j $$(nproc) || status=1; \
 	done; \
 	exit $$status

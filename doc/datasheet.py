@@ -86,7 +86,7 @@ def supply_curves(run):
     for corner in CORNERS:
         supplies, currents = [], []
         for vdd in SUPPLIES:
-            folder = bench_folder(run, "operating", f"{corner}_vdd_{vdd:g}")
+            folder = bench_folder(run, "operating", f"{corner}_vdd_{vdd:.1f}")
             wave = read_wave(folder / "wave.txt", require=("time", "iout_a"))
             tail = wave["time"] >= 0.95 * wave["time"][-1]
             supplies.append(vdd)
@@ -184,7 +184,7 @@ def main():
     try:
         runs = [(benches_run, BENCHES, ()),
                 (supply_run, ["operating"],
-                 ("--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in SUPPLIES)))]
+                 ("--at", "vdd=" + ",".join(f"{vdd:.1f}" for vdd in SUPPLIES)))]
         for folder, benches, extra in runs:
             if not (args.reuse and (folder / "spec" / "values.csv").is_file()):
                 simulate(folder, benches, args.jobs, extra)

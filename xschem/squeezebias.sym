@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------
+* squeezebias.sym  Symbol of the 10 nA reference macro
+* ------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist squeezebias"

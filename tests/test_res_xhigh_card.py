@@ -11,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import tempco  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import card as kit_card  # noqa: E402
 
 BIAS_A       = 100e-9
 LENGTH_UM    = 100
@@ -29,7 +29,7 @@ def kit_folder():
     assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
     folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     assert (folder / "sky130.lib.spice").is_file(), f"no kit library in {folder}"
-    assert (folder / "continuous" / tempco.MODELS_FILE).is_file(), f"no {tempco.MODELS_FILE} in {folder}"
+    assert (folder / "continuous" / kit_card.MODELS_FILE).is_file(), f"no {kit_card.MODELS_FILE} in {folder}"
     return folder
 
 
@@ -90,10 +90,8 @@ def runs(tmp_path_factory):
     header = folder / "header.spice"
     write_header(header)
 
-    kit_file = tempco.copy_header(header, folder / "header_stock.spice")
-    card_models = tempco.write_card_models(kit_file, folder)
-    tempco.copy_header(header, folder / "header_card.spice", card_models)
-    card = tempco.find_body(kit_file.read_text().splitlines())["card"]
+    kit_file = kit_card.card_headers(header, folder)
+    card = kit_card.find_body(kit_file.read_text().splitlines())["card"]
 
     return {
         (variant, temperature): simulate(folder / f"{variant}_{temperature}", folder / f"header_{variant}.spice",

@@ -9,12 +9,13 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS    := $(DRAWN:%=build/layout/%.mag)
 PICTURES   := $(DRAWN:%=layout/%.png)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+OSDI       := build/model/squeezebias.osdi
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout pictures operating crossings mismatch-long test clean
+.PHONY: all netlists layout model pictures operating crossings mismatch-long test clean
 
-all: operating
+all: model operating
 
 # ==== Schematics and netlists ======================================
 # The schematics are generated from their source netlists and committed.
@@ -46,6 +47,13 @@ layout/%.png: build/layout/%.mag layout/picture.py
 
 pictures: $(PICTURES)
 
+# ==== Behavioural model ============================================
+$(OSDI): model/squeezebias.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: $(OSDI)
+
 # ==== Benches ======================================================
 operating: netlists
 	signoff sim $(CONFIG) operating --corner typical
@@ -66,7 +74,7 @@ mismatch-long: netlists
 
 # ==== Tests and sign-off ===========================================
 # Every configuration is run, and the target fails afterwards if any did.
-test: netlists layout
+test: netlists layout model
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \

@@ -11,13 +11,14 @@ LAYOUTS            := $(DRAWN:%=build/layout/%.mag) build/layout/squeezebias.mag
 PICTURES           := $(DRAWN:%=layout/%.png) layout/squeezebias.png
 SCHEMATIC_PICTURES := $(CELLS:%=xschem/%.png)
 MAGICRC            := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+OSDI               := build/model/squeezebias.osdi
 PYTHON             ?= python3
 PYTHON_EXE         ?= python3
 
-.PHONY: all netlists schematic-pictures picture-tools layout pictures operating \
+.PHONY: all netlists schematic-pictures picture-tools layout model pictures operating \
         crossings mismatch-long datasheet test clean
 
-all: operating
+all: model operating
 
 # ==== Schematics and netlists ======================================
 build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
@@ -68,6 +69,13 @@ layout/%.png: build/layout/%.mag layout/picture.py
 
 pictures: $(PICTURES)
 
+# ==== Behavioural model ============================================
+$(OSDI): model/squeezebias.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: $(OSDI)
+
 # ==== Benches ======================================================
 operating: netlists
 	signoff sim $(CONFIG) operating --corner typical
@@ -96,7 +104,7 @@ datasheet: netlists layout
 
 # ==== Tests and sign-off ===========================================
 # Every configuration is run, and the target fails afterwards if any did.
-test: netlists layout
+test: netlists layout model
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml) $(MACRO); do \

@@ -5,7 +5,7 @@ squeezebias design review
 1 Findings on the plan
 ======================
 
-The plan of squeezebias was reviewed before any circuit was drawn, and a second reading added the cases of section 2. Each finding is kept here with the case that fails, its fix in the circuit and the test or run that covers it. Rows are checked by ``signoff run signoff/squeezebias.toml`` on the schematic netlists unless a row says otherwise.
+The plan of squeezebias was reviewed before any circuit was drawn, and a second reading added the cases of section 2. Each finding is kept here with the case that fails, its fix in the circuit and the test or run that covers it. Rows are checked by ``signoff run signoff/squeezebias.toml`` on the extracted leaves.
 
 The findings of the first review are listed in the following table.
 
@@ -27,8 +27,8 @@ The findings of the first review are listed in the following table.
 |    | false state, and a dead core   |          | dead core B leaving about 15 nA at the    | releases on its own M1 current. Every        | dead-core cases in                             |
 |    | can pass                       |          | output.                                   | settled figure needs both cores started.     | ``tests/test_measure_post.py``                 |
 +----+--------------------------------+----------+-------------------------------------------+----------------------------------------------+------------------------------------------------+
-| 5  | The model fault would be       | serious  | A fault on the copy moves the fitted      | The model fits each core from its own        | Not yet covered, the model and its fault are   |
-|    | absorbed by the model's fit    |          | model with it.                            | resistor branch.                             | not built.                                     |
+| 5  | The model fault would be       | serious  | A fault on the copy moves the fitted      | The model fits each core from its own        | model_agreement at every corner; the wide      |
+|    | absorbed by the model's fit    |          | model with it.                            | resistor branch.                             | output copy fault fails it (about 48 %).       |
 +----+--------------------------------+----------+-------------------------------------------+----------------------------------------------+------------------------------------------------+
 | 6  | Power-down leaks through the   | minor    | About 0.36 nA per core through the K-unit | Kept under 0.6 nA per core, with long        | powerdown_current                              |
 |    | lvt pair                       |          | lvt device at fast_hot.                   | nfet_01v8 outputs.                           |                                                |
@@ -48,7 +48,7 @@ The findings of the first review are listed in the following table.
 |    |                                |          |                                           | buffer now uses pfet_01v8 of W/L 4.          |                                                |
 +----+--------------------------------+----------+-------------------------------------------+----------------------------------------------+------------------------------------------------+
 
-The model fault of finding 5, an output copy drawn with one finger more, is planned but not planted, because the model and its bench are not built.
+The model fault of finding 5 is ``tests/faults/wide_output_copy.patch``. It draws the output copy of ``out_a`` with a second finger of the same width in both the schematic and the layout of output_bank, and the model bench reads an error of about 48 % at every corner against 3 %.
 
 2 Cases of the second review
 ============================
@@ -97,9 +97,9 @@ The first cut was run at the skewed corners and its wake-up waveforms were read,
 | 15 | sf_cold is a harder pfet     | minor   | The core diode needs 31 to 36 mV more  | sf_cold is a project corner.               | Every row at sf_cold.                      |
 |    | corner than slow_cold        |         | V_SG at sf than at ss.                 |                                            |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
-| 16 | Circuit faults stop reaching | serious | A patch of the schematic source alone  | The ungated start-up fault patches the     | The faults check of squeezebias.toml on    |
-|    | the simulation once a leaf   |         | never reaches the extracted netlist.   | schematic source and the layout script of  | the extracted leaves.                      |
-|    | is drawn                     |         |                                        | ptat_high, and its build remakes both.     |                                            |
+| 16 | Circuit faults stop reaching | serious | A patch of the schematic source alone  | Each circuit fault patches the schematic   | The faults check of squeezebias.toml on    |
+|    | the simulation once a leaf   |         | never reaches the extracted netlist.   | and the layout script of its leaf          | the extracted leaves, for the ungated      |
+|    | is drawn                     |         |                                        | (ptat_high, output_bank), and its build    | start-up and the wide output copy.         |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 | 17 | The re-arm rule cannot fail  | serious | No bench lowered en after start-up or  | The rearm bench pulses en low for 20 us,   | The four rearm rows at every corner. The   |
 |    |                              |         | dipped the supply.                     | then dips the supply to 0.4 V for 50 us    | pulse rows are met (at most 106 us). After |
@@ -111,8 +111,8 @@ The first cut was run at the skewed corners and its wake-up waveforms were read,
 |    | merge their implants         |         | RPM or URPM implant bridges over the   | two arrays are never interleaved.          | drawn cell and on generated cases.         |
 |    |                              |         | other type's bodies.                   |                                            |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
-| 19 | An output copy with one      | minor   | The kit's W is the total width, so nf  | The model fault draws a second finger of   | Not yet covered, the model and its fault   |
-|    | finger more can be an empty  |         | = 2 on a 6 um copy leaves it at 6 um.  | the same width (W = 12 um, nf = 2).        | are not built.                             |
+| 19 | An output copy with one      | minor   | The kit's W is the total width, so nf  | The model fault draws a second finger of   | The faults check of squeezebias.toml:      |
+|    | finger more can be an empty  |         | = 2 on a 6 um copy leaves it at 6 um.  | the same width (W = 12 um, nf = 2).        | model_agreement fails, about 48 %.         |
 |    | fault                        |         |                                        |                                            |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 | 20 | The stretch mismatch figure  | minor   | A sigma from 50 samples is uncertain   | A 300-sample run outside CI.               | make mismatch-long, recorded in the        |

@@ -39,32 +39,32 @@ Each leaf is drawn in xschem as `xschem/CELL.sch`, with the devices grouped by f
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` with ptat_high, ptat_xhigh and output_bank simulated from their extracted layouts (capacitance only) and enable_buffer from its schematic, which is not drawn yet. Because one leaf is still a schematic, the sign-off report marks every figure as a schematic figure. Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The run was made while the enable_buffer schematic still held two wire-load capacitors (20 fF on en_off, 10 fF on en_on), which it no longer holds because LVS of its layout refuses ideal elements. Without them the operating bench at typical, on the extracted cores, reads the same 9.92 nA and 84 nA (`signoff sim signoff/squeezebias.toml operating --corner typical`).
+The figures below come from one `signoff run signoff/squeezebias.toml` at @@COMMIT@@ with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
 
-| Row | Limit | Worst, extracted core | Where |
-|-----|-------|-----------------------|-------|
+| Row | Limit | Worst, extracted | Where |
+|-----|-------|------------------|-------|
 | function_typical | 9 to 11 nA | 9.92 nA | typical |
-| output_current | 6 to 15 nA | 8.13 to 12.74 nA | sf_cold 0 C 0.9 V, fs_hot |
-| tempco (card coefficient) | at most 400 ppm/C | 272 ppm/C | slow_cold |
-| tempco_stretch | at most 200 ppm/C | 272 ppm/C, missed | slow_cold |
-| line_sensitivity | at most 10 %/V | 7.4 %/V | sf_cold |
-| supply_current | at most 400 nA | 84 nA | typical |
+| output_current | 6 to 15 nA | 8.13 to 12.74 nA | sf_cold 0 C 0.9 V, fs_hot 70 C 1.2 V |
+| tempco (card coefficient) | at most 400 ppm/C | 271.6 ppm/C | slow_cold |
+| tempco_stretch | at most 200 ppm/C | 271.6 ppm/C, missed | slow_cold |
+| line_sensitivity | at most 10 %/V | 7.36 %/V | sf_cold |
+| supply_current | at most 400 nA | 84.1 nA | typical |
 | powerdown_current | at most 5 nA | 0.50 nA | fast_hot |
-| wakeup_time | at most 200 us | 118 us | sf_cold |
-| ramp_wakeup | at most 200 us | 90 us | slow_cold |
+| wakeup_time | at most 200 us | 117.6 us | sf_cold |
+| ramp_wakeup | at most 200 us | 88.5 us | slow_cold |
 | startup_high, startup_xhigh | started | started | every corner |
 | mismatch_startup | every sample starts | 50 of 50 | slow_cold |
-| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.049, 0.048 | slow_cold, 50 samples |
-| model_agreement | at most 3 % | not measured, the model is not built | |
+| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.0485, 0.0477 | slow_cold, 50 samples |
+| model_agreement | at most 3 % | @@MODEL@@ | @@MODEL_WHERE@@ |
 | output_current_card (project) | 6 to 15 nA | 8.49 to 11.79 nA | sf_cold, fs_hot |
-| weight_drift (project) | at most 1.5 % | 0.04 % | typical |
+| weight_drift (project) | at most 1.5 % | 0.038 % | typical |
 | powerdown_current_fs (project) | at most 5 nA | 0.33 nA | fs_hot |
 | wakeup_overshoot (project) | at most 3 | 3.48, missed | slow_cold |
-| rearm_pulse_started, _settle (project) | started, at most 200 us | started, 106 us | fast_hot |
+| rearm_pulse_started, _settle (project) | started, at most 200 us | started, 105.8 us | fast_hot |
 | rearm_dip_started, _settle (project) | started, at most 200 us | 300 us at slow_cold, not started within 300 us at sf_cold, missed | slow_cold, sf_cold |
-| release_margin_high, _xhigh (project) | at least 10 | 4.3, 4.6, missed | fs_hot |
+| release_margin_high, _xhigh (project) | at least 10 | 4.35, 4.65, missed | fs_hot |
 
-The ramp figure comes from a separate `signoff sim` run of the ramp bench at the five corners after its gmin was lowered, because the whole run above stopped at the first steps of the ramp at slow_cold. In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads about 2,000 ppm/C. Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason.
+In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads 1,815 to 2,063 ppm/C. Every row that is not met is listed in `signoff/pending` with its reason.
 
 ### 2.1 Output bank layout
 
@@ -100,19 +100,56 @@ Each bench enables the core with an edge after a stretch of power-down and loads
 
 A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_open_unit.patch`).
 
+### 2.3 Enable buffer layout
+
+The enable buffer is drawn by `layout/enable_buffer.tcl` with the row procedures of `layout/core.tcl`, each nfet in its own p+ tap ring and each pfet in its own n-well tap ring. `signoff run signoff/enable_buffer.toml` drives `en` through 1 kohm and loads `en_on` and `en_off` with the gates of every clamp and switch that they drive in the macro.
+
+![enable_buffer layout](layout/enable_buffer.png)
+
+| Check or row | Limit | Result |
+|--------------|-------|--------|
+| DRC, KLayout deck and Magic full rules | no error | @@EB_DRC@@ |
+| LVS | match | @@EB_LVS@@ |
+| enable_delay, `en` edge to `en_on` or `en_off` at 90 % of vdd | at most 5 us | @@EB_DELAY@@ |
+| Area | | @@EB_AREA@@ |
+
+### 2.4 Macro layout
+
+The whole macro is drawn by `layout/squeezebias.tcl`, which places the four drawn leaves as subcells and wires them on metal 4 inside a p+ guard ring tied to vss. Core A sits at the top and core B, mirrored, below it, so the two resistor arrays lie back to back on one vertical axis. The five ports are labelled on metal at the left and bottom edges. Magic writes the macro's LEF into `build/layout/squeezebias.lef` during `make layout`, and `xschem/squeezebias.sym` places the macro in a schematic and netlists to the SPICE top cell.
+
+![squeezebias layout](layout/squeezebias.png)
+
+`signoff run signoff/macro.toml` checks the macro on its own, with its LVS netlist `build/spice/squeezebias.spice` (the top cell and the four leaf netlists), and simulates the extracted macro at the five corners through the next stage's pfet diodes.
+
+| Check or row | Limit | Result |
+|--------------|-------|--------|
+| DRC, KLayout deck and Magic full rules | no error | @@M_DRC@@ |
+| LVS | match | @@M_LVS@@ |
+| LEF | pins on their nets' metal, size | @@M_LEF@@ |
+| output_current, 0.9 and 1.2 V, 0 and 70 C | 6 to 15 nA | @@M_IOUT@@ |
+| Size | | 457 by 174 um, @@M_AREA@@ |
+
+Core B's `snk` drawn off the `diff` wire fails LVS of the macro (`tests/faults/macro_open_snk.patch`).
+
+### 2.5 Behavioural model
+
+`model/squeezebias.va` is a Verilog-A model with the macro's ports, compiled by OpenVAF into `build/model/squeezebias.osdi`. Its parameters come from runs of ptat_high and ptat_xhigh alone at each corner, and the model bench compares it with the extracted macro at 27 C. `model/example.sp` shows how to load it. The datasheet, section 9, gives its equations and agreement. An output copy drawn with a second finger of the same width (`tests/faults/wide_output_copy.patch`) moves the transistors and not the model, and fails model_agreement.
+
 ## 3 Using the repository
 
-The project needs `signoff`, the project's sign-off tool, besides ngspice, xschem, Magic, Python 3 with numpy and pytest (and matplotlib, which `make mismatch-long` installs if it is missing), a Python with the `klayout` module in `$PYTHON_EXE`, and the sky130A kit under `$PDK_ROOT`. `make schematic-pictures` also needs rsvg-convert and pngquant, which it installs from Debian if they are missing. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the project's sign-off tool, besides ngspice, OpenVAF, xschem, Magic, Python 3 with numpy and pytest (and matplotlib, which `make mismatch-long` and `make datasheet` install if it is missing), a Python with the `klayout` module in `$PYTHON_EXE`, and the sky130A kit under `$PDK_ROOT`. `make schematic-pictures` also needs rsvg-convert and pngquant, which it installs from Debian if they are missing. The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | Action |
 |---------|--------|
-| `make` | Netlists the schematics and runs the operating bench at typical |
+| `make` | Netlists the schematics, compiles the model and runs the operating bench at typical |
+| `make model` | Compiles the Verilog-A model into `build/model/` |
 | `make layout` | Draws the layouts in batch Magic into `build/layout/` |
-| `make pictures` | Writes the PNG picture of each drawn cell into `layout/` |
+| `make pictures` | Writes the PNG picture of each drawn cell and of the macro into `layout/` |
 | `make schematic-pictures` | Writes the PNG picture of each leaf schematic into `xschem/` |
 | `make test` | Runs pytest and the whole `signoff run` of each configuration |
+| `make datasheet` | Runs the benches of the datasheet's curves at the five corners into `build/datasheet/` and plots them into `doc/figures/` (outside CI). `JOBS` sets the cores |
 | `make crossings` | Runs the short benches at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
-| `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). The recorded run used `TEMPCO_SAMPLES=10`, because one tempco sample on the extracted core takes about 100 s. `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
+| `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). The recorded run used `TEMPCO_SAMPLES=10`, because one tempco sample on the extracted leaves takes about 280 s of CPU time. `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
 
 `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
 
@@ -124,9 +161,10 @@ The folders of the repository are listed below.
 |--------|----------|
 | `xschem/` | Leaf schematics and symbols, the netlister, and the picture script with its pictures |
 | `spice/` | The top cell `squeezebias` |
+| `model/` | The Verilog-A model, its example deck and the typical parameters |
 | `layout/` | Magic scripts of the drawn cells with the core placement in `layout/core.tcl`, the picture script and the pictures |
-| `benches/` | ngspice decks, the shared fixture, the `tempco` command bench, the crossing configuration and the scripts of the records outside CI |
+| `benches/` | ngspice decks, the shared fixture, the `tempco` and `model` command benches with their card module, the crossing configuration and the scripts of the records outside CI |
 | `measure/` | Measurements on the bench waveforms |
 | `tests/` | pytest cases, their inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
-| `doc/` | Design review table, the crossing and mismatch records, and the design failure notes in `doc/failures/` |
+| `doc/` | The datasheet with its plot script and figures, the design review table, the crossing and mismatch records, and the design failure notes in `doc/failures/` |

@@ -94,61 +94,170 @@ The corners are listed in the following table. typical, slow_cold and fast_hot a
 
 Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` at @@COMMIT@@, with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
 
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Parameter                        | Limit        | typical | slow_cold | fast_hot | fs_hot  | sf_cold | Unit           |
-+==================================+==============+=========+===========+==========+=========+=========+================+
-| Output current, corner point     | 9 to 11 at   | 9.92    |           |          |         |         | nA             |
-|                                  | typical      |         |           |          |         |         |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Output current, 0.9 to 1.2 V and | 6 to 15      | 9.30 to | 8.62 to   | 10.38 to | 11.03   | **8.13**| nA             |
-| 0 to 70 C                        |              | 10.81   | 10.08     | 11.98    | to      | to 9.52 |                |
-|                                  |              |         |           |          | **12.74**|        |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Output current over 0 to 70 C,   | 6 to 15      | 9.76 to | 8.98 to   | 10.92 to | 11.65   | 8.49 to | nA             |
-| card coefficient                 |              | 9.89    | 9.15      | 11.08    | to 11.79| 8.63    |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Temperature coefficient, box     | 400          | 180.3   | **271.6** | 206.1    | 166.2   | 233.1   | ppm/C          |
-| method, card coefficient         | (stretch 200)|         |           |          |         |         |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Temperature coefficient, stock   | none         | 1,935   | 2,048     | 1,815    | 1,829   | 2,063   | ppm/C          |
-| ngspice                          |              |         |           |          |         |         |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Line sensitivity, 0.9 to 1.2 V   | 10           | 4.89    | 6.71      | 3.45     | 3.39    | **7.36**| %/V            |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Drift of I_A / I_B, 0.9 to 1.2 V | 1.5          | **0.038**| 0.029    | 0.033    | 0.031   | 0.018   | %              |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Supply current, both outputs     | 400 at       | 84.1    | 70.5 to   | 89.5 to  | 92.7 to | 68.0 to | nA             |
-| loaded                           | typical      |         | 89.8      | 117.3    | 119.5   | 88.0    |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Power-down supply current        | 5            |         |           | **0.50** | 0.33    |         | nA             |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Wake-up time, en to 2 % of final | 200          | 90.8    | 112.7     | 102.2    | 74.4    | **117.6**| us            |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Wake-up peak over settled output | 3 (project)  | 2.56    | **3.48**, | 2.69     | 1.52    | 2.02    |                |
-|                                  |              |         | missed    |          |         |         |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Peak supply current at wake-up   | none         | 7.6     | 4.0       | 15.9     | 16.0    | 5.9     | uA             |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Settling after a 1 ms supply     | 200          | 5.3     | **88.5**  | 12.5     | 12.5    | 27.5    | us             |
-| ramp, en high                    |              |         |           |          |         |         |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Settling after a 20 us enable    | 200 (project)| 89.8    | 94.5      | **105.8**| 67.3    | 102.3   | us             |
-| pulse                            |              |         |           |          |         |         |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Settling after a 50 us supply    | 200 (project)| 195.4   | 300.0,    | 98.1     | 75.7    | not     | us             |
-| dip to 0.4 V, en high            |              |         | missed    |          |         | started,|                |
-|                                  |              |         |           |          |         | missed  |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Start-up release margin at 70 C, | 10 (project) |         |           | 4.40,    | 4.35,   |         |                |
-| core A                           |              |         |           | missed   | missed  |         |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Start-up release margin at 70 C, | 10 (project) |         |           | 4.77,    | 4.65,   |         |                |
-| core B                           |              |         |           | missed   | missed  |         |                |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Output knee, end of the 2 % band | none         | @@      | @@        | @@       | @@      | @@      | V              |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
-| Model against transistors, 27 C  | 3            | @@      | @@        | @@       | @@      | @@      | %              |
-+----------------------------------+--------------+---------+-----------+----------+---------+---------+----------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 9 9 9 9 9 7
+
+   * - Parameter
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - fs_hot
+     - sf_cold
+     - Unit
+   * - Output current at the corner
+     - 9 to 11 at typical
+     - 9.92
+     -
+     -
+     -
+     -
+     - nA
+   * - Output current, 0.9 and 1.2 V, 0 and 70 C
+     - 6 to 15
+     - 9.30 to 10.81
+     - 8.62 to 10.08
+     - 10.38 to 11.98
+     - 11.03 to **12.74**
+     - **8.13** to 9.52
+     - nA
+   * - Output current over 0 to 70 C, card coefficient
+     - 6 to 15
+     - 9.76 to 9.89
+     - 8.98 to 9.15
+     - 10.92 to 11.08
+     - 11.65 to **11.79**
+     - **8.49** to 8.63
+     - nA
+   * - Temperature coefficient, box method, card coefficient
+     - 400 (stretch 200)
+     - 180.3
+     - **271.6**
+     - 206.1
+     - 166.2
+     - 233.1
+     - ppm/C
+   * - Temperature coefficient, stock ngspice
+     - none
+     - 1,935
+     - 2,048
+     - 1,815
+     - 1,829
+     - 2,063
+     - ppm/C
+   * - Line sensitivity, 0.9 to 1.2 V
+     - 10
+     - 4.89
+     - 6.71
+     - 3.45
+     - 3.39
+     - **7.36**
+     - %/V
+   * - Drift of I_A / I_B, 0.9 to 1.2 V (project)
+     - 1.5
+     - **0.038**
+     - 0.029
+     - 0.033
+     - 0.031
+     - 0.018
+     - %
+   * - Supply current, both outputs loaded
+     - 400 at typical
+     - 84.1
+     - 70.5 to 89.8
+     - 89.5 to 117.3
+     - 92.7 to 119.5
+     - 68.0 to 88.0
+     - nA
+   * - Power-down supply current
+     - 5
+     -
+     -
+     - **0.50**
+     - 0.33
+     -
+     - nA
+   * - Wake-up time, ``en`` to 2 % of final
+     - 200
+     - 90.8
+     - 112.7
+     - 102.2
+     - 74.4
+     - **117.6**
+     - us
+   * - Wake-up peak over settled output (project)
+     - 3
+     - 2.56
+     - **3.48**, missed
+     - 2.69
+     - 1.52
+     - 2.02
+     -
+   * - Peak supply current at wake-up
+     - none
+     - 7.6
+     - 4.0
+     - 15.9
+     - 16.0
+     - 5.9
+     - uA
+   * - Settling after a 1 ms supply ramp, ``en`` high
+     - 200
+     - 5.3
+     - **88.5**
+     - 12.5
+     - 12.5
+     - 27.5
+     - us
+   * - Settling after a 20 us enable pulse (project)
+     - 200
+     - 89.8
+     - 94.5
+     - **105.8**
+     - 67.3
+     - 102.3
+     - us
+   * - Settling after a 50 us supply dip to 0.4 V, ``en`` high (project)
+     - 200
+     - 195.4
+     - 300.0, missed
+     - 98.1
+     - 75.7
+     - no restart, missed
+     - us
+   * - Start-up release margin at 70 C, core A (project)
+     - 10
+     -
+     -
+     - 4.40, missed
+     - 4.35, missed
+     -
+     -
+   * - Start-up release margin at 70 C, core B (project)
+     - 10
+     -
+     -
+     - 4.77, missed
+     - 4.65, missed
+     -
+     -
+   * - Output knee, end of the 2 % band
+     - none
+     - 0.102
+     - 0.093
+     - 0.114
+     - 0.114
+     - 0.093
+     - V
+   * - Model against the extracted macro, 27 C
+     - 3
+     - @@
+     - @@
+     - @@
+     - @@
+     - @@
+     - %
 
 The supply current at slow_cold, fast_hot, fs_hot and sf_cold is the range over 0.9 and 1.2 V and 0 and 70 C, read by the output_current row's runs. The output knee comes from ``make datasheet`` (section 5) and the model's agreement from the model bench of section 9.
 
@@ -167,7 +276,7 @@ The mismatch run at slow_cold is listed in the following table. The 50-sample fi
 5 Typical characteristics
 =========================
 
-The curves below are made by ``make datasheet``, which runs ``signoff sim signoff/squeezebias.toml`` on the benches named under each curve at the five corners into ``build/datasheet`` and plots them with ``doc/datasheet.py``. Every curve is simulated on the extracted leaves at @@COMMIT_DS@@.
+The curves below are made by ``make datasheet``, which runs ``signoff sim signoff/squeezebias.toml`` on the benches named under each curve at the five corners into ``build/datasheet`` and plots them with ``doc/datasheet.py``. Every curve is simulated on the extracted leaves at commit 7b3a10b, whose circuits and layouts are those of the sign-off run of section 4.
 
 The output current against temperature is shown below, with the card temperature coefficient of res_xhigh_po restored (solid) and in stock ngspice (dotted), from the tempco bench. Stock ngspice drops the card's coefficient of res_xhigh_po, so only the solid curves describe the silicon that the design was sized for.
 
@@ -221,7 +330,7 @@ With ``en`` held high, the reference starts on a 1 ms supply ramp, settling with
 7 Application information
 =========================
 
-Each output sinks its current from a diode-connected pfet of the next stage. The benches load each output with a pfet_01v8_lvt diode of W = 4 um and L = 4 um to vdd, which holds the output 0.12 to 0.52 V below vdd over the corners and the supply and temperature range. The output current stays within 2 % of its value at that voltage down to the knee of section 4, so any load that keeps the output above the knee may be used. The two outputs are copies of one diode, and a load on one output does not move the other.
+Each output sinks its current from a diode-connected pfet of the next stage. The benches load each output with a pfet_01v8_lvt diode of W = 4 um and L = 4 um to vdd, which holds the output 0.12 to 0.52 V below vdd over the corners and the supply and temperature range. The output current stays within 2 % of its value at that voltage down to the knee of section 4, so any load that keeps the output above the knee may be used. The two outputs are copies of one diode. Forcing one output from vdd down to 0 V moves the other by at most 1.3 % (compliance bench).
 
 8 Layout
 ========
@@ -279,11 +388,175 @@ The model has limits that no row judges. Its two real poles rise without oversho
 10 Summary
 ==========
 
-The sign-off figures are summarised in the following table. Minimum and maximum are over the five corners, and the source says whether the figure comes from the extracted layout, the schematic or the model.
+The table below follows the form of SKY130 analog IP datasheets. Minimum and maximum are over the five corners and, where a row asks, over 0.9 to 1.2 V and 0 to 70 C. Every electrical figure comes from the extracted layout of the leaves, except the model's agreement, which compares the model with the extracted macro.
 
-@@SUMMARY@@
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 9 9 9 7 20
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Output current, each output
+     - 6 to 15
+     - 8.13
+     - 9.92
+     - 12.74
+     - nA
+     - extracted leaves
+   * - Output current at typical
+     - 9 to 11
+     -
+     - 9.92
+     -
+     - nA
+     - extracted leaves
+   * - Temperature coefficient, 0 to 70 C, card coefficient
+     - 400 (stretch 200)
+     - 166.2
+     - 180.3
+     - 271.6
+     - ppm/C
+     - extracted leaves
+   * - Line sensitivity, 0.9 to 1.2 V
+     - 10
+     - 3.39
+     - 4.89
+     - 7.36
+     - %/V
+     - extracted leaves
+   * - Supply current, 1.0 V, 27 C
+     - 400
+     -
+     - 84.1
+     -
+     - nA
+     - extracted leaves
+   * - Power-down current, 1.2 V, 70 C
+     - 5
+     - 0.33
+     -
+     - 0.50
+     - nA
+     - extracted leaves
+   * - Wake-up time from ``en``
+     - 200
+     - 74.4
+     - 90.8
+     - 117.6
+     - us
+     - extracted leaves
+   * - Wake-up time after a 1 ms supply ramp
+     - 200
+     - 5.3
+     - 5.3
+     - 88.5
+     - us
+     - extracted leaves
+   * - Mismatch, sigma over mean, slow_cold
+     - 0.1 (stretch 0.05)
+     -
+     - @@MM@@
+     -
+     -
+     - extracted leaves, 300 samples
+   * - Model against transistors, 27 C
+     - 3
+     - @@
+     - @@
+     - @@
+     - %
+     - model and extracted macro
+   * - Area
+     - reported
+     -
+     - @@AREA@@
+     -
+     - um²
+     - macro layout
+   * - Width by height
+     - reported
+     -
+     - 457 by 174
+     -
+     - um
+     - macro layout
+   * - DRC errors, KLayout deck and Magic full rules
+     - 0
+     -
+     - @@
+     -
+     -
+     - every drawn cell
+   * - LVS
+     - match
+     -
+     - @@
+     -
+     -
+     - every drawn cell
 
 11 Verification status
 ======================
 
-@@STATUS@@
+The sign-off of the macro is listed in the following table, from the runs of ``make test`` at @@COMMIT@@. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Configuration
+     - Verdict
+     - Contents
+   * - ``signoff/squeezebias.toml``
+     - @@V_SQ@@
+     - Every row of the specification and the project's rows on the four extracted leaves at five corners, the mismatch run, the model bench, and the ungated start-up and wide output copy faults
+   * - ``signoff/macro.toml``
+     - @@V_MACRO@@
+     - DRC, LVS and LEF of the whole macro, output current of the extracted macro at five corners, the open ``snk`` layout fault
+   * - ``signoff/ptat_high.toml``
+     - @@V_HIGH@@
+     - DRC, LVS, source current of the extracted leaf, the open K unit layout fault
+   * - ``signoff/ptat_xhigh.toml``
+     - @@V_XHIGH@@
+     - DRC, LVS, sink current of the extracted leaf
+   * - ``signoff/output_bank.toml``
+     - @@V_BANK@@
+     - DRC, LVS, copy error of the extracted leaf, the shortened output bus layout fault
+   * - ``signoff/enable_buffer.toml``
+     - @@V_EB@@
+     - DRC, LVS, enable delay of the extracted leaf
+
+The rows and items that are not met are listed in the following table with their best figures. Each start-up row was tried three or more times, as the design failure notes record, and stays printed as unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Row or item
+     - Best figure
+     - Reason
+   * - wakeup_overshoot (project)
+     - 3.48 at slow_cold, at most 2.69 elsewhere
+     - The 10 x 10 um MIM that arms the start-up on a supply ramp delays the kick's release. A smaller MIM leaves the ramp row unsettled (design failure note on the start-up overshoot).
+   * - rearm_dip_started, rearm_dip_settle (project)
+     - 300 us at slow_cold, no restart within 300 us at sf_cold
+     - ``ng`` keeps its charge through the dip and holds the start-up released while the pfets are off. A MIM from ``pg`` to vss restores the restart but slows the wake-up or raises its peak (design failure note on the slow restart after a supply dip).
+   * - release_margin_high, release_margin_xhigh (project)
+     - 4.35 and 4.65 at fs_hot
+     - The pull-up gated by ``ng`` is only partly off at 70 C, and a stronger sense breaks the ramp row at the cold corners (design failure note on the release margin).
+   * - tempco_stretch
+     - 271.6 ppm/C at slow_cold
+     - A stretch row, printed and gating nothing.
+   * - tempco_mismatch (record)
+     - @@TM@@
+     - The locked tempco row judges the nominal corners only. The spread comes from ``make mismatch-long``.
+   * - crossing_fast_cold_res_high (record)
+     - wake-up peak 3.28, dip settling 300 us
+     - The crossing record (squeezebias crossing corners, section 2) shows the misses of slow_cold at ff with high resistors, 0.9 V and 0 C.
+
+The records outside CI are the crossing corners (``make crossings``, run on the extracted core leaves with the enable buffer from its schematic, before the enable buffer was drawn), the long mismatch runs (``make mismatch-long``, @@ML_RUN@@) and the curves of section 5 (``make datasheet``). The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.

@@ -191,8 +191,12 @@ def netlists():
     with open(ROOT / CONFIG, "rb") as handle:
         cells = tomllib.load(handle).get("cell", [])
     drawn = sorted(cell["name"] for cell in cells if cell.get("layout"))
+    with open(ROOT / CONFIG, "rb") as handle:
+        leaves = tomllib.load(handle)["library"]["cells"]
     if not drawn:
         return "the schematic netlists"
+    if set(drawn) >= set(leaves):
+        return f"{', '.join(drawn)} extracted from their layouts (capacitance only)"
     return (f"{', '.join(drawn)} extracted from their layouts (capacitance only) and the "
             "other leaves from their schematics")
 

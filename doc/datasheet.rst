@@ -92,7 +92,7 @@ The corners are listed in the following table. typical, slow_cold and fast_hot a
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` at @@COMMIT@@, with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
+Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` in the CI run of commit a8b4b65 (``.ci/run`` on a clean clone), with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
 
 .. list-table::
    :header-rows: 1
@@ -252,11 +252,11 @@ Every figure in this section comes from ``signoff run signoff/squeezebias.toml``
      - V
    * - Model against the extracted macro, 27 C
      - 3
-     - @@
-     - @@
-     - @@
-     - @@
-     - @@
+     - 0.54
+     - 0.17
+     - 1.01
+     - **1.05**
+     - 0.18
      - %
 
 The supply current at slow_cold, fast_hot, fs_hot and sf_cold is the range over 0.9 and 1.2 V and 0 and 70 C, read by the output_current row's runs. The output knee comes from ``make datasheet`` (section 5) and the model's agreement from the model bench of section 9.
@@ -266,11 +266,11 @@ The mismatch run at slow_cold is listed in the following table. The 50-sample fi
 +-----------------------------------+---------------------+------------+-------------+
 | Figure                            | Limit               | 50 samples | 300 samples |
 +===================================+=====================+============+=============+
-| Samples that start                | every sample        | @@         | @@          |
+| Samples that start                | every sample        | 50 of 50   | 300 of 300  |
 +-----------------------------------+---------------------+------------+-------------+
-| Sigma over mean, out_a            | 0.1 (stretch 0.05)  | @@         | @@          |
+| Sigma over mean, out_a            | 0.1 (stretch 0.05)  | 0.0485     | 0.0481      |
 +-----------------------------------+---------------------+------------+-------------+
-| Sigma over mean, out_b            | 0.1 (stretch 0.05)  | @@         | @@          |
+| Sigma over mean, out_b            | 0.1 (stretch 0.05)  | 0.0477     | 0.0480      |
 +-----------------------------------+---------------------+------------+-------------+
 
 5 Typical characteristics
@@ -308,7 +308,7 @@ The re-arm events are shown below, from the rearm bench: ``en`` is pulsed low fo
 .. image:: figures/rearm.png
    :alt: Re-arm after an enable pulse and a supply dip
 
-The output spread over the 300 mismatch samples at slow_cold and the temperature coefficient of each of @@TEMPCO_SAMPLES@@ mismatch samples at typical and slow_cold are shown below, from ``make mismatch-long``.
+The output spread over the 300 mismatch samples at slow_cold and the temperature coefficient of each of 10 mismatch samples at typical and slow_cold are shown below, from ``make mismatch-long`` with ``TEMPCO_SAMPLES=10`` (the target's default is 30, which would take about 95 minutes with four workers). At slow_cold 3 of the 10 samples exceed 400 ppm/C (worst 431.5 ppm/C) against a nominal 271.6 ppm/C, so an untrimmed part can miss the specification's temperature coefficient under mismatch.
 
 .. image:: mismatch_iout.png
    :alt: Histogram of both outputs over 300 samples
@@ -319,13 +319,13 @@ The output spread over the 300 mismatch samples at slow_cold and the temperature
 6 Enable and power-down
 =======================
 
-``en`` drives the enable buffer, two inverters of pfet_01v8 and nfet_01v8 that make ``en_on`` and ``en_off``. While ``en`` is low, every pfet gate is clamped to vdd and every nfet gate to vss, and each core's start-up is preset so that it fires on the next rising edge. The buffer's own configuration (``signoff run signoff/enable_buffer.toml``, extracted, into the gates of every clamp and switch) reads @@ENABLE_DELAY@@ us at most from an ``en`` edge to ``en_on`` or ``en_off`` at 90 % of vdd.
+``en`` drives the enable buffer, two inverters of pfet_01v8 and nfet_01v8 that make ``en_on`` and ``en_off``. While ``en`` is low, every pfet gate is clamped to vdd and every nfet gate to vss, and each core's start-up is preset so that it fires on the next rising edge. The buffer's own configuration (``signoff run signoff/enable_buffer.toml``, extracted, into the gates of every clamp and switch) reads 3.17 us at most (slow_cold) from an ``en`` edge to ``en_on`` or ``en_off`` at 90 % of vdd.
 
 After ``en`` rises, each start-up pulls its core's pfet gate down until the core's M1 current lifts ``ng`` past the sense device. The outputs then overshoot while the gate nodes settle, and both lie within 2 % of their final value after at most 117.6 us (sf_cold). The supply current peaks at 4 to 16 uA during the start-up, and the always-on rail must supply that peak. A 20 us low pulse on ``en`` re-arms both start-ups, and the reference settles again within 106 us.
 
 In power-down the macro draws at most 0.50 nA at fast_hot and 0.33 nA at fs_hot. Standard-threshold devices are used wherever an off device's leakage reaches a gate or the supply, because an off pfet_01v8_lvt of 1 by 1 um passes 8.9 nA at fs and 70 C.
 
-With ``en`` held high, the reference starts on a 1 ms supply ramp, settling within 88.5 us of the ramp's end (slow_cold). After a supply dip to 0.4 V for 50 us with ``en`` high it restarts at typical, fast_hot and fs_hot, but takes 300 us at slow_cold and does not restart within 300 us at sf_cold (section 11). A system whose always-on rail can dip should pulse ``en`` low for 20 us once the rail has returned, which the rearm bench shows to restart the reference at every corner.
+With ``en`` held high, the reference starts on a 1 ms supply ramp, settling within 88.5 us of the ramp's end (slow_cold). After a supply dip to 0.4 V for 50 us with ``en`` high it restarts at typical, fast_hot and fs_hot, but takes 300 us at slow_cold and does not restart within 300 us at sf_cold (section 11). A system whose always-on rail can dip should pulse ``en`` low for 20 us once the rail has returned. The rearm bench shows that such a pulse re-arms a running reference at every corner, but a pulse after a dip was not simulated.
 
 7 Application information
 =========================
@@ -342,19 +342,48 @@ The macro is drawn by ``layout/squeezebias.tcl``, which places the four drawn le
 
 The figures of each drawn cell are listed in the following table, each from its own ``signoff run`` of kind analog on the extracted netlist. Magic writes the macro's LEF into ``build/layout/squeezebias.lef`` during ``make layout``.
 
-+---------------+---------------+-------------+--------+-------+------------------------------------+
-| Cell          | Size (um)     | Area (um²)  | DRC    | LVS   | Row                                |
-+===============+===============+=============+========+=======+====================================+
-| squeezebias   | 457 by 174    | @@          | @@     | @@    | output_current @@ nA               |
-+---------------+---------------+-------------+--------+-------+------------------------------------+
-| ptat_high     |               | @@          | @@     | @@    | source_current @@ nA               |
-+---------------+---------------+-------------+--------+-------+------------------------------------+
-| ptat_xhigh    |               | @@          | @@     | @@    | sink_current @@ nA                 |
-+---------------+---------------+-------------+--------+-------+------------------------------------+
-| output_bank   |               | @@          | @@     | @@    | copy_error @@ %                    |
-+---------------+---------------+-------------+--------+-------+------------------------------------+
-| enable_buffer |               | @@          | @@     | @@    | enable_delay @@ us                 |
-+---------------+---------------+-------------+--------+-------+------------------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 10 10 40
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - DRC errors
+     - LVS
+     - Row, extracted, worst to best over its corners
+   * - squeezebias
+     - 457 by 174
+     - 79,518
+     - 0
+     - match
+     - output_current 8.13 to 12.74 nA (6 to 15), five corners
+   * - ptat_high
+     -
+     - 33,511
+     - 0
+     - match
+     - source_current 14.06 to 21.20 nA (11 to 28)
+   * - ptat_xhigh
+     -
+     - 13,981
+     - 0
+     - match
+     - sink_current 5.44 to 9.34 nA (3.5 to 14)
+   * - output_bank
+     -
+     - 1,941
+     - 0
+     - match
+     - copy_error 0.36 % at most (1 %)
+   * - enable_buffer
+     -
+     - 185
+     - 0
+     - match
+     - enable_delay 3.17 us at most (5 us)
+
+The leaves' configurations run typical, slow_cold and fast_hot, and the macro's runs all five corners at 0.9 and 1.2 V and 0 and 70 C. The macro's LEF passes signoff's LEF check, and its extraction holds 2,881 fF of wiring capacitance.
 
 The matching of the leaves is described in the README, sections 2.1 to 2.4.
 
@@ -374,14 +403,94 @@ The matching of the leaves is described in the README, sections 2.1 to 2.4.
 
 The model bench (``benches/model.py``) fits the parameters at each corner. It runs ptat_high and ptat_xhigh alone, each loaded by its next stage, at 0, 27 and 70 C at the corner's supply and at 0.9 and 1.2 V at 27 C, with the card coefficient restored, and fits tau_1 and tau_2 to the settling tail of a wake-up run of the same blocks. The copy and bank ratios stay at their design value of 1:1, so the model never learns from the output bank. It then simulates the compiled model and the extracted macro at 27 C and prints the error of the output current. The fitted parameters at typical are listed in the following table.
 
-+------------+----------------+-------------------------------------------+
-| Parameter  | typical        | Meaning                                   |
-+============+================+===========================================+
-@@MODEL_PARAMETERS@@
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
 
-The agreement at 27 C is listed in the following table.
+   * - Parameter
+     - typical
+     - Meaning
+   * - ia0
+     - 16.785 nA
+     - Core A current at 27 C and v0
+   * - a_a, b_a
+     - 2.375e-3 /C, -6.9e-8 /C²
+     - Core A temperature terms
+   * - g_a
+     - 0.0439 /V
+     - Core A supply term
+   * - ib0
+     - 6.958 nA
+     - Core B current at 27 C and v0
+   * - a_b, b_b
+     - 5.537e-3 /C, 1.34e-5 /C²
+     - Core B temperature terms
+   * - g_b
+     - 0.0619 /V
+     - Core B supply term
+   * - tau_1, tau_2
+     - 20.97 us, 8.94 us
+     - Wake-up poles
+   * - idd_on, idd_off
+     - 64.3 nA, 0.18 nA
+     - Supply current of the two cores, enabled and in power-down
+   * - v0
+     - 1.0 V
+     - Supply of the fit, the corner's own
+   * - v_knee, iout_off
+     - 50 mV, 1 pA
+     - Output compliance and off current, set by hand and not fitted
 
-@@MODEL_AGREEMENT@@
+The agreement at 27 C, on the CI run of section 4, is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Model (nA)
+     - Macro (nA)
+     - Error (%)
+     - idd, model and macro (nA)
+     - tau_1 (us)
+     - tau_2 (us)
+   * - typical
+     - 9.827
+     - 9.881
+     - 0.54
+     - 64.3, 64.3
+     - 20.97
+     - 8.94
+   * - slow_cold
+     - 9.114
+     - 9.130
+     - 0.17
+     - 57.2, 57.3
+     - 23.38
+     - 10.70
+   * - fast_hot
+     - 10.971
+     - 11.083
+     - 1.01
+     - 76.8, 76.8
+     - 18.20
+     - 5.02
+   * - fs_hot
+     - 11.656
+     - 11.780
+     - 1.05
+     - 78.7, 78.7
+     - 17.77
+     - 7.53
+   * - sf_cold
+     - 8.602
+     - 8.617
+     - 0.18
+     - 55.7, 55.7
+     - 24.36
+     - 10.21
+
+The macro's supply current in this table is that of the two cores alone, with the load currents taken off, as the model carries it. The wide output copy fault moves the macro's output and not the model's, and the model bench then reads about 48 % at every corner.
 
 The model has limits that no row judges. Its two real poles rise without overshoot, so it does not show the wake-up peak of up to 3.5 times the settled current, nor the peak supply current. Its supply current is the same at every temperature and supply. It has no mismatch, and it re-arms after any supply dip, which the transistors do not at slow_cold and sf_cold.
 
@@ -460,21 +569,21 @@ The table below follows the form of SKY130 analog IP datasheets. Minimum and max
    * - Mismatch, sigma over mean, slow_cold
      - 0.1 (stretch 0.05)
      -
-     - @@MM@@
+     - 0.048
      -
      -
      - extracted leaves, 300 samples
    * - Model against transistors, 27 C
      - 3
-     - @@
-     - @@
-     - @@
+     - 0.17
+     - 0.54
+     - 1.05
      - %
      - model and extracted macro
    * - Area
      - reported
      -
-     - @@AREA@@
+     - 79,518
      -
      - um²
      - macro layout
@@ -488,14 +597,14 @@ The table below follows the form of SKY130 analog IP datasheets. Minimum and max
    * - DRC errors, KLayout deck and Magic full rules
      - 0
      -
-     - @@
+     - 0
      -
      -
      - every drawn cell
    * - LVS
      - match
      -
-     - @@
+     - match
      -
      -
      - every drawn cell
@@ -503,7 +612,7 @@ The table below follows the form of SKY130 analog IP datasheets. Minimum and max
 11 Verification status
 ======================
 
-The sign-off of the macro is listed in the following table, from the runs of ``make test`` at @@COMMIT@@. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
+The sign-off of the macro is listed in the following table, from the runs of ``make test`` in the CI run of commit a8b4b65, which took 893 s on 8 cores. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -513,22 +622,22 @@ The sign-off of the macro is listed in the following table, from the runs of ``m
      - Verdict
      - Contents
    * - ``signoff/squeezebias.toml``
-     - @@V_SQ@@
+     - SIGNOFF OPEN
      - Every row of the specification and the project's rows on the four extracted leaves at five corners, the mismatch run, the model bench, and the ungated start-up and wide output copy faults
    * - ``signoff/macro.toml``
-     - @@V_MACRO@@
+     - SIGNOFF PASS
      - DRC, LVS and LEF of the whole macro, output current of the extracted macro at five corners, the open ``snk`` layout fault
    * - ``signoff/ptat_high.toml``
-     - @@V_HIGH@@
+     - SIGNOFF PASS
      - DRC, LVS, source current of the extracted leaf, the open K unit layout fault
    * - ``signoff/ptat_xhigh.toml``
-     - @@V_XHIGH@@
+     - SIGNOFF PASS
      - DRC, LVS, sink current of the extracted leaf
    * - ``signoff/output_bank.toml``
-     - @@V_BANK@@
+     - SIGNOFF PASS
      - DRC, LVS, copy error of the extracted leaf, the shortened output bus layout fault
    * - ``signoff/enable_buffer.toml``
-     - @@V_EB@@
+     - SIGNOFF PASS
      - DRC, LVS, enable delay of the extracted leaf
 
 The rows and items that are not met are listed in the following table with their best figures. Each start-up row was tried three or more times, as the design failure notes record, and stays printed as unmet.
@@ -553,10 +662,10 @@ The rows and items that are not met are listed in the following table with their
      - 271.6 ppm/C at slow_cold
      - A stretch row, printed and gating nothing.
    * - tempco_mismatch (record)
-     - @@TM@@
+     - 431.5 ppm/C worst of 10 samples at slow_cold, 3 over 400
      - The locked tempco row judges the nominal corners only. The spread comes from ``make mismatch-long``.
    * - crossing_fast_cold_res_high (record)
      - wake-up peak 3.28, dip settling 300 us
      - The crossing record (squeezebias crossing corners, section 2) shows the misses of slow_cold at ff with high resistors, 0.9 V and 0 C.
 
-The records outside CI are the crossing corners (``make crossings``, run on the extracted core leaves with the enable buffer from its schematic, before the enable buffer was drawn), the long mismatch runs (``make mismatch-long``, @@ML_RUN@@) and the curves of section 5 (``make datasheet``). The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.
+The records outside CI are the crossing corners (``make crossings``, run on the extracted core leaves with the enable buffer from its schematic, before the enable buffer was drawn), the long mismatch runs (``make mismatch-long`` with ``TEMPCO_SAMPLES=10``, on the four extracted leaves) and the curves of section 5 (``make datasheet``). The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.

@@ -39,7 +39,7 @@ Each leaf is drawn in xschem as `xschem/CELL.sch`, with the devices grouped by f
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` at @@COMMIT@@ with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
+The figures below come from one `signoff run signoff/squeezebias.toml` in the CI run of commit a8b4b65 (`.ci/run` on a clean clone, 893 s of `make test` on 8 cores) with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
 
 | Row | Limit | Worst, extracted | Where |
 |-----|-------|------------------|-------|
@@ -55,7 +55,7 @@ The figures below come from one `signoff run signoff/squeezebias.toml` at @@COMM
 | startup_high, startup_xhigh | started | started | every corner |
 | mismatch_startup | every sample starts | 50 of 50 | slow_cold |
 | mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.0485, 0.0477 | slow_cold, 50 samples |
-| model_agreement | at most 3 % | @@MODEL@@ | @@MODEL_WHERE@@ |
+| model_agreement | at most 3 % | 1.05 %, model against the extracted macro | fs_hot, 27 C |
 | output_current_card (project) | 6 to 15 nA | 8.49 to 11.79 nA | sf_cold, fs_hot |
 | weight_drift (project) | at most 1.5 % | 0.038 % | typical |
 | powerdown_current_fs (project) | at most 5 nA | 0.33 nA | fs_hot |
@@ -95,7 +95,7 @@ Each bench enables the core with an edge after a stretch of power-down and loads
 |--------------|-------|-----------|------------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors | 0 errors |
 | LVS | match | match | match |
-| source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 14.06 to 21.21 nA | 5.45 to 9.34 nA |
+| source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 14.06 to 21.20 nA | 5.44 to 9.34 nA |
 | Area | | 33,511 um² | 13,981 um² |
 
 A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_open_unit.patch`).
@@ -108,10 +108,10 @@ The enable buffer is drawn by `layout/enable_buffer.tcl` with the row procedures
 
 | Check or row | Limit | Result |
 |--------------|-------|--------|
-| DRC, KLayout deck and Magic full rules | no error | @@EB_DRC@@ |
-| LVS | match | @@EB_LVS@@ |
-| enable_delay, `en` edge to `en_on` or `en_off` at 90 % of vdd | at most 5 us | @@EB_DELAY@@ |
-| Area | | @@EB_AREA@@ |
+| DRC, KLayout deck and Magic full rules | no error | 0 errors |
+| LVS | match | match |
+| enable_delay, `en` edge to `en_on` or `en_off` at 90 % of vdd | at most 5 us | 3.17 us extracted (slow_cold) |
+| Area | | 185 um² |
 
 ### 2.4 Macro layout
 
@@ -123,11 +123,11 @@ The whole macro is drawn by `layout/squeezebias.tcl`, which places the four draw
 
 | Check or row | Limit | Result |
 |--------------|-------|--------|
-| DRC, KLayout deck and Magic full rules | no error | @@M_DRC@@ |
-| LVS | match | @@M_LVS@@ |
-| LEF | pins on their nets' metal, size | @@M_LEF@@ |
-| output_current, 0.9 and 1.2 V, 0 and 70 C | 6 to 15 nA | @@M_IOUT@@ |
-| Size | | 457 by 174 um, @@M_AREA@@ |
+| DRC, KLayout deck and Magic full rules | no error | 0 errors |
+| LVS | match | match |
+| LEF | pins on their nets' metal, size | passed |
+| output_current, 0.9 and 1.2 V, 0 and 70 C | 6 to 15 nA | 8.13 to 12.74 nA extracted (sf_cold, fs_hot) |
+| Size | | 457 by 174 um, 79,518 um² |
 
 Core B's `snk` drawn off the `diff` wire fails LVS of the macro (`tests/faults/macro_open_snk.patch`).
 

@@ -388,3 +388,55 @@ proc small_row {x_start y_base y_top devices buses} {
     }
     return $spans
 }
+
+# ==== Start-up row ===========================================================
+# Both cores carry the same start-up and clamps in one row below the pair,
+# with the ramp arming MIM at x_cap. switch_gate is the gate net of the
+# kick's series switch xkon. Returns y_vdd, y_vss, the bus heights, the bus
+# spans, the row's right end and the en_on and en_off pin positions.
+proc startup_row {y_bus x_pg x_ng x_cap switch_gate} {
+    set y_vdd [expr {$y_bus - 2}]
+    set y_vss [expr {$y_vdd - 5}]
+    set buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
+        nsb [expr {$y_bus + 2}] ps [expr {$y_bus + 3}] \
+        en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}] \
+        pu1 [expr {$y_bus + 6}] kn [expr {$y_bus + 7}]]
+    set spans [small_row 28.7 $y_vss $y_vdd [subst {
+        {xcp1  pfet_01v8     p 3    1  vdd pg  en_on}
+        {xcp2  pfet_01v8     p 3    1  vdd pg  en_on}
+        {xcp3  pfet_01v8     p 3    1  vdd pg  en_on}
+        {xset1 pfet_01v8     p 2    1  vdd nsb en_on}
+        {xset2 pfet_01v8     p 2    1  vdd nsb en_on}
+        {xsu1  pfet_01v8     p 0.5  20 vdd pu1 ng}
+        {xsu2  pfet_01v8     p 0.5  20 pu1 nsb ng}
+        {xsd   nfet_01v8_lvt n 3    1  vss nsb ng}
+        {xkick nfet_01v8     n 0.5  20 ps  pg  nsb}
+        {xkon  nfet_01v8     n 1    1  vss ps  $switch_gate}
+        {xkng  nfet_01v8     n 0.5  8  ng  kn  nsb}
+        {xknon nfet_01v8     n 1    1  vdd kn  en_on}
+        {xcn   nfet_01v8     n 1    1  vss ng  en_off}
+    }] $buses]
+    set x_row_end 0
+    dict for {net span} $spans { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
+
+    # to the trunks
+    hwire metal3 $x_pg [lindex [dict get $spans pg] 0] [dict get $buses pg] 0.4
+    hwire metal3 23 [lindex [dict get $spans ng] 0] [dict get $buses ng] 0.4
+    via2 23 [dict get $buses ng]
+    hwire metal2 $x_ng 23 [dict get $buses ng] 0.4
+    via2 $x_ng [dict get $buses ng]
+
+    # ramp arming capacitor, top plate nsb, bottom plate vdd
+    place xkc cap_mim_m3_1 $x_cap [expr {$y_bus + 1}] w 10 l 10
+    set x_nsb [expr {[lindex [dict get $spans nsb] 1] + 0.7}]
+    hwire metal3 [expr {$x_nsb - 0.7}] $x_nsb [dict get $buses nsb] 0.4
+    via3 $x_nsb [dict get $buses nsb]
+    hwire metal4 $x_nsb [expr {$x_cap - 2}] [dict get $buses nsb] 0.6
+
+    # enable pins
+    set x_en_on  [lindex [dict get $spans en_on] 0]
+    set x_en_off [expr {[lindex [dict get $spans en_off] 1] + 2}]
+    hwire metal3 [lindex [dict get $spans en_off] 1] $x_en_off [dict get $buses en_off] 0.4
+
+    return [list $y_vdd $y_vss $buses $spans $x_row_end $x_en_on $x_en_off]
+}

@@ -124,48 +124,12 @@ vwire metal3 $x_pg $y_bus [expr {$y_lower + 4.0}] 0.6
 via2 $x_pg [expr {$y_lower + 4.0}]
 
 # ==== Start-up and clamps ==========================================
-# This group follows the start-up of the schematic and is redrawn on
-# its own when that changes.
 
-set y_vdd [expr {$y_bus - 2}]
-set y_vss [expr {$y_vdd - 5}]
-set startup_buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
-    nsb [expr {$y_bus + 2}] ps [expr {$y_bus + 3}] \
-    en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}] \
-    pu1 [expr {$y_bus + 6}] kn [expr {$y_bus + 7}]]
-set spans [small_row 28.7 $y_vss $y_vdd {
-    {xcp1  pfet_01v8     p 3    1  vdd pg  en_on}
-    {xcp2  pfet_01v8     p 3    1  vdd pg  en_on}
-    {xcp3  pfet_01v8     p 3    1  vdd pg  en_on}
-    {xset1 pfet_01v8     p 2    1  vdd nsb en_on}
-    {xset2 pfet_01v8     p 2    1  vdd nsb en_on}
-    {xsu1  pfet_01v8     p 0.5  20 vdd pu1 ng}
-    {xsu2  pfet_01v8     p 0.5  20 pu1 nsb ng}
-    {xsd   nfet_01v8_lvt n 3    1  vss nsb ng}
-    {xkick nfet_01v8     n 0.5  20 ps  pg  nsb}
-    {xkon  nfet_01v8     n 1    1  vss ps  en_on}
-    {xkng  nfet_01v8     n 0.5  8  ng  kn  nsb}
-    {xknon nfet_01v8     n 1    1  vdd kn  en_on}
-    {xcn   nfet_01v8     n 1    1  vss ng  en_off}
-} $startup_buses]
-set x_row_end 0
-dict for {net span} $spans { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
-
-# to the trunks
-hwire metal3 $x_pg [lindex [dict get $spans pg] 0] [dict get $startup_buses pg] 0.4
-hwire metal3 23 [lindex [dict get $spans ng] 0] [dict get $startup_buses ng] 0.4
-via2 23 [dict get $startup_buses ng]
-hwire metal2 $x_ng 23 [dict get $startup_buses ng] 0.4
-via2 $x_ng [dict get $startup_buses ng]
-
-# ramp arming capacitor, top plate nsb, bottom plate vdd
 set x_cap [expr {$x_vdd + 8}]
-set y_cap [expr {$y_bus + 1}]
-place xkc cap_mim_m3_1 $x_cap $y_cap w 10 l 10
-set x_nsb [expr {[lindex [dict get $spans nsb] 1] + 0.7}]
-hwire metal3 [expr {$x_nsb - 0.7}] $x_nsb [dict get $startup_buses nsb] 0.4
-via3 $x_nsb [dict get $startup_buses nsb]
-hwire metal4 $x_nsb [expr {$x_cap - 2}] [dict get $startup_buses nsb] 0.6
+lassign [startup_row $y_bus $x_pg $x_ng $x_cap en_on] \
+    y_vdd y_vss startup_buses spans x_row_end x_en_on x_en_off
+
+# ramp arming capacitor to vdd
 hwire metal3 $x_vdd [expr {$x_cap - 3.5}] [expr {$y_vdd + 0.9}] 0.6
 
 # rails
@@ -177,11 +141,6 @@ vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
 via2 $x_vdd [expr {$y_vdd + 0.9}]
 vwire metal3 $x_vdd [expr {$y_vdd + 0.9}] [expr {$y_upper - 3.75}] 0.4
 via2 $x_vdd [expr {$y_upper - 3.75}]
-
-# enable pins
-set x_en_on  [lindex [dict get $spans en_on] 0]
-set x_en_off [expr {[lindex [dict get $spans en_off] 1] + 2}]
-hwire metal3 [lindex [dict get $spans en_off] 1] $x_en_off [dict get $startup_buses en_off] 0.4
 
 # ==== Ports ========================================================
 

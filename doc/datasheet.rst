@@ -70,7 +70,8 @@ The characteristics of section 4 hold under the conditions in the following tabl
 | Load on each output | A pfet_01v8_lvt diode of 4 by 4 um to vdd, or any load that holds the |
 |                     | output above the knee of section 7                                    |
 +---------------------+-----------------------------------------------------------------------+
-| Enable              | Driven from the vdd domain through 1 kohm or less, any edge rate      |
+| Enable              | Driven from the vdd domain (the benches drive it through 1 kohm with  |
+|                     | 2 ns edges)                                                           |
 +---------------------+-----------------------------------------------------------------------+
 
 The corners are listed in the following table. typical, slow_cold and fast_hot are the specification's corners. fs_hot and sf_cold are added because pfet_01v8_lvt leaks most at fs and pfet_01v8 has the least headroom at sf.
@@ -92,7 +93,7 @@ The corners are listed in the following table. typical, slow_cold and fast_hot a
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` in the CI run of commit a8b4b65 (``.ci/run`` on a clean clone), with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
+Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` in the CI run of commit 9fb7e91 (``.ci/run`` on a clean clone), with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
 
 .. list-table::
    :header-rows: 1
@@ -612,7 +613,7 @@ The table below follows the form of SKY130 analog IP datasheets. Minimum and max
 11 Verification status
 ======================
 
-The sign-off of the macro is listed in the following table, from the runs of ``make test`` in the CI run of commit a8b4b65, which took 893 s on 8 cores. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
+The sign-off of the macro is listed in the following table, from the runs of ``make test`` in the CI run of commit 9fb7e91, which took 787 s on 8 cores. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

@@ -666,7 +666,7 @@ The rows and items that are not met are listed in the following table with their
      - 431.5 ppm/C worst of 10 samples at slow_cold, 3 over 400
      - The locked tempco row judges the nominal corners only. The spread comes from ``make mismatch-long``.
    * - crossing_fast_cold_res_high (record)
-     - wake-up peak 3.28, dip settling 300 us
+     - wake-up peak 3.29, dip settling 300 us
      - The crossing record (squeezebias crossing corners, section 2) shows the misses of slow_cold at ff with high resistors, 0.9 V and 0 C.
 
-The records outside CI are the crossing corners (``make crossings``, run on the extracted core leaves with the enable buffer from its schematic, before the enable buffer was drawn), the long mismatch runs (``make mismatch-long`` with ``TEMPCO_SAMPLES=10``, on the four extracted leaves) and the curves of section 5 (``make datasheet``). The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.
+The records outside CI are the crossing corners (``make crossings``, on the four extracted leaves), the long mismatch runs (``make mismatch-long`` with ``TEMPCO_SAMPLES=10``, on the four extracted leaves) and the curves of section 5 (``make datasheet``). The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.

@@ -7,7 +7,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.card import CARD_HEADER, CardError, card_headers  # noqa: E402
+from benches.points import run_ngspice, write_point  # noqa: E402
 from measure.model_fit import (iout_error_pct, settled,  # noqa: E402
                                supply_term, temperature_terms, wake_poles)
 from measure.settle import window_mean  # noqa: E402
@@ -174,32 +174,14 @@ def macro_deck(kind, header, netlist, parameters, temperature, vdd):
 
 # ==== Runs ===================================================================
 
-def write_point(folder, deck, osdi=False):
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # The run folder's own init lines reach each point, with one thread forced last
-    init = []
-    shared_init = folder.parent / ".spiceinit"
-    if shared_init.is_file():
-        init = shared_init.read_text().splitlines()
-    if osdi:
-        init.append(f"osdi {OSDI}")
-    init.append("set num_threads=1")
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "deck.sp").write_text(deck)
-
-
 def run_point(folder):
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
+    returncode, text = run_ngspice(folder)
     errors = [line.strip() for line in text.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I)
               or "simulation interrupted" in line.lower()
               or "timestep too small" in line.lower()]
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode}")
     if errors:
         raise BenchError("ngspice reported: " + "; ".join(errors[:3]))
     try:
@@ -384,7 +366,8 @@ def bench():
 
     # ==== Model ==========================================================
     folder = run_dir / "model"
-    write_point(folder, macro_deck("model", header, None, parameter_file, env["temp"], v0), osdi=True)
+    write_point(folder, macro_deck("model", header, None, parameter_file, env["temp"], v0),
+                extra_init=[f"osdi {OSDI}"])
     try:
         model = output_values(run_point(folder), "model", env["temp"])
     except BenchError as error:

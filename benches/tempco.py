@@ -7,7 +7,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.card import CardError, card_headers  # noqa: E402
+from benches.points import run_ngspice, write_point  # noqa: E402
 from measure.tempco import box_tc_ppm  # noqa: E402
 
 # ==== Settings ===============================================================
@@ -39,17 +39,7 @@ MEASUREMENTS = ["iout_a", "iout_b", "early_a", "early_b", "vr_a", "vr_b", "temp_
 
 # ==== Points =================================================================
 
-def write_point(folder, header, netlist, temperature):
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # The run folder's own init lines reach each point, with one thread forced last
-    init = []
-    shared_init = folder.parent / ".spiceinit"
-    if shared_init.is_file():
-        init = shared_init.read_text().splitlines()
-    init.append("set num_threads=1")
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
+def point_deck(header, netlist, temperature):
     # No uic, so the operating point is solved with the enable low and every
     # point starts from power-down.
     stop = f"{STOP_TIME:g}"
@@ -77,14 +67,11 @@ btemp    temp_sim 0  v=temper
 .meas tran temp_sim find v(temp_sim)      at={stop}
 .end
 """
-    (folder / "deck.sp").write_text(deck)
+    return deck
 
 
 def run_point(folder):
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
+    returncode, text = run_ngspice(folder)
     values = {}
     for line in text.splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
@@ -92,7 +79,7 @@ def run_point(folder):
             values[match.group(1).lower()] = float(match.group(2))
     errors = [line.strip() for line in text.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I)]
-    return result.returncode, values, errors
+    return returncode, values, errors
 
 
 def judge_point(temperature, returncode, values, errors):
@@ -150,7 +137,7 @@ def main():
     for variant in ("card", "stock"):
         for temperature in TEMPERATURES:
             folder = run_dir / f"{variant}_{temperature:03d}C"
-            write_point(folder, run_dir / f"header_{variant}.spice", netlist, temperature)
+            write_point(folder, point_deck(run_dir / f"header_{variant}.spice", netlist, temperature))
             points.append((variant, temperature, folder))
 
     workers = min(MAX_WORKERS, len(os.sched_getaffinity(0)))

@@ -95,6 +95,13 @@ def supply_curves(run):
     return curves
 
 
+def finish(axis, xlabel, columns):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("out_a (nA)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=columns)
+
+
 def plot_temperature(curves, path):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for corner in CORNERS:
@@ -105,10 +112,7 @@ def plot_temperature(curves, path):
                       label=label)
     axis.plot([], [], "k-", label="card coefficient")
     axis.plot([], [], "k:", label="stock ngspice")
-    axis.set_xlabel("Temperature (C)")
-    axis.set_ylabel("out_a (nA)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    finish(axis, "Temperature (C)", 2)
     save(figure, path)
 
 
@@ -117,10 +121,7 @@ def plot_supply(curves, path):
     for corner in CORNERS:
         vdd, current = curves[corner]
         axis.plot(vdd, current, "-", marker=".", color=COLORS[corner], label=corner)
-    axis.set_xlabel("vdd (V)")
-    axis.set_ylabel("out_a (nA)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=3)
+    finish(axis, "vdd (V)", 3)
     save(figure, path)
 
 
@@ -134,11 +135,8 @@ def plot_compliance(run, path):
                   color=COLORS[corner], label=corner)
         knee = printed_value(folder / "post.log", "vout_knee")
         axis.axvline(knee, color=COLORS[corner], linestyle=":", linewidth=0.8)
-    axis.set_xlabel("Voltage on out_a (V)")
-    axis.set_ylabel("out_a (nA)")
     axis.set_xlim(0, 1.2)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=3)
+    finish(axis, "Voltage on out_a (V)", 3)
     save(figure, path)
 
 

@@ -36,13 +36,18 @@ def settled(t, y, stop, window, tolerance):
 # ==== Temperature and supply terms ===========================================
 # I(T, V) = I0 (1 + a dT + b dT^2) (1 + g (V - V0)), dT = T - tref
 
-def temperature_terms(temps, currents, tref):
-    temps = finite_array(temps, "temperatures")
+def sweep_points(points, currents, name, distinct):
+    points = finite_array(points, name)
     currents = finite_array(currents, "currents")
-    if temps.shape != currents.shape:
-        raise ValueError("temperatures and currents differ in length")
-    if np.unique(temps).size < 3:
-        raise ValueError("three distinct temperatures are needed")
+    if points.shape != currents.shape:
+        raise ValueError(f"{name} and currents differ in length")
+    if np.unique(points).size < distinct:
+        raise ValueError(f"{distinct} distinct {name} are needed")
+    return points, currents
+
+
+def temperature_terms(temps, currents, tref):
+    temps, currents = sweep_points(temps, currents, "temperatures", 3)
     if np.any(currents <= 0):
         raise ValueError("currents must be positive")
 
@@ -53,12 +58,7 @@ def temperature_terms(temps, currents, tref):
 
 
 def supply_term(supplies, currents, v0, i0):
-    supplies = finite_array(supplies, "supplies")
-    currents = finite_array(currents, "currents")
-    if supplies.shape != currents.shape:
-        raise ValueError("supplies and currents differ in length")
-    if np.unique(supplies).size < 2:
-        raise ValueError("two distinct supplies are needed")
+    supplies, currents = sweep_points(supplies, currents, "supplies", 2)
     if not (np.isfinite(i0) and i0 > 0):
         raise ValueError("reference current must be positive")
 

@@ -93,7 +93,7 @@ The corners are listed in the following table. typical, slow_cold and fast_hot a
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` in the CI run of commit 5cfd3d4 (``.ci/run`` on a clean clone), with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
+Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` in the CI run of commit 36a7dbe (``.ci/run`` on a clean clone), with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
 
 .. list-table::
    :header-rows: 1
@@ -613,7 +613,7 @@ The table below follows the form of SKY130 analog IP datasheets. Minimum and max
 11 Verification status
 ======================
 
-The sign-off of the macro is listed in the following table, from the runs of ``make test`` in the CI run of commit 5cfd3d4, which took 632 s on 8 cores. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
+The sign-off of the macro is listed in the following table, from the runs of ``make test`` in the CI run of commit 36a7dbe, which took 674 s on 8 cores. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

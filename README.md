@@ -39,7 +39,7 @@ Each leaf is drawn in xschem as `xschem/CELL.sch`, with the devices grouped by f
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` in the CI run of commit 5cfd3d4 (`.ci/run` on a clean clone, 632 s of `make test` on 8 cores) with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
+The figures below come from one `signoff run signoff/squeezebias.toml` in the CI run of commit 36a7dbe (`.ci/run` on a clean clone, 674 s of `make test` on 8 cores) with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
 
 | Row | Limit | Worst, extracted | Where |
 |-----|-------|------------------|-------|

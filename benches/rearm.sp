@@ -8,13 +8,14 @@
 * Each event is followed by 300 us and the last 49 us of that give the settled
 * values, so a settling time past about 250 us only shows that the row is missed.
 
-* supply dip to 0.4 V for 50 us
-vsup  vdd_src 0 pwl(0 {vdd} 630u {vdd} 631u 0.4 681u 0.4 682u {vdd})
+* supply dip to vdip for 50 us
+.param vdip = 0.4
+vsup  vdd_src 0 pwl(0 {vdd} 630u {vdd} 631u {vdip} 681u {vdip} 682u {vdd})
 
 * enable edge, 20 us low pulse, then tied to the supply through the dip
 ven   en_src  0 pwl(0 0 10u 0 10.002u {vdd}
 +                   310u {vdd} 310.002u 0 330u 0 330.002u {vdd}
-+                   630u {vdd} 631u 0.4 681u 0.4 682u {vdd})
++                   630u {vdd} 631u {vdip} 681u {vdip} 682u {vdd})
 
 .control
 set wr_singlescale

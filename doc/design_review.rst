@@ -101,11 +101,12 @@ The first cut was run at the skewed corners and its wake-up waveforms were read,
 |    | the simulation once a leaf   |         | never reaches the extracted netlist.   | and the layout script of its leaf          | the extracted leaves, for the ungated      |
 |    | is drawn                     |         |                                        | (ptat_high, output_bank), and its build    | start-up and the wide output copy.         |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
-| 17 | The re-arm rule cannot fail  | serious | No bench lowered en after start-up or  | The rearm bench pulses en low for 20 us,   | The four rearm rows at every corner. The   |
-|    |                              |         | dipped the supply.                     | then dips the supply to 0.4 V for 50 us    | pulse rows are met (at most 106 us). After |
-|    |                              |         |                                        | with en high. The pg clamp and the preset  | the dip the cores restart in 300 us at     |
-|    |                              |         |                                        | were widened so that a 20 us pulse resets  | slow_cold and not within 300 us at         |
-|    |                              |         |                                        | the core.                                  | sf_cold, and those rows stay pending.      |
+| 17 | The re-arm rule cannot fail  | serious | No bench lowered en after start-up or  | The rearm bench pulses en low for 20 us,   | The four rearm rows at every corner, on    |
+|    |                              |         | dipped the supply.                     | then dips the supply to 0.4 V for 50 us    | the extracted leaves. make datasheet       |
+|    |                              |         |                                        | with en high. The pg clamp and the preset  | repeats the dip with floors from 0 to      |
+|    |                              |         |                                        | were widened so that a 20 us pulse resets  | 0.7 V.                                     |
+|    |                              |         |                                        | the core. A supply-edge kick in each core  |                                            |
+|    |                              |         |                                        | pulls pg down after the supply returns.    |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 | 18 | Interleaved resistor strips  | minor   | At a pitch under about 1.06 um each    | Each resistor array holds one type. The    | tests/test_layout_implants.py on every     |
 |    | merge their implants         |         | RPM or URPM implant bridges over the   | two arrays are never interleaved.          | drawn cell and on generated cases.         |
@@ -139,4 +140,4 @@ The wake-up of the built start-up at slow_cold, 0.9 V and 0 C is budgeted from Q
 | Total, measured on the extracted core        |                                      | 114 us  |
 +----------------------------------------------+--------------------------------------+---------+
 
-The start-up's design failures, with the three attempts on the release margin and on the re-arm after a supply dip, are kept among the design failure notes.
+The start-up's design failures, with the three attempts on the release margin and the attempts and the fix for the re-arm after a supply dip, are kept among the design failure notes.

@@ -390,17 +390,18 @@ proc small_row {x_start y_base y_top devices buses} {
 }
 
 # ==== Start-up row ===========================================================
-# Both cores carry the same start-up and clamps in one row below the pair,
-# with the ramp arming MIM at x_cap. switch_gate is the gate net of the
+# Both cores carry the same start-up, supply-edge kick and clamps in one row
+# below the pair, with the arming MIM at x_cap and the supply-edge MIM at
+# x_edge, clear of the row's buses. switch_gate is the gate net of the
 # kick's series switch xkon. Returns y_vdd, y_vss, the bus heights, the bus
 # spans, the row's right end and the en_on and en_off pin positions.
-proc startup_row {y_bus x_pg x_ng x_cap switch_gate} {
+proc startup_row {y_bus x_pg x_ng x_cap x_edge switch_gate} {
     set y_vdd [expr {$y_bus - 2}]
     set y_vss [expr {$y_vdd - 5}]
     set buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
         nsb [expr {$y_bus + 2}] ps [expr {$y_bus + 3}] \
         en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}] \
-        pu1 [expr {$y_bus + 6}] kn [expr {$y_bus + 7}]]
+        pu1 [expr {$y_bus + 6}] kn [expr {$y_bus + 7}] eg [expr {$y_bus + 8}]]
     set spans [small_row 28.7 $y_vss $y_vdd [subst {
         {xcp1  pfet_01v8     p 3    1  vdd pg  en_on}
         {xcp2  pfet_01v8     p 3    1  vdd pg  en_on}
@@ -415,6 +416,9 @@ proc startup_row {y_bus x_pg x_ng x_cap switch_gate} {
         {xkng  nfet_01v8     n 0.5  8  ng  kn  nsb}
         {xknon nfet_01v8     n 1    1  vdd kn  en_on}
         {xcn   nfet_01v8     n 1    1  vss ng  en_off}
+        {xek   nfet_01v8_lvt n 3    0.6 vss pg eg}
+        {xer   nfet_01v8_lvt n 1.5  4  vss eg  ng}
+        {xep   nfet_01v8     n 0.42 1  vss eg  en_off}
     }] $buses]
     set x_row_end 0
     dict for {net span} $spans { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
@@ -426,12 +430,20 @@ proc startup_row {y_bus x_pg x_ng x_cap switch_gate} {
     hwire metal2 $x_ng 23 [dict get $buses ng] 0.4
     via2 $x_ng [dict get $buses ng]
 
-    # ramp arming capacitor, top plate nsb, bottom plate vdd
+    # arming capacitor, top plate nsb, bottom plate vdd
     place xkc cap_mim_m3_1 $x_cap [expr {$y_bus + 1}] w 10 l 10
     set x_nsb [expr {[lindex [dict get $spans nsb] 1] + 0.7}]
     hwire metal3 [expr {$x_nsb - 0.7}] $x_nsb [dict get $buses nsb] 0.4
     via3 $x_nsb [dict get $buses nsb]
     hwire metal4 $x_nsb [expr {$x_cap - 2}] [dict get $buses nsb] 0.6
+
+    # supply-edge capacitor, top plate eg, bottom plate vdd; eg rises in
+    # m3 over the arming capacitor and drops onto the top plate in m4
+    place xec cap_mim_m3_1 $x_edge [expr {$y_bus - 0.2}] w 20 l 13
+    set x_eg [expr {$x_edge - 8}]
+    hwire metal3 [lindex [dict get $spans eg] 1] $x_eg [dict get $buses eg] 0.4
+    via3 $x_eg [dict get $buses eg]
+    vwire metal4 $x_eg [expr {$y_bus + 4}] [dict get $buses eg] 0.6
 
     # enable pins
     set x_en_on  [lindex [dict get $spans en_on] 0]

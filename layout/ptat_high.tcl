@@ -38,10 +38,13 @@ set x_x2      343
 set x_x1      345
 set x_xc      347
 
-# start-up row, its first two buses pg and ng
+# start-up row, its first two buses pg and ng; the arming and the
+# supply-edge capacitors right of the row, the edge one clear of the
+# macro's en_off riser in m4 at x = 184
 set y_bus     121
-set x_cap     155
-set x_vdd     146
+set x_vdd     161
+set x_cap     168
+set x_edge    200
 
 # ==== Resistor =====================================================
 
@@ -136,14 +139,14 @@ vwire metal3 $x_ng [expr {$y_bus + 1}] $n_top 0.6
 
 # ==== Start-up and clamps ==========================================
 
-lassign [startup_row $y_bus $x_pg $x_ng $x_cap en_on] \
+lassign [startup_row $y_bus $x_pg $x_ng $x_cap $x_edge en_on] \
     y_vdd y_vss startup_buses spans x_row_end x_en_on x_en_off
 
-# ramp arming capacitor to vdd
-hwire metal3 [expr {$x_cap + 3.5}] $x_vdd [expr {$y_vdd + 0.9}] 0.6
+# both capacitors' bottom plates to vdd
+hwire metal3 $x_vdd [expr {$x_edge - 6}] [expr {$y_vdd + 0.9}] 0.6
 
 # rails
-hwire metal1 28.15 $p_left $y_vdd 0.3
+hwire metal1 28.15 $x_vdd $y_vdd 0.3
 vwire metal1 $p_left $y_vdd [expr {$p_bottom + 0.1}] 0.3
 hwire metal1 [expr {$ring_left - 0.15}] $x_row_end $y_vss 0.3
 vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3

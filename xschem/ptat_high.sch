@@ -218,9 +218,10 @@ standard Vt for low leakage} 510 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 790 520 2 1 {name=kc W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/vdd.sym} 790 490 0 0 {name=l27 lab=vdd global=false}
 N 790 550 790 640 {lab=nsb}
-T {arms nsb during a supply ramp
-with en tied high, 8.5 um is too
-small once extracted} 900 470 0 0 0.25 0.25 {}
+T {holds nsb up while the kick runs;
+6 um lowers the peak to 2.5 but
+slows the wake-up at sf, 70 C,
+0.9 V to 540 us} 900 470 0 0 0.25 0.25 {}
 N -110 640 790 640 {lab=nsb}
 C {devices/lab_wire.sym} 200 640 0 0 {name=l28 lab=nsb}
 
@@ -270,3 +271,45 @@ N 1540 -420 1580 -420 {lab=en_off}
 N 1620 -450 1620 -490 {lab=ng}
 C {devices/lab_pin.sym} 1620 -490 0 0 {name=l40 lab=ng}
 T {lvt gates to vss} 1540 -320 0 0 0.25 0.25 {}
+
+T {supply-edge kick, restarts the core after a supply dip} -250 1000 0 0 0.3 0.3 {}
+T {A supply step lifts pg with vdd through the pfet gates and leaves ng charged,
+so the start-up above sees a running core. xec carries the step onto eg, and xek
+pulls pg down until xer, at a core current, drains eg again.} -250 1040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 10 1190 2 1 {name=ec W=20 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/vdd.sym} 10 1160 0 0 {name=l101 lab=vdd global=false}
+N 10 1220 10 1240 {lab=eg}
+N 10 1240 140 1240 {lab=eg}
+N 140 1240 480 1240 {lab=eg}
+N 480 1240 720 1240 {lab=eg}
+C {devices/lab_wire.sym} 300 1240 0 0 {name=l102 lab=eg}
+T {20 x 13 um, 0.5 pF, about 0.9 of
+a step reaches eg; 10 x 10 um
+settles the dip in 135 us at
+slow_cold} -240 1130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 1320 0 0 {name=ek W=3 L=0.6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+N 140 1240 140 1320 {lab=eg}
+N 140 1320 180 1320 {lab=eg}
+N 220 1290 260 1290 {lab=pg}
+C {devices/lab_pin.sym} 260 1290 0 1 {name=l103 lab=pg}
+C {devices/gnd.sym} 220 1350 0 0 {name=l104 lab=vss global=false}
+T {lvt, W/L 5: a standard-Vt kick
+at the step's 0.45 V settles the
+dip in 225 to 249 us cold} 120 1380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 1320 0 0 {name=er W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+N 480 1240 480 1290 {lab=eg}
+N 400 1320 440 1320 {lab=ng}
+C {devices/lab_pin.sym} 400 1320 0 0 {name=l105 lab=ng}
+C {devices/gnd.sym} 480 1350 0 0 {name=l106 lab=vss global=false}
+T {drains eg at about M1's current
+over 3, so the kick ends within
+tens of us; W = 3, L = 8 loads
+ng and raises the wake-up peak} 380 1380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 1320 0 0 {name=ep W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 720 1240 720 1290 {lab=eg}
+N 640 1320 680 1320 {lab=en_off}
+C {devices/lab_pin.sym} 640 1320 0 0 {name=l107 lab=en_off}
+C {devices/gnd.sym} 720 1350 0 0 {name=l108 lab=vss global=false}
+T {holds eg in power-down, where
+xer is off, so a supply ramp with
+en low draws no current} 640 1380 0 0 0.25 0.25 {}

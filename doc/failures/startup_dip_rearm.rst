@@ -2,9 +2,9 @@
 Slow restart after a supply dip, cold
 =====================================
 
-The rearm bench dips the supply from 0.9 V to 0.4 V for 50 us with ``en`` held high. At slow_cold and sf_cold the cores do not settle within 200 us of the supply's return (extracted leaves: 300 us at slow_cold, not started within the 300 us window at sf_cold).
+The rearm bench dips the supply from 0.9 V to 0.4 V for 50 us with ``en`` held high. With the start-up of the second revision alone, the cores did not settle within 200 us of the supply's return at slow_cold and sf_cold (extracted leaves, CI run of commit 36a7dbe: 300 us at slow_cold, not started within the 300 us window at sf_cold).
 
-On the falling edge ``pg`` follows the supply down through the pfet gate capacitance, and on the rising edge it follows it back up to about 0.41 V, while ``ng`` keeps about 0.33 V because it only discharges through M1. The pfets then carry almost nothing, but the start-up sees a running core: its sense on ``ng`` holds ``nsb`` low and its pull-up, gated by ``ng``, is nearly off. M2 alone pulls ``pg`` back to its operating point of 0.19 V, which takes about 250 us at slow_cold. The 10 x 10 um MIM lifts ``nsb`` only to about 0.4 V on the rising edge, below the kick's threshold.
+On the falling edge ``pg`` followed the supply down through the pfet gate capacitance, and on the rising edge it followed it back up to about 0.41 V, while ``ng`` kept about 0.33 V because it only discharges through M1. The pfets then carried almost nothing, but the start-up saw a running core: its sense on ``ng`` held ``nsb`` low and its pull-up, gated by ``ng``, was nearly off. M2 alone pulled ``pg`` back to its operating point of 0.19 V, which took about 250 us at slow_cold. The 10 x 10 um MIM lifts ``nsb`` only to about 0.4 V on the rising edge, below the kick's threshold.
 
 Three attempts were recorded with the rearm bench at the five corners (schematic), and a fourth at the two cold corners.
 
@@ -41,6 +41,51 @@ A fourth attempt added a MIM capacitor from ``pg`` to vss in each core, so that 
 | 50 x 50, 30 x 30        | 88, 158      | 161, 168     | 202, 145        | 3.82, 1.00      |
 +-------------------------+--------------+--------------+-----------------+-----------------+
 
-Each pair of figures is slow_cold, then sf_cold. The capacitor restores the restart after the dip at both corners, and core A, whose three 400 um pfets couple ``pg`` most strongly to vdd, needs the larger one. Every size that brings the dip settling under 200 us at sf_cold slows the wake-up towards 200 us or raises its peak above 3, and that is before the extracted layout adds its own capacitance. The capacitor was therefore not adopted in this revision.
+Each pair of figures is slow_cold, then sf_cold. The capacitor restores the restart after the dip at both corners, and core A, whose three 400 um pfets couple ``pg`` most strongly to vdd, needs the larger one. Every size that brings the dip settling under 200 us at sf_cold slows the wake-up towards 200 us or raises its peak above 3, and that is before the extracted layout adds its own capacitance. The capacitor was therefore not adopted.
 
-A start-up that arms whenever the pfets are off, whatever the state of ``ng``, needs a reference current that the kit does not give at these levels without supply current of its own (a pfet_01v8 at a gate drive of vdd spreads from 0.5 nA at sf_cold to 100 nA at fs_hot). The rows rearm_dip_started and rearm_dip_settle stay on the pending list with these figures.
+Two further attempts, each run with ``signoff sim --schematic`` on the rearm and wakeup benches at the five corners with the devices added to copies of the leaf netlists, did not restore the restart either.
+
++------------------------------------------------+-----------------------------------------------+
+| Attempt                                        | Result                                        |
++================================================+===============================================+
+| A pfet replica of the diode (gate ``pg``)      | sf_cold restarts (133 to 150 us), slow_cold   |
+| against a copy of M1 (gate ``ng``) on a        | still takes 300 us: the comparison node rises |
+| comparison node, which pulls ``nsb`` up when   | with the supply and is drained at about a     |
+| the pfets carry less than the copy             | fortieth of the core current while ``ng``     |
+|                                                | itself decays. Breaking the sense with the    |
+|                                                | same node delays the release on every wake-up |
+|                                                | (peak 24 at fast_hot)                         |
++------------------------------------------------+-----------------------------------------------+
+| A dip detector in the enable buffer (a node    | The detector fires, but at 0.4 V the buffer's |
+| that keeps the supply's last level and an lvt  | pfet_01v8 cannot pull ``en_off`` up at        |
+| pfet that conducts when the supply falls       | sf_cold, so the power-down state is never     |
+| below it) forcing power-down during the dip    | reached within the dip                        |
++------------------------------------------------+-----------------------------------------------+
+
+Fix
+===
+
+The stale state is made by the supply's rising edge, which lifts ``pg`` through the pfet gates. Each core now turns the same edge into a kick of its own: a MIM capacitor (``xec``, 20 x 13 um) from vdd to a node ``eg`` carries the step onto the gate of an nfet_01v8_lvt (``xek``, W = 3 um, L = 0.6 um) that pulls ``pg`` down. An nfet_01v8_lvt (``xer``, W = 1.5 um, L = 4 um) with its gate on ``ng`` drains ``eg`` again at about a third of M1's current, so the pull ends within tens of microseconds, and a standard-threshold nfet (``xep``) clamps ``eg`` while ``en_off`` is high, so a supply ramp in power-down draws no current through the kick. The falling edge drives ``eg`` below vss, where ``xek`` stays off. The same kick helps a first start on a supply ramp with ``en`` tied high.
+
+The sizes were chosen with ``signoff sim --schematic`` on the rearm and wakeup benches at the five corners, with the devices added to copies of the leaf netlists. The first rows used a kick of W = 4 um, L = 0.5 um, and the restore device of the row above them. The figures are listed in the following table (dip settling in us, slow_cold then sf_cold; wake-up peak at slow_cold).
+
++--------------------------------------------------+------------------+--------------+
+| Edge capacitor, kick, restore                    | Dip settling     | Wake-up peak |
++==================================================+==================+==============+
+| 14 x 14 um, nfet_01v8 kick, restore 3 / 8 um     | 249, 226         | not run      |
++--------------------------------------------------+------------------+--------------+
+| 20 x 20 um, nfet_01v8 kick, restore 3 / 8 um     | 225, 153         | not run      |
++--------------------------------------------------+------------------+--------------+
+| 10 x 10 um, lvt kick, restore 3 / 8 um           | 135, 82          | not run      |
++--------------------------------------------------+------------------+--------------+
+| 16 x 16 um, lvt kick, restore 3 / 8 um           | 78, 87           | 3.67         |
++--------------------------------------------------+------------------+--------------+
+| 16 x 16 um, lvt kick, restore 0.5 / 4 um         | 172, 112         | 3.50         |
++--------------------------------------------------+------------------+--------------+
+| 16 x 16 um, lvt kick, restore 1.5 / 4 um         | 89, 90           | 3.53         |
++--------------------------------------------------+------------------+--------------+
+| 20 x 13 um, lvt kick 3 / 0.5 um, restore 1.5 / 4 | 93, 90           | 3.53         |
++--------------------------------------------------+------------------+--------------+
+
+A standard-threshold kick sees only the 0.45 V that the step leaves on ``eg`` and is too weak at the cold corners. The restore device's gate loads ``ng``, so a large one raises the wake-up peak, and a weak one leaves the kick on long enough to overshoot the settling window. The capacitor was drawn 20 by 13 um to fit between the start-up row and the pfet block, and the kick 0.6 um long, the shortest that the start-up row's wiring allows.
+

@@ -9,7 +9,7 @@ squeezebias is a 10 nA current reference hard macro for the always-on domain of 
 
 The output is the weighted difference of two PTAT currents. Core A is a beta multiplier whose resistor is res_high_po, and core B is one whose resistor is res_xhigh_po. Both cores run their nfet_01v8_lvt pairs (K = 8) in weak inversion. A pfet copy of core A sources I_A into the node ``diff``, an nfet copy of core B sinks I_B from it, and the remainder flows into the diode of the output bank, which copies it 1:1 into ``out_a`` and ``out_b``. With the model card's temperature coefficients, I_A rises by about 2,400 ppm/C and I_B by about 5,500 ppm/C at 27 C, so a weight I_A / I_B of about 2.4 cancels the first-order terms of the difference.
 
-Each core has a start-up of its own, which pulls the core's pfet gate down from a rail and releases on the core's own M1 current. Power-down clamps pull every pfet gate to vdd and every nfet gate to vss while ``en`` is low. Every mirror, copy and pair is self-cascoded, because a lone weak-inversion device moves its current by 8 to 16 %/V of drain voltage.
+Each core has a start-up of its own, which pulls the core's pfet gate down from a rail and releases on the core's own M1 current, and a supply-edge kick, which pulls the same gate down for a few tens of microseconds after the supply rises, so the core restarts after a supply dip. Power-down clamps pull every pfet gate to vdd and every nfet gate to vss while ``en`` is low. Every mirror, copy and pair is self-cascoded, because a lone weak-inversion device moves its current by 8 to 16 %/V of drain voltage.
 
 The block diagram is shown below.
 
@@ -493,7 +493,7 @@ The agreement at 27 C, on the CI run of section 4, is listed in the following ta
 
 The macro's supply current in this table is that of the two cores alone, with the load currents taken off, as the model carries it. The wide output copy fault moves the macro's output and not the model's, and the model bench then reads about 48 % at every corner.
 
-The model has limits that no row judges. Its two real poles rise without overshoot, so it does not show the wake-up peak of up to 3.5 times the settled current, nor the peak supply current. Its supply current is the same at every temperature and supply. It has no mismatch, and it re-arms after any supply dip, which the transistors do not at slow_cold and sf_cold.
+The model has limits that no row judges. Its two real poles rise without overshoot, so it does not show the wake-up peak of up to 3.5 times the settled current, nor the peak supply current. Its supply current is the same at every temperature and supply. It has no mismatch, and it re-arms after any supply dip at once, while the transistors take the settling times of section 6.
 
 10 Summary
 ==========
@@ -653,9 +653,6 @@ The rows and items that are not met are listed in the following table with their
    * - wakeup_overshoot (project)
      - 3.48 at slow_cold, at most 2.69 elsewhere
      - The 10 x 10 um MIM that arms the start-up on a supply ramp delays the kick's release. A smaller MIM leaves the ramp row unsettled (design failure note on the start-up overshoot).
-   * - rearm_dip_started, rearm_dip_settle (project)
-     - 300 us at slow_cold, no restart within 300 us at sf_cold
-     - ``ng`` keeps its charge through the dip and holds the start-up released while the pfets are off. A MIM from ``pg`` to vss restores the restart but slows the wake-up or raises its peak (design failure note on the slow restart after a supply dip).
    * - release_margin_high, release_margin_xhigh (project)
      - 4.35 and 4.65 at fs_hot
      - The pull-up gated by ``ng`` is only partly off at 70 C, and a stronger sense breaks the ramp row at the cold corners (design failure note on the release margin).

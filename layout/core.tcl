@@ -367,6 +367,10 @@ proc small_row {x_start y_base y_top devices buses} {
         } else {
             lappend terminals [list $x_left $y $left]
         }
+        # a diode's gate and drain pads merge at its bus
+        if {$gate eq $right} {
+            hwire metal2 $x $x_right [dict get $buses $gate] 0.38
+        }
         foreach terminal $terminals {
             lassign $terminal tx ty net
             set bus_y [dict get $buses $net]
@@ -392,10 +396,11 @@ proc small_row {x_start y_base y_top devices buses} {
 # ==== Start-up row ===========================================================
 # Both cores carry the same start-up, supply-edge kick and clamps in one row
 # below the pair, with the arming MIM at x_cap and the supply-edge MIM at
-# x_edge, clear of the row's buses. switch_gate is the gate net of the
+# x_edge, clear of the row's buses, with eg led there in eg_layer (3 or 4).
+# switch_gate is the gate net of the
 # kick's series switch xkon. Returns y_vdd, y_vss, the bus heights, the bus
 # spans, the row's right end and the en_on and en_off pin positions.
-proc startup_row {y_bus x_pg x_ng x_cap x_edge switch_gate} {
+proc startup_row {y_bus x_pg x_ng x_cap x_edge eg_layer switch_gate} {
     set y_vdd [expr {$y_bus - 2}]
     set y_vss [expr {$y_vdd - 5}]
     set buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
@@ -416,9 +421,10 @@ proc startup_row {y_bus x_pg x_ng x_cap x_edge switch_gate} {
         {xkng  nfet_01v8     n 0.5  8  ng  kn  nsb}
         {xknon nfet_01v8     n 1    1  vdd kn  en_on}
         {xcn   nfet_01v8     n 1    1  vss ng  en_off}
-        {xek   nfet_01v8_lvt n 3    0.6 vss pg eg}
         {xer   nfet_01v8_lvt n 1.5  4  vss eg  ng}
         {xep   nfet_01v8     n 0.42 1  vss eg  en_off}
+        {xeq   nfet_01v8     n 3    0.6 vss eg  eg}
+        {xek   nfet_01v8_lvt n 3    0.6 vss pg  eg}
     }] $buses]
     set x_row_end 0
     dict for {net span} $spans { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
@@ -437,13 +443,22 @@ proc startup_row {y_bus x_pg x_ng x_cap x_edge switch_gate} {
     via3 $x_nsb [dict get $buses nsb]
     hwire metal4 $x_nsb [expr {$x_cap - 2}] [dict get $buses nsb] 0.6
 
-    # supply-edge capacitor, top plate eg, bottom plate vdd; eg rises in
-    # m3 over the arming capacitor and drops onto the top plate in m4
-    place xec cap_mim_m3_1 $x_edge [expr {$y_bus - 0.2}] w 20 l 13
+    # supply-edge capacitor, top plate eg, bottom plate vdd; eg passes the
+    # arming capacitor in m3 or m4 and drops onto the top plate in m4
+    place xec cap_mim_m3_1 $x_edge [expr {$y_bus - 0.2}] w 28 l 13
     set x_eg [expr {$x_edge - 8}]
-    hwire metal3 [lindex [dict get $spans eg] 1] $x_eg [dict get $buses eg] 0.4
-    via3 $x_eg [dict get $buses eg]
-    vwire metal4 $x_eg [expr {$y_bus + 4}] [dict get $buses eg] 0.6
+    set y_eg [dict get $buses eg]
+    set x_eg_end [lindex [dict get $spans eg] 1]
+    if {$eg_layer == 3} {
+        hwire metal3 $x_eg_end $x_eg $y_eg 0.4
+        via3 $x_eg $y_eg
+    } else {
+        set x_via [expr {$x_eg_end + 0.7}]
+        hwire metal3 $x_eg_end $x_via $y_eg 0.4
+        via3 $x_via $y_eg
+        hwire metal4 $x_via $x_eg $y_eg 0.6
+    }
+    vwire metal4 $x_eg [expr {$y_bus + 4}] $y_eg 0.6
 
     # enable pins
     set x_en_on  [lindex [dict get $spans en_on] 0]

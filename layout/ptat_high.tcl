@@ -42,9 +42,9 @@ set x_xc      347
 # supply-edge capacitors right of the row, the edge one clear of the
 # macro's en_off riser in m4 at x = 184
 set y_bus     121
-set x_vdd     161
-set x_cap     168
-set x_edge    200
+set x_vdd     165
+set x_cap     172
+set x_edge    202
 
 # ==== Resistor =====================================================
 
@@ -139,7 +139,7 @@ vwire metal3 $x_ng [expr {$y_bus + 1}] $n_top 0.6
 
 # ==== Start-up and clamps ==========================================
 
-lassign [startup_row $y_bus $x_pg $x_ng $x_cap $x_edge en_on] \
+lassign [startup_row $y_bus $x_pg $x_ng $x_cap $x_edge 3 en_on] \
     y_vdd y_vss startup_buses spans x_row_end x_en_on x_en_off
 
 # both capacitors' bottom plates to vdd

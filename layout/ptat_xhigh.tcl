@@ -38,12 +38,11 @@ set n_bottom  130
 
 # start-up row, its first two buses pg and ng
 set y_bus     121
-set x_vdd     161
+set x_vdd     165
 # the arming and the supply-edge capacitors right of the row; eg
-# crosses in m3 below the vdd riser, which rises beyond both
-set x_cap     [expr {$x_vdd + 7}]
-set x_edge    [expr {$x_cap + 20}]
-set x_riser   [expr {$x_edge + 13}]
+# crosses the vdd riser in m4
+set x_cap     [expr {$x_vdd + 9}]
+set x_edge    [expr {$x_cap + 23}]
 
 # ==== Resistor =====================================================
 
@@ -76,7 +75,7 @@ mos_row pfet_01v8 p 10 0.5 $y_lower $lower_units $lower_buses
 tap_ring n $ring_left $p_bottom $p_right $p_top
 
 set x_last [expr {$x_unit0 + 5 * $unit_step}]
-hwire metal2 $ring_left $x_riser [expr {$y_upper - 3.75}] 0.5
+hwire metal2 $ring_left $x_vdd [expr {$y_upper - 3.75}] 0.5
 via1 $ring_left [expr {$y_upper - 3.75}]
 foreach {net x_end} [list x2 $x_x2 x1 $x_x1] {
     set y_top [expr {$y_upper + [dict get $upper_buses $net]}]
@@ -130,11 +129,11 @@ via2 $x_pg [expr {$y_lower + 4.0}]
 
 # ==== Start-up and clamps ==========================================
 
-lassign [startup_row $y_bus $x_pg $x_ng $x_cap $x_edge en_on] \
+lassign [startup_row $y_bus $x_pg $x_ng $x_cap $x_edge 4 en_on] \
     y_vdd y_vss startup_buses spans x_row_end x_en_on x_en_off
 
-# both capacitors' bottom plates to vdd, and on to the riser
-hwire metal3 $x_vdd $x_riser [expr {$y_vdd + 0.9}] 0.6
+# both capacitors' bottom plates to vdd
+hwire metal3 $x_vdd [expr {$x_edge - 6}] [expr {$y_vdd + 0.9}] 0.6
 
 # rails
 hwire metal1 28.15 $x_vdd $y_vdd 0.3
@@ -143,8 +142,8 @@ vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3
 via1 $x_vdd $y_vdd
 vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
 via2 $x_vdd [expr {$y_vdd + 0.9}]
-vwire metal3 $x_riser [expr {$y_vdd + 0.9}] [expr {$y_upper - 3.75}] 0.4
-via2 $x_riser [expr {$y_upper - 3.75}]
+vwire metal3 $x_vdd [expr {$y_vdd + 0.9}] [expr {$y_upper - 3.75}] 0.4
+via2 $x_vdd [expr {$y_upper - 3.75}]
 
 # ==== Ports ========================================================
 

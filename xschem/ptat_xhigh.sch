@@ -276,27 +276,43 @@ T {lvt gates to vss} 1540 -320 0 0 0.25 0.25 {}
 T {supply-edge kick, restarts the core after a supply dip} -250 1000 0 0 0.3 0.3 {}
 T {A supply step lifts pg with vdd through the pfet gates and leaves ng charged,
 so the start-up above sees a running core. xec carries the step onto eg, and xek
-pulls pg down until xer, at a core current, drains eg again.} -250 1040 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 10 1190 2 1 {name=ec W=20 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+pulls pg down until xer, at a core current, drains eg again. xeq holds eg near a
+standard threshold, which bounds the kick where the step is large.} -250 1040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 10 1190 2 1 {name=ec W=28 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/vdd.sym} 10 1160 0 0 {name=l101 lab=vdd global=false}
 N 10 1220 10 1240 {lab=eg}
 N 10 1240 140 1240 {lab=eg}
 N 140 1240 480 1240 {lab=eg}
 N 480 1240 720 1240 {lab=eg}
+N 720 1240 960 1240 {lab=eg}
+N 960 1240 960 1270 {lab=eg}
+N 960 1270 960 1290 {lab=eg}
+N 900 1270 960 1270 {lab=eg}
+N 900 1270 900 1320 {lab=eg}
+N 900 1320 940 1320 {lab=eg}
+C {sky130_fd_pr/nfet3_01v8.sym} 940 1320 0 0 {name=eq W=3 L=0.6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/gnd.sym} 960 1350 0 0 {name=l111 lab=vss global=false}
+T {holds eg near a standard Vt;
+without it the outputs peak at
+6.5 uA after a return to 1.2 V,
+a limiter on ng instead stops the
+restart after a dip to 0 V cold} 880 1380 0 0 0.25 0.25 {}
 C {devices/lab_wire.sym} 300 1240 0 0 {name=l102 lab=eg}
-T {20 x 13 um, 0.5 pF, about 0.9 of
-a step reaches eg; 10 x 10 um
-settles the dip in 135 us at
-slow_cold} -240 1130 0 0 0.25 0.25 {}
+T {28 x 13 um, 0.7 pF: 24 x 13 um
+leaves 177 us of dip settling at
+slow_cold once extracted, and a
+larger one raises the output peak
+after a return to 1.2 V} 130 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 1320 0 0 {name=ek W=3 L=0.6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 N 140 1240 140 1320 {lab=eg}
 N 140 1320 180 1320 {lab=eg}
-N 220 1290 260 1290 {lab=pg}
-C {devices/lab_pin.sym} 260 1290 0 1 {name=l103 lab=pg}
+N 220 1270 220 1290 {lab=pg}
+N 220 1270 320 1270 {lab=pg}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l103 lab=pg}
 C {devices/gnd.sym} 220 1350 0 0 {name=l104 lab=vss global=false}
 T {lvt, W/L 5: a standard-Vt kick
 at the step's 0.45 V settles the
-dip in 225 to 249 us cold} 120 1380 0 0 0.25 0.25 {}
+dip in 225 to 249 us cold} -240 1290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 1320 0 0 {name=er W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 N 480 1240 480 1290 {lab=eg}
 N 400 1320 440 1320 {lab=ng}

@@ -15,3 +15,19 @@ Three faults were met on the way, each in ``signoff sim`` runs of the wakeup and
 On a 1 ms supply ramp with ``en`` tied high the preset never acts, and the two-pfet pull-up arms ``nsb`` too slowly at sf_cold (ramp settling 610 us on the schematic). A MIM from ``nsb`` to vdd arms it during the ramp. On the schematic 7 x 7 um brought the ramp settling to 160 us, while 5 x 5 um left core A dead after the ramp at sf_cold. Once the core was extracted, 7 x 7 um again left the ramp unsettled at slow_cold, 8.5 x 8.5 um gave 250 us (slow_cold) and 329 us (sf_cold), and 10 x 10 um gave 95 and 64 us. The larger MIM delays the release, so the wake-up peak at slow_cold rose from 3.0 to 3.45 times its settled value. The ramp row is the specification's and the overshoot row the project's, so the MIM is 10 x 10 um and wakeup_overshoot stays on the pending list.
 
 A 20 us enable pulse at sf_cold left ``pg`` at 0.29 V and ``nsb`` at 0.46 V on the extracted core, because the 1 x 1 um clamp and preset could not move their nodes in that time. The restart then took 300 us. The ``pg`` clamp was widened to 9 / 1 um and the preset to 4 / 1 um, each drawn as parallel units, and the restart at sf_cold now settles in 102 us.
+
+Once the supply-edge kick (design failure note on the slow restart after a supply dip) started the core on a supply ramp by itself, the arming MIM was no longer needed for the ramp row, and a fourth attempt shrank it. The runs were ``signoff sim`` of the wakeup bench on the extracted leaves at the five corners and, with ``--at temp=0,70 --at vdd=0.9,1.2``, at both ends of the supply and temperature range for each corner's process. The figures are listed in the following table (wake-up peak at slow_cold, and the slowest wake-up over that grid).
+
++-------------+--------------------+-------------------------------------------+
+| Arming MIM  | Peak at slow_cold  | Slowest wake-up over the grid             |
++=============+====================+===========================================+
+| 10 x 10 um  | 3.52               | 258 us (sf, 70 C, 0.9 V)                  |
++-------------+--------------------+-------------------------------------------+
+| 8 x 8 um    | 2.99               | 388 us (sf, 70 C, 0.9 V)                  |
++-------------+--------------------+-------------------------------------------+
+| 7 x 7 um    | 2.75               | not run                                   |
++-------------+--------------------+-------------------------------------------+
+| 6 x 6 um    | 2.54               | 538 us (sf, 70 C, 0.9 V)                  |
++-------------+--------------------+-------------------------------------------+
+
+The ramp bench settled within 33.5 us with 6 x 6 um and with 10 x 10 um. The 7 and 8 um sizes were not run on it. A smaller MIM lets the sense release the kick before the core conducts at hot, low-supply points, and at 6 x 6 um core A alone did not settle within 580 us at sf, 70 C and 0.9 V in the model bench, so its fit failed. The MIM stays 10 x 10 um, and wakeup_overshoot stays on the pending list. The grid also shows a wake-up of 258 us at sf, 70 C and 0.9 V and a peak of 5.5 at ss, 0 C and 1.2 V with the built start-up. Those points lie between the sign-off corners, so no row judges them, and they are listed in the pending list and in the datasheet.

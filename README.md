@@ -4,6 +4,8 @@ squeezebias is a 10 nA current reference hard macro for the always-on domain of 
 
 The output is the weighted difference of two PTAT currents. Core A is a beta multiplier on res_high_po and core B one on res_xhigh_po. A pfet copy of core A sources I_A into the node `diff`, an nfet copy of core B sinks I_B from it, and the remainder flows into the diode of the output bank, which copies it 1:1 into `out_a` and `out_b`. The weight I_A / I_B of about 2.4 cancels the first-order temperature terms of the two cores, with the model card's temperature coefficient of res_xhigh_po restored (squeezebias architecture, section 2).
 
+Each core starts from its own start-up, which pulls the core's pfet gate down after `en` rises and releases on the core's M1 current. A supply-edge kick in each core pulls the same gate down for a few tens of microseconds after the supply rises, so the core also restarts after a supply dip with `en` held high (design failure note on the slow restart after a supply dip).
+
 ```
             vdd
    en ──► enable_buffer ──► en_on, en_off ──► every leaf (clamps, start-ups)
@@ -83,7 +85,7 @@ Its bench feeds 10 nA into `diff` after a stretch of power-down and loads each o
 
 ### 2.2 Core layouts
 
-The two cores are drawn by `layout/ptat_high.tcl` and `layout/ptat_xhigh.tcl`, which share the placement procedures and the start-up row of `layout/core.tcl`, and each is signed off on its own by `signoff run signoff/ptat_high.toml` and `signoff run signoff/ptat_xhigh.toml` on its extracted netlist at the three locked corners. Each core pair is a common-centroid array in a ring of dummy units, with M1 at the centre of core A's 3 by 3 array and M1 and the copy of core B either side of the centre of its 2 by 5 array. The cascode halves repeat the pattern in a second array beside the first, both inside one p+ tap ring. The pfet mirror and, in core A, the copy are interdigitated in units of 8 (core A) or 6 (core B) fingers between dummy fingers, with the cascode halves in a second row of the same order inside an n-well tap ring. The eight resistor segments lie side by side between two dummy strips along the bottom of each cell, and the start-up and clamps sit in a row of their own between the pair array and the resistor.
+The two cores are drawn by `layout/ptat_high.tcl` and `layout/ptat_xhigh.tcl`, which share the placement procedures and the start-up row of `layout/core.tcl`, and each is signed off on its own by `signoff run signoff/ptat_high.toml` and `signoff run signoff/ptat_xhigh.toml` on its extracted netlist at the three locked corners. Each core pair is a common-centroid array in a ring of dummy units, with M1 at the centre of core A's 3 by 3 array and M1 and the copy of core B either side of the centre of its 2 by 5 array. The cascode halves repeat the pattern in a second array beside the first, both inside one p+ tap ring. The pfet mirror and, in core A, the copy are interdigitated in units of 8 (core A) or 6 (core B) fingers between dummy fingers, with the cascode halves in a second row of the same order inside an n-well tap ring. The eight resistor segments lie side by side between two dummy strips along the bottom of each cell, and the start-up, the supply-edge kick and the clamps sit in a row of their own between the pair array and the resistor, with the two MIM capacitors at its right end.
 
 ![ptat_high layout](layout/ptat_high.png)
 

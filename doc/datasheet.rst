@@ -326,7 +326,16 @@ After ``en`` rises, each start-up pulls its core's pfet gate down until the core
 
 In power-down the macro draws at most 0.50 nA at fast_hot and 0.33 nA at fs_hot. Standard-threshold devices are used wherever an off device's leakage reaches a gate or the supply, because an off pfet_01v8_lvt of 1 by 1 um passes 8.9 nA at fs and 70 C.
 
-With ``en`` held high, the reference starts on a 1 ms supply ramp, settling within 88.5 us of the ramp's end (slow_cold). After a supply dip to 0.4 V for 50 us with ``en`` high it restarts at typical, fast_hot and fs_hot, but takes 300 us at slow_cold and does not restart within 300 us at sf_cold (section 11). A system whose always-on rail can dip should pulse ``en`` low for 20 us once the rail has returned. The rearm bench shows that such a pulse re-arms a running reference at every corner, but a pulse after a dip was not simulated.
+With ``en`` held high, the reference starts on a 1 ms supply ramp, settling within RAMP_WORST us of the ramp's end (RAMP_WHERE). A supply dip lifts each core's pfet gate with the supply through the pfet gate capacitance, while ``ng`` keeps its charge, so the start-up alone would see a running core. Each core therefore has a supply-edge kick. A 28 x 13 um MIM couples the supply's return onto the gate of an nfet_01v8_lvt that pulls ``pg`` down, a diode-connected nfet_01v8 holds that gate near a standard threshold, and a device on ``ng`` ends the pull within tens of microseconds. After a dip to 0.4 V for 50 us with ``en`` high the reference settles within DIP_WORST us of the supply's return (DIP_WHERE). The settling after 50 us dips with floors from 0 to 0.7 V is shown below, from ``make datasheet`` on the extracted leaves. The slowest is 181.8 us, at slow_cold with a 0.5 V floor, where the step is too small to kick hard and large enough to switch the pfets off. On the previous revision of the kick, which had no diode, 20 mismatch samples of that case settled within 195.3 us. The present revision was not run with mismatch there, and no row judges it.
+
+.. image:: figures/rearm_dip_floor.png
+   :alt: Settling after a supply dip against the dip's floor
+
+The kick's current reaches the outputs. After a return from 0.4 V the outputs peak at up to 19 times their settled value (231 nA at fast_hot), and a 10 us power-on ramp with ``en`` tied high gives up to 342 nA (fs_hot), both from ``signoff sim`` runs of the rearm and ramp benches on the extracted leaves, the latter with the ramp shortened to 10 us. The always-on rail and the next stages see that surge for a few microseconds. It stays on the pending list, as section 11 says.
+
+The wake-up at both ends of the supply and temperature range, with each corner's process, resistors and capacitors, is listed in the following table (settling time, then the peak over the settled output, ``make datasheet`` on the extracted leaves). Between the sign-off corners the wake-up takes 258 us at sf, 70 C and 0.9 V, and the output peaks at 5.5 times its settled value at ss, 0 C and 1.2 V. No row judges those points, and both stand on the pending list.
+
+.. include:: figures/wakeup_grid.rst
 
 7 Application information
 =========================

@@ -106,7 +106,8 @@ The first cut was run at the skewed corners and its wake-up waveforms were read,
 |    |                              |         |                                        | with en high. The pg clamp and the preset  | repeats the dip with floors from 0 to      |
 |    |                              |         |                                        | were widened so that a 20 us pulse resets  | 0.7 V.                                     |
 |    |                              |         |                                        | the core. A supply-edge kick in each core  |                                            |
-|    |                              |         |                                        | pulls pg down after the supply returns.    |                                            |
+|    |                              |         |                                        | pulls pg down after the supply returns,    |                                            |
+|    |                              |         |                                        | held near a standard threshold by a diode. |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 | 18 | Interleaved resistor strips  | minor   | At a pitch under about 1.06 um each    | Each resistor array holds one type. The    | tests/test_layout_implants.py on every     |
 |    | merge their implants         |         | RPM or URPM implant bridges over the   | two arrays are never interleaved.          | drawn cell and on generated cases.         |
@@ -141,3 +142,37 @@ The wake-up of the built start-up at slow_cold, 0.9 V and 0 C is budgeted from Q
 +----------------------------------------------+--------------------------------------+---------+
 
 The start-up's design failures, with the three attempts on the release margin and the attempts and the fix for the re-arm after a supply dip, are kept among the design failure notes.
+
+
+4 Review of the supply-edge kick
+================================
+
+The supply-edge kick changes the start-up of section 3, so its first drawn revision (an unbounded kick with a 20 x 13 um capacitor) was reviewed separately against the specification and the architecture, with runs on the extracted leaves and on the macro. The findings are listed in the following table with the fix in the present revision.
+
++------+------------------------+-----------+----------------------------------------+----------------------------------------+----------------------------+
+| No.  | Finding                | Severity  | Failing case                           | Fix                                    | Row or run that covers it  |
++======+========================+===========+========================================+========================================+============================+
+| 22   | The macro fails LVS    | serious   | Core B's vdd strap reached x = 353 um  | Core B's vdd riser and strap stay left | LVS of signoff/macro.toml  |
+|      |                        |           | in the macro and overlapped two metal  | of the capacitors, at macro x = 317    |                            |
+|      |                        |           | 2 shapes of the output bank. Leaf DRC, | um.                                    |                            |
+|      |                        |           | leaf LVS and macro DRC passed.         |                                        |                            |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+----------------------------+
+| 23   | Output surge after a   | serious   | After a return from 0.4 V the outputs  | A diode-connected nfet_01v8 of 3 / 0.6 | Not met; dip_surge on the  |
+|      | supply dip             |           | peaked at 5.5 uA (462 times) at        | um holds eg near a standard threshold. | pending list, from signoff |
+|      |                        |           | fast_hot, and the supply at 60 uA.     | The peak falls to 19 times (231 nA). A | sim of the rearm bench     |
+|      |                        |           |                                        | limiter on ng bounded it further but   |                            |
+|      |                        |           |                                        | stopped the restart after a dip to 0 V |                            |
+|      |                        |           |                                        | at the cold corners.                   |                            |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+----------------------------+
+| 24   | Output surge on a fast | serious   | A 10 us ramp with en tied high gave    | The same diode. A 10 us ramp now peaks | Not met; dip_surge on the  |
+|      | power-on ramp          |           | 2.4 uA (244 times) at typical.         | at 342 nA (35 times) at fs_hot.        | pending list, from the     |
+|      |                        |           |                                        |                                        | ramp bench shortened to 10 |
+|      |                        |           |                                        |                                        | us                         |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+----------------------------+
+| 25   | xep does not hold eg   | minor     | With en low, a return from 0.4 V       | None in the circuit. The claim that a  | Not re-run with the diode  |
+|      | through a supply       |           | lifted eg to 0.32 V at fs_hot and the  | ramp in power-down draws no current    |                            |
+|      | return in power-down   |           | supply to 6.0 uA for a few             | was taken out of the schematic and the |                            |
+|      |                        |           | microseconds.                          | design failure note.                   |                            |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+----------------------------+
+
+The review found no fault in a supply step from 0.9 to 1.2 V while running, in slow supply returns after a dip, in repeated dips, in dips during the wake-up, or in the leakage of the kick at 70 C, which moves the output by less than 0.01 %. It ran no schematic simulation, no tempco, line, model or mismatch bench, and no antenna check.

@@ -326,6 +326,6 @@ N 720 1240 720 1290 {lab=eg}
 N 640 1320 680 1320 {lab=en_off}
 C {devices/lab_pin.sym} 640 1320 0 0 {name=l107 lab=en_off}
 C {devices/gnd.sym} 720 1350 0 0 {name=l108 lab=vss global=false}
-T {holds eg in power-down, where
-xer is off, so a supply ramp with
-en low draws no current} 640 1380 0 0 0.25 0.25 {}
+T {holds eg at vss in power-down,
+where xer is off, so eg cannot
+drift up by leakage} 640 1380 0 0 0.25 0.25 {}

@@ -65,9 +65,9 @@ Two further attempts, each run with ``signoff sim --schematic`` on the rearm and
 Fix
 ===
 
-The stale state is made by the supply's rising edge, which lifts ``pg`` through the pfet gates. Each core now turns the same edge into a kick of its own: a MIM capacitor (``xec``, 20 x 13 um) from vdd to a node ``eg`` carries the step onto the gate of an nfet_01v8_lvt (``xek``, W = 3 um, L = 0.6 um) that pulls ``pg`` down. An nfet_01v8_lvt (``xer``, W = 1.5 um, L = 4 um) with its gate on ``ng`` drains ``eg`` again at about a third of M1's current, so the pull ends within tens of microseconds, and a standard-threshold nfet (``xep``) clamps ``eg`` while ``en_off`` is high, so a supply ramp in power-down draws no current through the kick. The falling edge drives ``eg`` below vss, where ``xek`` stays off. The same kick helps a first start on a supply ramp with ``en`` tied high.
+The stale state is made by the supply's rising edge, which lifts ``pg`` through the pfet gates. Each core now turns the same edge into a kick of its own. A MIM capacitor (``xec``, 28 x 13 um) from vdd to a node ``eg`` carries the step onto the gate of an nfet_01v8_lvt (``xek``, W = 3 um, L = 0.6 um) that pulls ``pg`` down. An nfet_01v8_lvt (``xer``, W = 1.5 um, L = 4 um) with its gate on ``ng`` drains ``eg`` again at about a third of M1's current, so the pull ends within tens of microseconds. A diode-connected nfet_01v8 (``xeq``, W = 3 um, L = 0.6 um) holds ``eg`` near a standard threshold, which bounds the kick where the step is large, and a standard-threshold nfet (``xep``) holds ``eg`` at vss while ``en_off`` is high, where ``xer`` is off. A fast supply step in power-down still lifts ``eg`` for a few microseconds, and the kick then draws a short current from the ``pg`` clamp. The falling edge drives ``eg`` below vss, where ``xek`` stays off.
 
-The sizes were chosen with ``signoff sim --schematic`` on the rearm and wakeup benches at the five corners, with the devices added to copies of the leaf netlists. The first rows used a kick of W = 4 um, L = 0.5 um, and the restore device of the row above them. The figures are listed in the following table (dip settling in us, slow_cold then sf_cold; wake-up peak at slow_cold).
+The sizes were first chosen with ``signoff sim --schematic`` on the rearm and wakeup benches at the five corners, with the devices added to copies of the leaf netlists and no diode on ``eg``. These rows used a kick of W = 4 um, L = 0.5 um. The figures are listed in the following table (dip settling in us, slow_cold then sf_cold; wake-up peak at slow_cold).
 
 +--------------------------------------------------+------------------+--------------+
 | Edge capacitor, kick, restore                    | Dip settling     | Wake-up peak |
@@ -84,8 +84,28 @@ The sizes were chosen with ``signoff sim --schematic`` on the rearm and wakeup b
 +--------------------------------------------------+------------------+--------------+
 | 16 x 16 um, lvt kick, restore 1.5 / 4 um         | 89, 90           | 3.53         |
 +--------------------------------------------------+------------------+--------------+
-| 20 x 13 um, lvt kick 3 / 0.5 um, restore 1.5 / 4 | 93, 90           | 3.53         |
-+--------------------------------------------------+------------------+--------------+
 
-A standard-threshold kick sees only the 0.45 V that the step leaves on ``eg`` and is too weak at the cold corners. The restore device's gate loads ``ng``, so a large one raises the wake-up peak, and a weak one leaves the kick on long enough to overshoot the settling window. The capacitor was drawn 20 by 13 um to fit between the start-up row and the pfet block, and the kick 0.6 um long, the shortest that the start-up row's wiring allows.
+A standard-threshold kick sees only the 0.45 V that the step leaves on ``eg`` and is too weak at the cold corners. The restore device's gate loads ``ng``, so a large one raises the wake-up peak, and a weak one leaves the kick on long enough to overshoot the settling window.
 
+Drawn with a 20 x 13 um capacitor and no diode, the kick met the rearm rows on the extracted leaves (at most 99 us), but the supply's return to 1.2 V drove ``eg`` so far that the outputs peaked at 6.8 uA at fast_hot, 566 times their settled value (``make datasheet`` rearm run). Two bounds were tried on the schematic with the rearm bench, the dip floor at 0 and 0.4 V (``--at vdip=0,0.4``). Their figures are listed in the following table (dip settling in us at slow_cold and sf_cold for the 0.4 V floor, whether the 0 V floor restarts at the cold corners, and the highest output peak at the 1.2 V corners or typical over its settled value after the return, over the five corners).
+
++----------------------------------------------------+------------------+-------------------+-------------+
+| Bound                                              | Settling, 0.4 V  | 0 V floor, cold   | Peak        |
++====================================================+==================+===================+=============+
+| None, 20 x 13 um, kick 3 / 0.5 um                  | 93, 90           | restarts          | 543         |
++----------------------------------------------------+------------------+-------------------+-------------+
+| nfet_01v8_lvt on ``ng`` in series with the kick,   | 105, 96          | no restart within | 3.6         |
+| W = 15 um, with a 0.42 / 1 um diode, 28 x 13 um    |                  | 300 us            |             |
++----------------------------------------------------+------------------+-------------------+-------------+
+| The same with W = 40 um                            | 111, 103         | 162, 130 us       | 8.7         |
++----------------------------------------------------+------------------+-------------------+-------------+
+| Diode 0.42 / 1 um alone, 20 x 13 um                | 85, 85           | restarts          | 414         |
++----------------------------------------------------+------------------+-------------------+-------------+
+| Diode 3 / 0.5 um alone, 20 x 13 um                 | 144, 78          | restarts          | 14.5        |
++----------------------------------------------------+------------------+-------------------+-------------+
+| Diode 3 / 0.5 um alone, 28 x 13 um                 | 101, 86          | restarts          | 31          |
++----------------------------------------------------+------------------+-------------------+-------------+
+
+The restart of the unbounded kick after a 0 V dip was read from the extracted dip-floor run of ``make datasheet`` on that revision. A series device on ``ng`` scales the kick with the core current, but a dip to 0 V leaves ``ng`` below its running level, so the kick is too weak to restart the cold corners. The diode alone keeps every restart. On the extracted leaves it settles the 0.4 V dip at slow_cold in 177 us with a 24 x 13 um capacitor and in 160 us with 28 x 13 um, where the peak after the return reaches 19 times the settled value at fast_hot (``signoff sim`` of the rearm bench at ``--at vdip=0,0.4``). The capacitor is 28 x 13 um, for the margin on the rearm row, and the peak stays on the pending list as a record. The diode is drawn 0.6 um long, like the kick, the shortest that the start-up row's wiring allows.
+
+The settling after dips with floors from 0 to 0.7 V is drawn in the datasheet (``make datasheet``).

@@ -93,7 +93,7 @@ The corners are listed in the following table. typical, slow_cold and fast_hot a
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` in the CI run of commit 36a7dbe (``.ci/run`` on a clean clone), with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
+Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` in the CI run of commit 0d83a8c (``.ci/run`` on a clean clone), with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Every figure in this section comes from ``signoff run signoff/squeezebias.toml``
      - 400 (stretch 200)
      - 180.3
      - **271.6**
-     - 206.1
+     - 205.9
      - 166.2
      - 233.1
      - ppm/C
@@ -157,81 +157,81 @@ Every figure in this section comes from ``signoff run signoff/squeezebias.toml``
      - %/V
    * - Drift of I_A / I_B, 0.9 to 1.2 V (project)
      - 1.5
-     - **0.038**
-     - 0.029
-     - 0.033
+     - 0.040
      - 0.031
-     - 0.018
+     - **0.045**
+     - 0.034
+     - 0.020
      - %
    * - Supply current, both outputs loaded
      - 400 at typical
      - 84.1
-     - 70.5 to 89.8
-     - 89.5 to 117.3
-     - 92.7 to 119.5
-     - 68.0 to 88.0
+     - 70.5 to 89.9
+     - 89.5 to 117.6
+     - 92.7 to 119.6
+     - 68.0 to 88.3
      - nA
    * - Power-down supply current
      - 5
      -
      -
-     - **0.50**
-     - 0.33
+     - **0.59**
+     - 0.35
      -
      - nA
    * - Wake-up time, ``en`` to 2 % of final
      - 200
-     - 90.8
-     - 112.7
-     - 102.2
-     - 74.4
-     - **117.6**
+     - 90.7
+     - 112.6
+     - 102.5
+     - 73.9
+     - **117.1**
      - us
    * - Wake-up peak over settled output (project)
      - 3
-     - 2.56
-     - **3.48**, missed
-     - 2.69
-     - 1.52
-     - 2.02
+     - 2.59
+     - **3.52**, missed
+     - 2.70
+     - 1.36
+     - 2.03
      -
    * - Peak supply current at wake-up
      - none
-     - 7.6
-     - 4.0
-     - 15.9
-     - 16.0
-     - 5.9
+     - 8.0
+     - 4.2
+     - 15.7
+     - 15.8
+     - 6.1
      - uA
    * - Settling after a 1 ms supply ramp, ``en`` high
      - 200
-     - 5.3
-     - **88.5**
+     - 15.5
+     - 22.5
      - 12.5
      - 12.5
-     - 27.5
+     - **31.5**
      - us
    * - Settling after a 20 us enable pulse (project)
      - 200
-     - 89.8
-     - 94.5
-     - **105.8**
-     - 67.3
-     - 102.3
+     - 89.6
+     - 94.2
+     - **106.5**
+     - 66.4
+     - 101.2
      - us
    * - Settling after a 50 us supply dip to 0.4 V, ``en`` high (project)
      - 200
-     - 195.4
-     - 300.0, missed
-     - 98.1
-     - 75.7
-     - no restart, missed
+     - 79.9
+     - **159.8**
+     - 71.9
+     - 67.0
+     - 73.7
      - us
    * - Start-up release margin at 70 C, core A (project)
      - 10
      -
      -
-     - 4.40, missed
+     - 4.42, missed
      - 4.35, missed
      -
      -
@@ -239,8 +239,8 @@ Every figure in this section comes from ``signoff run signoff/squeezebias.toml``
      - 10
      -
      -
-     - 4.77, missed
-     - 4.65, missed
+     - 4.81, missed
+     - 4.66, missed
      -
      -
    * - Output knee, end of the 2 % band
@@ -269,15 +269,15 @@ The mismatch run at slow_cold is listed in the following table. The 50-sample fi
 +===================================+=====================+============+=============+
 | Samples that start                | every sample        | 50 of 50   | 300 of 300  |
 +-----------------------------------+---------------------+------------+-------------+
-| Sigma over mean, out_a            | 0.1 (stretch 0.05)  | 0.0485     | 0.0481      |
+| Sigma over mean, out_a            | 0.1 (stretch 0.05)  | 0.0434     | 0.0525      |
 +-----------------------------------+---------------------+------------+-------------+
-| Sigma over mean, out_b            | 0.1 (stretch 0.05)  | 0.0477     | 0.0480      |
+| Sigma over mean, out_b            | 0.1 (stretch 0.05)  | 0.0461     | 0.0525      |
 +-----------------------------------+---------------------+------------+-------------+
 
 5 Typical characteristics
 =========================
 
-The curves below are made by ``make datasheet``, which runs ``signoff sim signoff/squeezebias.toml`` on the benches named under each curve at the five corners into ``build/datasheet`` and plots them with ``doc/datasheet.py``. Every curve is simulated on the extracted leaves at commit 7b3a10b, whose circuits and layouts are those of the sign-off run of section 4.
+The curves below are made by ``make datasheet``, which runs ``signoff sim signoff/squeezebias.toml`` on the benches named under each curve at the five corners into ``build/datasheet`` and plots them with ``doc/datasheet.py``. Every curve is simulated on the extracted leaves at commit 077a22c, whose circuits and layouts are those of the sign-off run of section 4.
 
 The output current against temperature is shown below, with the card temperature coefficient of res_xhigh_po restored (solid) and in stock ngspice (dotted), from the tempco bench. Stock ngspice drops the card's coefficient of res_xhigh_po, so only the solid curves describe the silicon that the design was sized for.
 
@@ -309,7 +309,7 @@ The re-arm events are shown below, from the rearm bench: ``en`` is pulsed low fo
 .. image:: figures/rearm.png
    :alt: Re-arm after an enable pulse and a supply dip
 
-The output spread over the 300 mismatch samples at slow_cold and the temperature coefficient of each of 10 mismatch samples at typical and slow_cold are shown below, from ``make mismatch-long`` with ``TEMPCO_SAMPLES=10`` (the target's default is 30, which would take about 95 minutes with four workers). At slow_cold 3 of the 10 samples exceed 400 ppm/C (worst 431.5 ppm/C) against a nominal 271.6 ppm/C, so an untrimmed part can miss the specification's temperature coefficient under mismatch.
+The output spread over the 300 mismatch samples at slow_cold and the temperature coefficient of each of 10 mismatch samples at typical and slow_cold are shown below, from ``make mismatch-long`` with ``TEMPCO_SAMPLES=10`` (the target's default is 30, which would take about 70 minutes with four workers, as the 10 samples took 23 minutes). At slow_cold 2 of the 10 samples exceed 400 ppm/C (worst 414.8 ppm/C) against a nominal 271.6 ppm/C, so an untrimmed part can miss the specification's temperature coefficient under mismatch.
 
 .. image:: mismatch_iout.png
    :alt: Histogram of both outputs over 300 samples
@@ -322,11 +322,11 @@ The output spread over the 300 mismatch samples at slow_cold and the temperature
 
 ``en`` drives the enable buffer, two inverters of pfet_01v8 and nfet_01v8 that make ``en_on`` and ``en_off``. While ``en`` is low, every pfet gate is clamped to vdd and every nfet gate to vss, and each core's start-up is preset so that it fires on the next rising edge. The buffer's own configuration (``signoff run signoff/enable_buffer.toml``, extracted, into the gates of every clamp and switch) reads 3.17 us at most (slow_cold) from an ``en`` edge to ``en_on`` or ``en_off`` at 90 % of vdd.
 
-After ``en`` rises, each start-up pulls its core's pfet gate down until the core's M1 current lifts ``ng`` past the sense device. The outputs then overshoot while the gate nodes settle, and both lie within 2 % of their final value after at most 117.6 us (sf_cold). The supply current peaks at 4 to 16 uA during the start-up, and the always-on rail must supply that peak. A 20 us low pulse on ``en`` re-arms both start-ups, and the reference settles again within 106 us.
+After ``en`` rises, each start-up pulls its core's pfet gate down until the core's M1 current lifts ``ng`` past the sense device. The outputs then overshoot while the gate nodes settle, and both lie within 2 % of their final value after at most 117.1 us (sf_cold). The supply current peaks at 4 to 16 uA during the start-up, and the always-on rail must supply that peak. A 20 us low pulse on ``en`` re-arms both start-ups, and the reference settles again within 106.5 us.
 
-In power-down the macro draws at most 0.50 nA at fast_hot and 0.33 nA at fs_hot. Standard-threshold devices are used wherever an off device's leakage reaches a gate or the supply, because an off pfet_01v8_lvt of 1 by 1 um passes 8.9 nA at fs and 70 C.
+In power-down the macro draws at most 0.59 nA at fast_hot and 0.35 nA at fs_hot. Standard-threshold devices are used wherever an off device's leakage reaches a gate or the supply, because an off pfet_01v8_lvt of 1 by 1 um passes 8.9 nA at fs and 70 C.
 
-With ``en`` held high, the reference starts on a 1 ms supply ramp, settling within RAMP_WORST us of the ramp's end (RAMP_WHERE). A supply dip lifts each core's pfet gate with the supply through the pfet gate capacitance, while ``ng`` keeps its charge, so the start-up alone would see a running core. Each core therefore has a supply-edge kick. A 28 x 13 um MIM couples the supply's return onto the gate of an nfet_01v8_lvt that pulls ``pg`` down, a diode-connected nfet_01v8 holds that gate near a standard threshold, and a device on ``ng`` ends the pull within tens of microseconds. After a dip to 0.4 V for 50 us with ``en`` high the reference settles within DIP_WORST us of the supply's return (DIP_WHERE). The settling after 50 us dips with floors from 0 to 0.7 V is shown below, from ``make datasheet`` on the extracted leaves. The slowest is 181.8 us, at slow_cold with a 0.5 V floor, where the step is too small to kick hard and large enough to switch the pfets off. On the previous revision of the kick, which had no diode, 20 mismatch samples of that case settled within 195.3 us. The present revision was not run with mismatch there, and no row judges it.
+With ``en`` held high, the reference starts on a 1 ms supply ramp, settling within 31.5 us of the ramp's end (sf_cold). A supply dip lifts each core's pfet gate with the supply through the pfet gate capacitance, while ``ng`` keeps its charge, so the start-up alone would see a running core. Each core therefore has a supply-edge kick. A 28 x 13 um MIM couples the supply's return onto the gate of an nfet_01v8_lvt that pulls ``pg`` down, a diode-connected nfet_01v8 holds that gate near a standard threshold, and a device on ``ng`` ends the pull within tens of microseconds. After a dip to 0.4 V for 50 us with ``en`` high the reference settles within 159.8 us of the supply's return (slow_cold). The settling after 50 us dips with floors from 0 to 0.7 V is shown below, from ``make datasheet`` on the extracted leaves. The slowest is 181.8 us, at slow_cold with a 0.5 V floor, where the step is too small to kick hard and large enough to switch the pfets off. On the previous revision of the kick, which had no diode, 20 mismatch samples of that case settled within 195.3 us. The present revision was not run with mismatch there, and no row judges it.
 
 .. image:: figures/rearm_dip_floor.png
    :alt: Settling after a supply dip against the dip's floor
@@ -373,13 +373,13 @@ The figures of each drawn cell are listed in the following table, each from its 
      - 33,511
      - 0
      - match
-     - source_current 14.06 to 21.20 nA (11 to 28)
+     - source_current 14.06 to 21.26 nA (11 to 28)
    * - ptat_xhigh
      -
-     - 13,981
+     - 17,872
      - 0
      - match
-     - sink_current 5.44 to 9.34 nA (3.5 to 14)
+     - sink_current 5.44 to 9.40 nA (3.5 to 14)
    * - output_bank
      -
      - 1,941
@@ -470,21 +470,21 @@ The agreement at 27 C, on the CI run of section 4, is listed in the following ta
      - 0.54
      - 64.3, 64.3
      - 20.97
-     - 8.94
+     - 8.93
    * - slow_cold
      - 9.114
      - 9.130
      - 0.17
      - 57.2, 57.3
-     - 23.38
-     - 10.70
+     - 23.35
+     - 10.67
    * - fast_hot
      - 10.971
      - 11.083
      - 1.01
      - 76.8, 76.8
-     - 18.20
-     - 5.02
+     - 18.19
+     - 3.64
    * - fs_hot
      - 11.656
      - 11.780
@@ -557,29 +557,29 @@ The table below follows the form of SKY130 analog IP datasheets. Minimum and max
      - extracted leaves
    * - Power-down current, 1.2 V, 70 C
      - 5
-     - 0.33
+     - 0.35
      -
-     - 0.50
+     - 0.59
      - nA
      - extracted leaves
    * - Wake-up time from ``en``
      - 200
-     - 74.4
-     - 90.8
-     - 117.6
+     - 73.9
+     - 90.7
+     - 117.1
      - us
      - extracted leaves
    * - Wake-up time after a 1 ms supply ramp
      - 200
-     - 5.3
-     - 5.3
-     - 88.5
+     - 12.5
+     - 15.5
+     - 31.5
      - us
      - extracted leaves
    * - Mismatch, sigma over mean, slow_cold
      - 0.1 (stretch 0.05)
      -
-     - 0.048
+     - 0.0525
      -
      -
      - extracted leaves, 300 samples
@@ -622,7 +622,7 @@ The table below follows the form of SKY130 analog IP datasheets. Minimum and max
 11 Verification status
 ======================
 
-The sign-off of the macro is listed in the following table, from the runs of ``make test`` in the CI run of commit 36a7dbe, which took 674 s on 8 cores. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
+The sign-off of the macro is listed in the following table, from the runs of ``make test`` in the CI run of commit 0d83a8c, which took 763 s on 8 cores. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every check that failed stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -660,19 +660,25 @@ The rows and items that are not met are listed in the following table with their
      - Best figure
      - Reason
    * - wakeup_overshoot (project)
-     - 3.48 at slow_cold, at most 2.69 elsewhere
-     - The 10 x 10 um MIM that arms the start-up on a supply ramp delays the kick's release. A smaller MIM leaves the ramp row unsettled (design failure note on the start-up overshoot).
+     - 3.52 at slow_cold, at most 2.70 elsewhere
+     - The 10 x 10 um MIM that holds the kick's gate delays its release. A smaller MIM lowers the peak but slows the wake-up between the sign-off corners, to 388 us at sf, 70 C and 0.9 V with 8 x 8 um (design failure note on the start-up overshoot).
    * - release_margin_high, release_margin_xhigh (project)
-     - 4.35 and 4.65 at fs_hot
+     - 4.35 and 4.66 at fs_hot
      - The pull-up gated by ``ng`` is only partly off at 70 C, and a stronger sense breaks the ramp row at the cold corners (design failure note on the release margin).
    * - tempco_stretch
      - 271.6 ppm/C at slow_cold
      - A stretch row, printed and gating nothing.
    * - tempco_mismatch (record)
-     - 431.5 ppm/C worst of 10 samples at slow_cold, 3 over 400
+     - 414.8 ppm/C worst of 10 samples at slow_cold, 2 over 400
      - The locked tempco row judges the nominal corners only. The spread comes from ``make mismatch-long``.
    * - crossing_fast_cold_res_high (record)
-     - wake-up peak 3.29, dip settling 300 us
-     - The crossing record (squeezebias crossing corners, section 2) shows the misses of slow_cold at ff with high resistors, 0.9 V and 0 C.
+     - wake-up peak 3.32
+     - The crossing record (squeezebias crossing corners, section 2) shows the miss of slow_cold at ff with high resistors, 0.9 V and 0 C.
+   * - wakeup_grid (record)
+     - 258 us at sf, 70 C, 0.9 V; peak 5.5 at ss, 0 C, 1.2 V
+     - Points between the sign-off corners, where no row judges them (section 6). A smaller arming MIM trades the one against the other (design failure note on the start-up overshoot).
+   * - dip_surge (record)
+     - 19 times the settled output (231 nA) after a return to 1.2 V at fast_hot; 342 nA on a 10 us ramp at fs_hot
+     - The supply-edge kick's current reaches the outputs. A limiter on ``ng`` bounded it but stopped the restart after a dip to 0 V at the cold corners (design failure note on the slow restart after a supply dip).
 
-The records outside CI are the crossing corners (``make crossings``, on the four extracted leaves), the long mismatch runs (``make mismatch-long`` with ``TEMPCO_SAMPLES=10``, on the four extracted leaves) and the curves of section 5 (``make datasheet``). The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.
+The records outside CI are the crossing corners (``make crossings``, on the four extracted leaves), the long mismatch runs (``make mismatch-long`` with ``TEMPCO_SAMPLES=10``, on the four extracted leaves) and the curves, the dip floors and the wake-up grid of sections 5 and 6 (``make datasheet``). The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.

@@ -125,7 +125,7 @@ The first cut was run at the skewed corners and its wake-up waveforms were read,
 |    |                              |         | 17 to 20 ppm/C.                        |                                            |                                            |
 +----+------------------------------+---------+----------------------------------------+--------------------------------------------+--------------------------------------------+
 
-The wake-up of the built start-up at slow_cold, 0.9 V and 0 C is budgeted from Q = C dV in the following table. The kick is an nfet_01v8 of 0.5 / 20 um at a gate drive of 0.9 V, which carries about 0.27 uA there, and core A's pg carries about 4.2 pF of gate and 1.7 pF of extracted wiring at most.
+The wake-up of the built start-up at slow_cold, 0.9 V and 0 C is budgeted from Q = C dV in the following table, with the total from the wakeup bench in the CI run of commit 0d83a8c. The kick is an nfet_01v8 of 0.5 / 20 um at a gate drive of 0.9 V, which carries about 0.27 uA there, and core A's pg carries about 4.2 pF of gate and 1.7 pF of extracted wiring at most.
 
 +----------------------------------------------+--------------------------------------+---------+
 | Step                                         | Charge and current                   | Time    |
@@ -136,9 +136,9 @@ The wake-up of the built start-up at slow_cold, 0.9 V and 0 C is budgeted from Q
 +----------------------------------------------+--------------------------------------+---------+
 | ng lift to the release level                 | 1.8 pF x 0.3 V = 0.5 pC at about 1 uA| 1 us    |
 +----------------------------------------------+--------------------------------------+---------+
-| Growth to the operating point and 2% settling| measured remainder                   | 99 us   |
+| Growth to the operating point and 2% settling| measured remainder                   | 98 us   |
 +----------------------------------------------+--------------------------------------+---------+
-| Total, measured on the extracted core        |                                      | 114 us  |
+| Total, measured on the extracted core        |                                      | 113 us  |
 +----------------------------------------------+--------------------------------------+---------+
 
 The start-up's design failures, with the three attempts on the release margin and the attempts and the fix for the re-arm after a supply dip, are kept among the design failure notes.

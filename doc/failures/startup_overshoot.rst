@@ -16,7 +16,7 @@ On a 1 ms supply ramp with ``en`` tied high the preset never acts, and the two-p
 
 A 20 us enable pulse at sf_cold left ``pg`` at 0.29 V and ``nsb`` at 0.46 V on the extracted core, because the 1 x 1 um clamp and preset could not move their nodes in that time. The restart then took 300 us. The ``pg`` clamp was widened to 9 / 1 um and the preset to 4 / 1 um, each drawn as parallel units, and the restart at sf_cold now settles in 102 us.
 
-Once the supply-edge kick (design failure note on the slow restart after a supply dip) started the core on a supply ramp by itself, the arming MIM was no longer needed for the ramp row, and a fourth attempt shrank it. The runs were ``signoff sim`` of the wakeup bench on the extracted leaves at the five corners and, with ``--at temp=0,70 --at vdd=0.9,1.2``, at both ends of the supply and temperature range for each corner's process. The figures are listed in the following table (wake-up peak at slow_cold, and the slowest wake-up over that grid).
+Once the supply-edge kick (design failure note on the slow restart after a supply dip) started the core on a supply ramp by itself, the arming MIM was no longer needed for the ramp row, and a fourth attempt shrank it. The runs were ``signoff sim`` of the wakeup bench on the extracted leaves of the kick's first revision, which had no diode on its gate and does not act on an ``en`` edge, at the five corners and, with ``--at temp=0,70 --at vdd=0.9,1.2``, at both ends of the supply and temperature range for each corner's process. The figures are listed in the following table (wake-up peak at slow_cold, and the slowest wake-up over that grid).
 
 +-------------+--------------------+-------------------------------------------+
 | Arming MIM  | Peak at slow_cold  | Slowest wake-up over the grid             |
@@ -30,4 +30,4 @@ Once the supply-edge kick (design failure note on the slow restart after a suppl
 | 6 x 6 um    | 2.54               | 538 us (sf, 70 C, 0.9 V)                  |
 +-------------+--------------------+-------------------------------------------+
 
-The ramp bench settled within 33.5 us with 6 x 6 um and with 10 x 10 um. The 7 and 8 um sizes were not run on it. A smaller MIM lets the sense release the kick before the core conducts at hot, low-supply points, and at 6 x 6 um core A alone did not settle within 580 us at sf, 70 C and 0.9 V in the model bench, so its fit failed. The MIM stays 10 x 10 um, and wakeup_overshoot stays on the pending list. The grid also shows a wake-up of 258 us at sf, 70 C and 0.9 V and a peak of 5.5 at ss, 0 C and 1.2 V with the built start-up. Those points lie between the sign-off corners, so no row judges them, and they are listed in the pending list and in the datasheet.
+The ramp bench settled within 33.5 us with 6 x 6 um and with 10 x 10 um. The 7 and 8 um sizes were not run on it. A smaller MIM lets the sense release the kick before the core conducts at hot, low-supply points, and at 6 x 6 um core A alone did not settle within 580 us at sf, 70 C and 0.9 V in the model bench, so its fit failed. The MIM stays 10 x 10 um, and wakeup_overshoot stays on the pending list. The grid of ``make datasheet`` on the present revision also shows a wake-up of 258 us at sf, 70 C and 0.9 V and a peak of 5.5 at ss, 0 C and 1.2 V with the built start-up. Those points lie between the sign-off corners, so no row judges them, and they are listed in the pending list and in the datasheet.

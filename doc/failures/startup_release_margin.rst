@@ -1,6 +1,6 @@
-==============================
+===============================
 Start-up release margin at 70 C
-==============================
+===============================
 
 The start-up's sense must carry at least ten times the current that holds ``nsb`` high once the core runs, at every process corner at 70 C. The ``release_margin`` bench measures replicas of the sense, the two-pfet pull-up and the preset with their gates on the running core's ``ng``. At fs_hot the sense (3 / 1 um nfet_01v8_lvt) carries 21 nA against 4.9 nA of pull-up, a margin of 4.4 for core A and 4.6 for core B. The pull-up is on by design, because its gate ``ng`` only rises to about 0.33 V at fs and 70 C.
 

@@ -41,7 +41,7 @@ Each leaf is drawn in xschem as `xschem/CELL.sch`, with the devices grouped by f
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` in the CI run of commit 36a7dbe (`.ci/run` on a clean clone, 674 s of `make test` on 8 cores) with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
+The figures below come from one `signoff run signoff/squeezebias.toml` in the CI run of commit 0d83a8c (`.ci/run` on a clean clone, 763 s of `make test` on 8 cores) with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
 
 | Row | Limit | Worst, extracted | Where |
 |-----|-------|------------------|-------|
@@ -51,20 +51,20 @@ The figures below come from one `signoff run signoff/squeezebias.toml` in the CI
 | tempco_stretch | at most 200 ppm/C | 271.6 ppm/C, missed | slow_cold |
 | line_sensitivity | at most 10 %/V | 7.36 %/V | sf_cold |
 | supply_current | at most 400 nA | 84.1 nA | typical |
-| powerdown_current | at most 5 nA | 0.50 nA | fast_hot |
-| wakeup_time | at most 200 us | 117.6 us | sf_cold |
-| ramp_wakeup | at most 200 us | 88.5 us | slow_cold |
+| powerdown_current | at most 5 nA | 0.59 nA | fast_hot |
+| wakeup_time | at most 200 us | 117.1 us | sf_cold |
+| ramp_wakeup | at most 200 us | 31.5 us | sf_cold |
 | startup_high, startup_xhigh | started | started | every corner |
 | mismatch_startup | every sample starts | 50 of 50 | slow_cold |
-| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.0485, 0.0477 | slow_cold, 50 samples |
+| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.0434, 0.0461 | slow_cold, 50 samples |
 | model_agreement | at most 3 % | 1.05 %, model against the extracted macro | fs_hot, 27 C |
 | output_current_card (project) | 6 to 15 nA | 8.49 to 11.79 nA | sf_cold, fs_hot |
-| weight_drift (project) | at most 1.5 % | 0.038 % | typical |
-| powerdown_current_fs (project) | at most 5 nA | 0.33 nA | fs_hot |
-| wakeup_overshoot (project) | at most 3 | 3.48, missed | slow_cold |
-| rearm_pulse_started, _settle (project) | started, at most 200 us | started, 105.8 us | fast_hot |
-| rearm_dip_started, _settle (project) | started, at most 200 us | 300 us at slow_cold, not started within 300 us at sf_cold, missed | slow_cold, sf_cold |
-| release_margin_high, _xhigh (project) | at least 10 | 4.35, 4.65, missed | fs_hot |
+| weight_drift (project) | at most 1.5 % | 0.045 % | fast_hot |
+| powerdown_current_fs (project) | at most 5 nA | 0.35 nA | fs_hot |
+| wakeup_overshoot (project) | at most 3 | 3.52, missed | slow_cold |
+| rearm_pulse_started, _settle (project) | started, at most 200 us | started, 106.5 us | fast_hot |
+| rearm_dip_started, _settle (project) | started, at most 200 us | started, 159.8 us | slow_cold |
+| release_margin_high, _xhigh (project) | at least 10 | 4.35, 4.66, missed | fs_hot |
 
 In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads 1,815 to 2,063 ppm/C. Every row that is not met is listed in `signoff/pending` with its reason.
 
@@ -97,8 +97,8 @@ Each bench enables the core with an edge after a stretch of power-down and loads
 |--------------|-------|-----------|------------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors | 0 errors |
 | LVS | match | match | match |
-| source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 14.06 to 21.20 nA | 5.44 to 9.34 nA |
-| Area | | 33,511 um² | 13,981 um² |
+| source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 14.06 to 21.26 nA | 5.44 to 9.40 nA |
+| Area | | 33,511 um² | 17,872 um² |
 
 A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_open_unit.patch`).
 

@@ -77,11 +77,15 @@ $(OSDI): model/squeezebias.va
 model: $(OSDI)
 
 # ==== Benches ======================================================
-operating: netlists
+# The leaves' configuration names the drawn leaves and the compiled
+# model, so every target that runs one of its benches builds them first.
+BENCH_INPUTS := netlists $(DRAWN:%=build/layout/%.mag) $(OSDI)
+
+operating: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) operating --corner typical
 
 # ==== Records outside CI ===========================================
-crossings: netlists
+crossings: $(BENCH_INPUTS)
 	$(PYTHON) benches/crossings.py
 
 # SAMPLES and TEMPCO_SAMPLES can be lowered for a trial run.
@@ -89,7 +93,7 @@ SAMPLES        ?= 300
 TEMPCO_SAMPLES ?= 30
 WORKERS        ?= 6
 
-mismatch-long: netlists
+mismatch-long: $(BENCH_INPUTS)
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) benches/mismatch_long.py --samples $(SAMPLES) \
 	    --tempco-samples $(TEMPCO_SAMPLES) --workers $(WORKERS)

@@ -214,23 +214,59 @@ path4 [list {*}$sink $x_diff [lindex $sink 1]]
 
 # ==== Pins =========================================================
 # Each pin runs out over the guard ring to the macro's left or bottom
-# edge, 0.4 um beyond the ring.
+# edge, 0.4 um beyond the ring. vdd and vss are their straps below.
 
 set edge_left   [expr {$ring_x0 - 1.0}]
+set edge_right  [expr {$ring_x1 + 1.0}]
 set edge_bottom [expr {$ring_y0 - 1.0}]
-set y_pin_vdd   120
-set y_pin_vss   60.5
+set edge_top    [expr {$ring_y1 + 1.0}]
 set en          [at_buffer 2.1 10.5]
 set out_a       [at_bank -10 14.41]
 set out_b       [at_bank 2.5 15.01]
 
-hwire metal2 $edge_left $x_vdd $y_pin_vdd 0.8
-hwire metal1 $edge_left $ring_x0 $y_pin_vss 1.0
 hwire metal3 $edge_left {*}$en 0.4
 foreach point [list $out_a $out_b] {
     lassign $point x y
     via1 $x $y
     vwire metal2 $x $edge_bottom $y 0.4
+}
+
+# ==== Supply straps ================================================
+# A power grid reaches the macro on two m4 straps over its full
+# height, vdd over the m2 trunk and vss over the right side of the
+# guard ring. Both lie in the margins outside the leaves, which may
+# use m4 anywhere inside their own outlines.
+
+set strap_width 4.0
+set x_strap_vdd $x_vdd
+set x_strap_vss [expr {$ring_x1 - 1.5}]
+set strap_vdd   [list [expr {$x_strap_vdd - $strap_width / 2}] $edge_bottom \
+                      [expr {$x_strap_vdd + $strap_width / 2}] $edge_top]
+set strap_vss   [list [expr {$x_strap_vss - $strap_width / 2}] $edge_bottom \
+                      [expr {$x_strap_vss + $strap_width / 2}] $edge_top]
+
+# Metal of each level from `from` up to m4 over one rect, with a via
+# array between each pair. The vias go last, because painting a metal
+# over a via erases the via.
+proc supply_stack {x0 y0 x1 y1 from} {
+    for {set level $from} {$level <= 4} {incr level} {
+        rect metal$level $x0 $y0 $x1 $y1
+    }
+    for {set level $from} {$level <= 3} {incr level} {
+        rect via$level [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    }
+}
+
+rect metal4 {*}$strap_vdd
+rect metal4 {*}$strap_vss
+
+# Stacks every 15 um between the trunk's end vias, clear of the en
+# wire on m3
+for {set y 10} {$y <= 160} {incr y 15} {
+    foreach {x from} [list $x_strap_vdd 2 $x_strap_vss 1] {
+        supply_stack [expr {$x - $strap_width / 2}] [expr {$y - 1.0}] \
+            [expr {$x + $strap_width / 2}] [expr {$y + 1.0}] $from
+    }
 }
 
 # ==== Ports ========================================================
@@ -253,11 +289,23 @@ proc port_box {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
-left_pin   vdd   metal2 $y_pin_vdd           0.8 1
-left_pin   vss   metal1 $y_pin_vss           1.0 2
+port_box   vdd   metal4 {*}$strap_vdd            1
+port_box   vss   metal4 {*}$strap_vss            2
 left_pin   en    metal3 [lindex $en 1]       0.4 3
 bottom_pin out_a metal2 [lindex $out_a 0]    0.4 4
 bottom_pin out_b metal2 [lindex $out_b 0]    0.4 5
+
+# direction and use in the LEF
+foreach {name class use} {
+    vdd    inout   power
+    vss    inout   ground
+    en     input   signal
+    out_a  output  signal
+    out_b  output  signal
+} {
+    port $name class $class
+    port $name use $use
+}
 
 # ==== Output =======================================================
 
@@ -269,7 +317,7 @@ puts "squeezebias.tcl: [drc list count total] Magic DRC errors"
 
 # The ring's implant reaches 0.125 um past its tap, beyond Magic's own
 # bounding box, so the LEF outline is set to clear it on every side.
-property FIXED_BBOX "[iu $edge_left] [iu $edge_bottom] [iu [expr {$ring_x1 + 1.0}]] [iu [expr {$ring_y1 + 1.0}]]"
+property FIXED_BBOX "[iu $edge_left] [iu $edge_bottom] [iu $edge_right] [iu $edge_top]"
 
 save squeezebias
 gds write squeezebias

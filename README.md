@@ -117,17 +117,29 @@ The enable buffer is drawn by `layout/enable_buffer.tcl` with the row procedures
 
 ### 2.4 Macro layout
 
-The whole macro is drawn by `layout/squeezebias.tcl`, which places the four drawn leaves as subcells and wires them on metal 4 inside a p+ guard ring tied to vss. Core A sits at the top and core B, mirrored, below it, so the two resistor arrays lie back to back on one vertical axis. The five ports are labelled on metal at the left and bottom edges. Magic writes the macro's LEF into `build/layout/squeezebias.lef` during `make layout`, and `xschem/squeezebias.sym` places the macro in a schematic and netlists to the SPICE top cell.
+The whole macro is drawn by `layout/squeezebias.tcl`, which places the four drawn leaves as subcells and wires them on metal 4 inside a p+ guard ring tied to vss. Core A sits at the top and core B, mirrored, below it, so the two resistor arrays lie back to back on one vertical axis. `en`, `out_a` and `out_b` are labelled on metal at the left and bottom edges. vdd and vss are metal 4 straps, 4 um wide, which run over the full height of the macro in the margins outside the leaves, so a power grid on metal 5 can reach them anywhere along their length. The vdd strap lies over the metal 2 vdd trunk at the left edge and the vss strap over the right side of the guard ring, and each is joined to the metal below it by a via stack every 15 um. No strap crosses a leaf.
 
 ![squeezebias layout](layout/squeezebias.png)
 
-`signoff run signoff/macro.toml` checks the macro on its own, with its LVS netlist `build/spice/squeezebias.spice` (the top cell and the four leaf netlists), and simulates the extracted macro at the five corners through the next stage's pfet diodes.
+Magic writes the macro's LEF into `build/layout/squeezebias.lef` during `make layout`, with the class BLOCK, the outline of 457 by 174 um and the pins listed below. Places are given from the lower left corner of the outline.
+
+| Pin   | Direction | Use    | Layer | Shape and place                                                 |
+|-------|-----------|--------|-------|-----------------------------------------------------------------|
+| vdd   | INOUT     | POWER  | met4  | Strap 4 um wide, 2 to 6 um from the left edge, full height      |
+| vss   | INOUT     | GROUND | met4  | Strap 4 um wide, 0.5 to 4.5 um from the right edge, full height |
+| en    | INPUT     | SIGNAL | met3  | 0.4 um square at the left edge, 51.5 um up                      |
+| out_a | OUTPUT    | SIGNAL | met2  | 0.4 um square at the bottom edge, 359 um across                 |
+| out_b | OUTPUT    | SIGNAL | met2  | 0.4 um square at the bottom edge, 371.5 um across               |
+
+`tests/test_lef_pins.py` reads the built LEF and checks each pin's direction and use, and that vdd and vss each have a metal 4 strap at least 3 um wide across the macro. `xschem/squeezebias.sym` places the macro in a schematic and netlists to the SPICE top cell.
+
+`signoff run signoff/macro.toml` checks the macro on its own, with its LVS netlist `build/spice/squeezebias.spice` (the top cell and the four leaf netlists), and simulates the extracted macro at the five corners through the next stage's pfet diodes. The results below are from the CI run of commit 0d83a8c. A run on the layout of commit e640029, which added the straps and the pins' direction and use, gave the same DRC, LVS and output current results and passed the LEF check with the pins above.
 
 | Check or row | Limit | Result |
 |--------------|-------|--------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors |
 | LVS | match | match |
-| LEF | pins on their nets' metal, size | passed |
+| LEF | size, pins on their own nets' metal, all metal under a PIN or OBS | passed, 5 pins |
 | output_current, 0.9 and 1.2 V, 0 and 70 C | 6 to 15 nA | 8.13 to 12.74 nA extracted (sf_cold, fs_hot) |
 | Size | | 457 by 174 um, 79,518 um² |
 
@@ -143,7 +155,7 @@ The project needs `signoff`, the project's sign-off tool, besides ngspice, OpenV
 
 | Command | Action |
 |---------|--------|
-| `make` | Netlists the schematics, compiles the model and runs the operating bench at typical |
+| `make` | Netlists the schematics, draws the leaf layouts, compiles the model and runs the operating bench at typical |
 | `make model` | Compiles the Verilog-A model into `build/model/` |
 | `make layout` | Draws the layouts in batch Magic into `build/layout/` |
 | `make pictures` | Writes the PNG picture of each drawn cell and of the macro into `layout/` |
@@ -152,6 +164,8 @@ The project needs `signoff`, the project's sign-off tool, besides ngspice, OpenV
 | `make datasheet` | Runs the benches of the datasheet's curves at the five corners into `build/datasheet/` and plots them into `doc/figures/` (outside CI). `JOBS` sets the cores |
 | `make crossings` | Runs the short benches at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
 | `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). The recorded run used `TEMPCO_SAMPLES=10`, because one tempco sample on the extracted leaves takes about 280 s of CPU time. `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
+
+`make` builds what it needs on a fresh clone. Every target that runs a bench of `signoff/squeezebias.toml` first builds the netlists, the drawn leaves and the model, because the configuration names them. The netlister gives xschem a scratch home of its own, so an empty `HOME` does no harm.
 
 `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
 

@@ -16,8 +16,9 @@ sys.path[:] = [entry for entry in sys.path
 sys.path.insert(0, os.path.dirname(HERE))
 
 from measure.settle import (BAND, FINAL_FRACTION,          # noqa: E402
-                            crossing_time, final_value, last_exit,
-                            ramp_settle_time, window_mean)
+                            crossing_time, crossing_times, edge_start,
+                            final_value, last_exit, ramp_settle_time,
+                            window_mean)
 from measure.started import core_started, started        # noqa: E402
 from measure.wave import read_wave                       # noqa: E402
 
@@ -33,9 +34,16 @@ IDD_FLOOR = -1e-12
 
 LINE_RISE  = 0.1
 LINE_START = 0.001
+RAMP_START = 0.01
 RAMP_END   = 0.99
-SUPPLY_OK     = 0.99
-SUPPLY_STEADY = 0.999
+SUPPLY_OK  = 0.99
+EDGE_STEP  = 1e-3
+
+# The settled values of an event come from the last sixth of the time between
+# the event and the next one. The events of a bench are spaced alike, so a
+# shorter span after the last one means a wave that was cut short.
+SETTLED_SHARE  = 1 / 6
+SPAN_AGREEMENT = 0.9
 
 
 # ==== Helpers ===============================================================
@@ -144,20 +152,48 @@ def ramp(wave):
 
 
 # Each event takes its settled values from the window that ends at the next
-# event, because the end of the wave belongs to the last event only.
-def rearm_event(t, wave, event, stop, window):
+# event, because the end of the wave belongs to the last event only. The
+# settling time runs from the event instant, and the peaks are searched from
+# start, which may lie before it so that a surge on a supply edge counts.
+def judge_event(t, wave, event, stop, window=None, start=None):
+    window = SETTLED_SHARE * (stop - event) if window is None else window
     if stop - window <= event:
         raise ValueError(f"{(stop - event) * MICRO:g} us after the event at "
                          f"{event * MICRO:g} us leave no settled window")
     values = {name: window_mean(t, wave[name], stop - window, stop)
               for name in OUTPUTS + CORES}
     if not all_started(values):
-        return 0, None
+        return None
 
-    inside = (t >= event) & (t <= stop)
+    start = event if start is None else start
+    inside = (t >= start) & (t <= stop)
     settled = max(last_exit(t[inside], wave[name][inside], values[name])
                   for name in OUTPUTS)
-    return 1, (settled - event) * MICRO
+
+    # The magnitude also catches an output current that reverses on a falling
+    # supply edge.
+    return {
+        "t_settle":    max(0.0, settled - event) * MICRO,
+        "peak_ratio":  max(np.max(wave[name][inside]) / values[name]
+                           for name in OUTPUTS),
+        "surge_ratio": max(np.max(np.abs(wave[name][inside])) / values[name]
+                           for name in OUTPUTS),
+    }
+
+
+def check_spans(events):
+    spans = [stop - event for event, stop in events]
+    if min(spans) < SPAN_AGREEMENT * max(spans):
+        raise ValueError(f"the events are followed by {min(spans) * MICRO:g} "
+                         f"to {max(spans) * MICRO:g} us, not alike")
+
+
+def worst_of_events(results, names):
+    figures = {"started": int(all(result is not None for result in results))}
+    if figures["started"]:
+        for figure, name in names.items():
+            figures[figure] = max(result[name] for result in results)
+    return figures
 
 
 def rearm(wave):
@@ -174,22 +210,111 @@ def rearm(wave):
                           after=t_pulse)
     t_back = crossing_time(t, vdd, SUPPLY_OK * vdd_final, after=t_dip)
 
-    # The outputs follow the supply edge within nanoseconds, so the pulse is
-    # judged up to the last sample before the supply starts to fall.
-    steady = np.flatnonzero((t > t_pulse) & (t < t_dip)
-                            & (vdd >= SUPPLY_STEADY * vdd_final))
-    if steady.size == 0:
-        raise ValueError("the supply never settles between the enable pulse "
-                         "and the dip")
-    t_dip_start = float(t[steady[-1]])
+    # The pulse is judged up to where the supply starts to fall.
+    t_dip_start = edge_start(t, vdd, vdd_final, EDGE_STEP, rising=False,
+                             after=t_pulse)
+
+    # The peak after the dip is searched from where the supply leaves its
+    # floor, because the kick fires on the rising edge itself.
+    floor = float(np.min(vdd[(t >= t_dip) & (t <= t_back)]))
+    t_rise = crossing_time(t, vdd, floor + RAMP_START * (vdd_final - floor),
+                           after=t_dip)
 
     figures = {}
-    for name, event, stop in (("pulse", t_pulse, t_dip_start),
-                              ("dip",   t_back,  t[-1])):
-        started_flag, t_settle = rearm_event(t, wave, event, stop, window)
-        figures[f"started_{name}"] = started_flag
-        if t_settle is not None:
-            figures[f"t_settle_{name}"] = t_settle
+    for name, event, stop, start in (("pulse", t_pulse, t_dip_start, t_pulse),
+                                     ("dip",   t_back,  t[-1],       t_rise)):
+        result = judge_event(t, wave, event, stop, window, start=start)
+        figures[f"started_{name}"] = int(result is not None)
+        if result is not None:
+            figures[f"t_settle_{name}"] = result["t_settle"]
+            figures[f"peak_ratio_{name}"] = result["peak_ratio"]
+    return figures
+
+
+def pulse(wave):
+    t, en = wave["time"], wave["en"]
+    high = final_value(t, wave["vdd"])
+    rises = crossing_times(t, en, 0.5 * high)
+    falls = crossing_times(t, en, 0.5 * high, rising=False)
+    if len(rises) < 2:
+        raise ValueError("no enable pulse after the first enable edge")
+    if len(falls) != len(rises) - 1 or falls[0] < rises[0]:
+        raise ValueError(f"{len(rises)} rising and {len(falls)} falling enable "
+                         "edges do not make pulses")
+
+    # Each pulse is judged up to where en leaves its high level for the next
+    # one, before the outputs respond.
+    events = []
+    for event, following in zip(rises[1:], falls[1:] + [None]):
+        stop = t[-1]
+        if following is not None:
+            stop = crossing_time(t, en, SUPPLY_OK * high, rising=False,
+                                 after=event)
+        events.append((event, stop))
+    check_spans(events)
+    results = [judge_event(t, wave, event, stop) for event, stop in events]
+
+    figures = worst_of_events(results, {"t_settle": "t_settle",
+                                        "peak_ratio": "peak_ratio"})
+    figures["pulses"] = len(results)
+    figures["pulses_started"] = sum(result is not None for result in results)
+    figures["idd_peak"] = peak_after(t, wave["idd"], rises[0]) * MICRO
+    return figures
+
+
+def step(wave):
+    t, vdd = wave["time"], wave["vdd"]
+    low, high = float(vdd[0]), float(np.max(vdd))
+    if high - low < LINE_RISE:
+        raise ValueError(f"supply step of only {high - low:g} V")
+    middle = 0.5 * (low + high)
+    t_enable = crossing_time(t, wave["en"], 0.5 * low)
+
+    # Each step is timed at its middle, and its surge is searched from where
+    # the supply leaves its level.
+    up_start = edge_start(t, vdd, low, EDGE_STEP, after=t_enable)
+    up = crossing_time(t, vdd, middle, after=up_start)
+    down_start = edge_start(t, vdd, high, EDGE_STEP, rising=False, after=up)
+    down = crossing_time(t, vdd, middle, rising=False, after=down_start)
+
+    check_spans([(up, down_start), (down, t[-1])])
+    results = [judge_event(t, wave, up, down_start, start=up_start),
+               judge_event(t, wave, down, t[-1], start=down_start)]
+    figures = worst_of_events(results, {"surge_ratio": "surge_ratio",
+                                        "t_recover": "t_settle"})
+    figures["idd_peak"] = peak_after(t, wave["idd"], t_enable) * MICRO
+    return figures
+
+
+def poweron(wave):
+    t, vdd = wave["time"], wave["vdd"]
+    vdd_final = final_value(t, vdd)
+    ends = crossing_times(t, vdd, RAMP_END * vdd_final)
+    starts = crossing_times(t, vdd, RAMP_START * vdd_final)
+    if not ends:
+        raise ValueError("the supply never ramps up")
+
+    # Each ramp runs from 1% to 99% of the supply and is judged up to where
+    # the supply falls for the next one.
+    ramps = []
+    for index, end in enumerate(ends):
+        earlier = [time for time in starts if time < end]
+        if not earlier:
+            raise ValueError(f"the ramp ending at {end * MICRO:g} us does not "
+                             "start from 0 V")
+        stop = t[-1]
+        if index + 1 < len(ends):
+            stop = crossing_time(t, vdd, SUPPLY_OK * vdd_final, rising=False,
+                                 after=end)
+        ramps.append((earlier[-1], end, stop))
+    check_spans([(end, stop) for _, end, stop in ramps])
+    results = [judge_event(t, wave, end, stop, start=start)
+               for start, end, stop in ramps]
+
+    figures = worst_of_events(results, {"t_settle": "t_settle",
+                                        "peak_ratio": "peak_ratio"})
+    figures["ramps"] = len(results)
+    figures["idd_peak"] = float(np.max(wave["idd"])) * MICRO
     return figures
 
 
@@ -226,6 +351,9 @@ BENCHES = {
     "wakeup":    (wakeup,    CORE_COLUMNS + ("vdd", "en", "idd")),
     "ramp":      (ramp,      CORE_COLUMNS + ("vdd",)),
     "rearm":     (rearm,     CORE_COLUMNS + ("vdd", "en")),
+    "pulse":     (pulse,     CORE_COLUMNS + ("vdd", "en", "idd")),
+    "step":      (step,      CORE_COLUMNS + ("vdd", "en", "idd")),
+    "poweron":   (poweron,   CORE_COLUMNS + ("vdd", "idd")),
     "compliance": (compliance, ("time", "vout_a", "iout_a", "vout_b")),
     "mismatch":  (mismatch,  CORE_COLUMNS),
 }

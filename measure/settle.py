@@ -42,6 +42,17 @@ def ramp_settle_time(t, y, t_ramp_end):
     return max(0.0, last_exit(t, y, final_value(t, y)) - t_ramp_end)
 
 
+def crossing_times(t, y, level, rising=True):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if rising:
+        hits = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
+    else:
+        hits = np.flatnonzero((y[:-1] > level) & (y[1:] <= level))
+    return [float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+            for i in hits]
+
+
 def crossing_time(t, y, level, rising=True, after=None):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -51,14 +62,18 @@ def crossing_time(t, y, level, rising=True, after=None):
         t = np.concatenate(([after], t[keep]))
         y = np.concatenate(([start], y[keep]))
 
-    # ==== First crossing segment ===========================================
-    if rising:
-        hits = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
-    else:
-        hits = np.flatnonzero((y[:-1] > level) & (y[1:] <= level))
-    if hits.size == 0:
+    hits = crossing_times(t, y, level, rising)
+    if not hits:
         edge = "rising" if rising else "falling"
         raise ValueError(f"no {edge} crossing of {level:g}")
+    return hits[0]
 
-    i = hits[0]
-    return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+
+# A supply edge moves the outputs through their capacitance within the first
+# nanosecond, before the supply has left its level by a millivolt, so the
+# start of the edge is extrapolated back from two crossings near its level.
+def edge_start(t, y, level, step, rising=True, after=None):
+    sign = 1 if rising else -1
+    first = crossing_time(t, y, level + sign * step, rising, after)
+    second = crossing_time(t, y, level + 2 * sign * step, rising, first)
+    return first - (second - first)

@@ -168,8 +168,11 @@ def test_ramp_settled_before_ramp_end_is_zero(run_post):
 
 # ==== Re-arm ================================================================
 
+# The shapes of these waves rise to their settled values without overshoot.
 REARM_SLOWER = {"started_pulse": 1, "t_settle_pulse": approx(419 - 330.5),
-                "started_dip": 1, "t_settle_dip": approx(809 - 681 - 0.59 / 0.6)}
+                "peak_ratio_pulse": approx(1),
+                "started_dip": 1, "t_settle_dip": approx(809 - 681 - 0.59 / 0.6),
+                "peak_ratio_dip": approx(1)}
 
 
 @pytest.mark.parametrize("name", ["rearm_a_slower.txt", "rearm_b_slower.txt",
@@ -183,10 +186,11 @@ def test_rearm_takes_slower_output(run_post, name):
 @pytest.mark.parametrize("name, figures", [
     ("rearm_dead_after_pulse.txt",
      {"started_pulse": 0, "started_dip": 1,
-      "t_settle_dip": approx(809 - 681 - 0.59 / 0.6)}),
+      "t_settle_dip": approx(809 - 681 - 0.59 / 0.6),
+      "peak_ratio_dip": approx(1)}),
     ("rearm_dead_after_dip.txt",
      {"started_pulse": 1, "t_settle_pulse": approx(419 - 330.5),
-      "started_dip": 0}),
+      "peak_ratio_pulse": approx(1), "started_dip": 0}),
 ])
 def test_rearm_dead_core_omits_its_settling(run_post, name, figures):
     result = run_post("rearm", case(name))
@@ -207,6 +211,21 @@ def test_rearm_without_both_events_fails(run_post, name, message):
     assert message in result.stderr
 
 
+# The supply returns at 681 us and passes 99% at 681.983 us.
+@pytest.mark.parametrize("name, pulse, dip", [
+    ("rearm_pulse_overshoot.txt", (420 - 330.5, 2.6), (800 - 681.9833, 2.0)),
+    ("rearm_dip_overshoot.txt",   (400 - 330.5, 1.4), (780 - 681.9833, 4.5)),
+])
+def test_rearm_overshoot_takes_worse_output(run_post, name, pulse, dip):
+    result = run_post("rearm", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {
+        "started_pulse": 1, "t_settle_pulse": approx(pulse[0]),
+        "peak_ratio_pulse": approx(pulse[1]),
+        "started_dip": 1, "t_settle_dip": approx(dip[0]),
+        "peak_ratio_dip": approx(dip[1])}
+
+
 def test_rearm_wave_cut_short_after_the_dip_fails(run_post, tmp_path):
     lines = open(case("rearm_a_slower.txt")).read().splitlines()[1:]
     kept = [lines[0]] + [line for line in lines[1:]
@@ -216,6 +235,143 @@ def test_rearm_wave_cut_short_after_the_dip_fails(run_post, tmp_path):
     result = run_post("rearm", str(path))
     assert result.code == 2
     assert "no settled window" in result.stderr
+
+
+# ==== Enable pulses =========================================================
+# en rises again at 330.5 us after a 20 us pulse and at 632.5 us after a
+# 2 us pulse.
+
+@pytest.mark.parametrize("name, t_settle, peak_ratio", [
+    ("pulse_first_worse.txt", 460 - 330.5, 2.8),
+    ("pulse_last_worse.txt",  800 - 632.5, 3.4),
+])
+def test_pulse_takes_worst_pulse_and_output(run_post, name, t_settle,
+                                            peak_ratio):
+    result = run_post("pulse", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {
+        "started": 1, "t_settle": approx(t_settle),
+        "peak_ratio": approx(peak_ratio), "pulses": 2, "pulses_started": 2,
+        "idd_peak": approx(12)}
+
+
+def test_pulse_dead_core_after_one_pulse(run_post):
+    result = run_post("pulse", case("pulse_dead_after_first.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started": 0, "pulses": 2, "pulses_started": 1,
+                              "idd_peak": approx(12)}
+
+
+# ==== Supply steps ==========================================================
+# The supply crosses the middle of its steps at 310.5 and 611.5 us.
+
+@pytest.mark.parametrize("name, surge_ratio, t_recover", [
+    ("step_up_worse.txt",   2.9, 420 - 310.5),
+    ("step_down_worse.txt", 3.5, 760 - 611.5),
+])
+def test_step_takes_worst_step_and_output(run_post, name, surge_ratio,
+                                          t_recover):
+    result = run_post("step", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {
+        "started": 1, "surge_ratio": approx(surge_ratio),
+        "t_recover": approx(t_recover), "idd_peak": approx(9)}
+
+
+def test_step_dead_core_after_the_rise(run_post):
+    result = run_post("step", case("step_dead_after_up.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started": 0, "idd_peak": approx(9)}
+
+
+# ==== Power-on ramps ========================================================
+# The ramps end at 9.9 and 460 us.
+
+@pytest.mark.parametrize("name, t_settle, peak_ratio", [
+    ("poweron_fast_worse.txt", 90 - 9.9,  25),
+    ("poweron_slow_worse.txt", 600 - 460, 4),
+])
+def test_poweron_takes_worst_ramp_and_output(run_post, name, t_settle,
+                                             peak_ratio):
+    result = run_post("poweron", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {
+        "started": 1, "t_settle": approx(t_settle),
+        "peak_ratio": approx(peak_ratio), "ramps": 2, "idd_peak": approx(7)}
+
+
+def test_poweron_dead_core_after_the_fast_ramp(run_post):
+    result = run_post("poweron", case("poweron_dead_after_fast.txt"))
+    assert result.code == 0, result.stderr
+    assert result.figures == {"started": 0, "ramps": 2, "idd_peak": approx(7)}
+
+
+# ==== Event input errors ====================================================
+
+@pytest.mark.parametrize("bench, name, message", [
+    ("pulse",   "wakeup_a_slower.txt",    "no enable pulse"),
+    ("step",    "wakeup_a_slower.txt",    "supply step of only"),
+    ("poweron", "wakeup_a_slower.txt",    "never ramps up"),
+    ("pulse",   "missing_column.txt",     "missing columns"),
+    ("step",    "missing_column.txt",     "missing columns"),
+    ("poweron", "missing_column.txt",     "missing columns"),
+    ("pulse",   "garbled_token.txt",      "data row 2"),
+    ("step",    "garbled_token.txt",      "data row 2"),
+    ("poweron", "garbled_token.txt",      "data row 2"),
+])
+def test_event_bench_bad_input_fails(run_post, bench, name, message):
+    result = run_post(bench, case(name))
+    assert result.code == 2
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("bench, name", [
+    ("pulse",   "pulse_first_worse.txt"),
+    ("step",    "step_up_worse.txt"),
+    ("poweron", "poweron_fast_worse.txt"),
+])
+def test_event_bench_without_supply_current_fails(run_post, tmp_path, bench,
+                                                  name):
+    lines = open(case(name)).read().splitlines()[1:]
+    rows = [line.split() for line in lines]
+    column = rows[0].index("idd")
+    path = tmp_path / "wave.txt"
+    path.write_text("".join(" ".join(row[:column] + row[column + 1:]) + "\n"
+                            for row in rows))
+    result = run_post(bench, str(path))
+    assert result.code == 2
+    assert "missing columns idd" in result.stderr
+
+
+def test_pulse_without_the_first_enable_edge_fails(run_post, tmp_path):
+    lines = open(case("pulse_first_worse.txt")).read().splitlines()[1:]
+    rows = [line.split() for line in lines]
+    column = rows[0].index("en")
+    for row in rows[1:]:
+        if float(row[0]) < 300e-6:
+            row[column] = "1"
+    path = tmp_path / "wave.txt"
+    path.write_text("".join(" ".join(row) + "\n" for row in rows))
+    result = run_post("pulse", str(path))
+    assert result.code == 2
+    assert "do not make pulses" in result.stderr
+
+
+@pytest.mark.parametrize("bench, name, cut", [
+    ("pulse",   "pulse_first_worse.txt",  700e-6),
+    ("step",    "step_up_worse.txt",      700e-6),
+    ("poweron", "poweron_fast_worse.txt", 700e-6),
+])
+def test_event_wave_cut_short_fails(run_post, tmp_path, bench, name, cut):
+    lines = open(case(name)).read().splitlines()[1:]
+    kept = [lines[0]] + [line for line in lines[1:]
+                         if float(line.split()[0]) <= cut]
+    path = tmp_path / "wave.txt"
+    path.write_text("\n".join(kept) + "\n")
+    result = run_post(bench, str(path))
+    assert result.code == 2
+    assert "not alike" in result.stderr
 
 
 # ==== Mismatch ==============================================================
@@ -313,7 +469,7 @@ def test_generated_cases_are_current(tmp_path):
     spec.loader.exec_module(make_cases)
     make_cases.main(str(tmp_path))
     names = sorted(os.listdir(tmp_path))
-    assert len(names) == 32
+    assert len(names) == 43
     match, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, names,
                                                shallow=False)
     assert mismatch == [] and errors == []

@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from measure.settle import (crossing_time, final_value, last_exit,
-                            ramp_settle_time, settle_time, window_mean)
+from measure.settle import (crossing_time, crossing_times, edge_start,
+                            final_value, last_exit, ramp_settle_time,
+                            settle_time, window_mean)
 
 
 # ==== Final value ===========================================================
@@ -109,3 +110,28 @@ def test_no_crossing_raises():
         crossing_time(t, np.zeros_like(t), 0.5)
     with pytest.raises(ValueError, match="no falling crossing"):
         crossing_time(t, t, 0.5, rising=False)
+
+
+def test_crossing_times_lists_every_edge():
+    t = np.linspace(0, 6, 7)
+    y = np.array([0.0, 1.0, 0.0, 0.0, 1.0, 1.0, 0.0])
+    assert crossing_times(t, y, 0.25) == pytest.approx([0.25, 3.25])
+    assert crossing_times(t, y, 0.25, rising=False) == pytest.approx([1.75, 5.75])
+    assert crossing_times(t, np.zeros_like(t), 0.5) == []
+
+
+# ==== Edge start ============================================================
+# Supply edges of 0.3 V/us at 10 us, sampled half a nanosecond in
+
+def test_edge_start_of_falling_supply():
+    t = np.array([0.0, 10.0, 10.0005, 10.01, 11.0, 20.0])
+    y = 1.2 - 0.3 * np.clip(t - 10, 0, 1)
+    assert edge_start(t, y, 1.2, 1e-3, rising=False) == pytest.approx(10)
+
+
+def test_edge_start_of_rising_supply_after_earlier_edge():
+    t = np.array([0.0, 1.0, 2.0, 10.0, 10.0005, 10.01, 11.0, 20.0])
+    y = 0.9 + 0.3 * np.clip(t - 10, 0, 1)
+    y[1] = 0.95
+    assert edge_start(t, y, 0.9, 1e-3) == pytest.approx(0, abs=1e-9)
+    assert edge_start(t, y, 0.9, 1e-3, after=2.0) == pytest.approx(10)

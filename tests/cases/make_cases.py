@@ -237,10 +237,221 @@ def rearm_cases(folder):
         vdd=dip, en=en, vr_xhigh=cores["vr_xhigh"],
         vr_high=events(57e-3, 341e-6, 692e-6, dip_final=0.1e-3)))
 
+    # Overshoots after the pulse and from the supply's return, which starts at
+    # 681 us and passes 99% at 681.983 us. The peak at 681.5 us lies on the
+    # returning edge and counts. The spikes one sample after en falls and
+    # after the supply falls come before either event and must not count.
+    grid = np.union1d(t, [681.5e-6])
+    supply = np.interp(grid, [0, 630e-6, 631e-6, 681e-6, 682e-6],
+                       [1.0, 1.0, 0.4, 0.4, 1.0])
+    enable = np.minimum(supply, np.interp(
+        grid, [0, 10e-6, 11e-6, 310e-6, 311e-6, 330e-6, 331e-6],
+        [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0]))
+    core = np.interp(
+        grid, [0, 11e-6, 100e-6, 310e-6, 311e-6, 331e-6, 341e-6, 630e-6,
+               631e-6, 682e-6, 692e-6],
+        [0, 0, 57e-3, 57e-3, 0, 0, 57e-3, 57e-3, 0, 0, 57e-3])
+
+    def overshoots(pulse, dip):
+        final_pulse, peak_pulse, exit_pulse = pulse
+        final_dip, peak_dip, exit_dip = dip
+        times, values = after_event(331e-6, final_pulse, peak_pulse, exit_pulse)
+        return shape(grid, [(0, 0.0), (11e-6, 0.0), (100e-6, 10e-9),
+                            (310e-6, 10e-9), (311e-6, 40e-9), (312e-6, 0.0),
+                            *zip(times, values), (630e-6, final_pulse),
+                            (631e-6, 40e-9), (632e-6, 0.0), (681e-6, 0.0),
+                            (681.5e-6, peak_dip * final_dip),
+                            (exit_dip, 1.1 * final_dip),
+                            (exit_dip + 1e-6, final_dip)])
+
+    cores = {"vdd": supply, "en": enable, "vr_high": core, "vr_xhigh": core}
+    write(folder, "rearm_pulse_overshoot.txt", steady(
+        grid, iout_a=overshoots((10e-9, 2.6, 420e-6), (10.5e-9, 1.3, 760e-6)),
+        iout_b=overshoots((11e-9, 1.5, 380e-6), (11.5e-9, 2.0, 800e-6)),
+        **cores))
+    write(folder, "rearm_dip_overshoot.txt", steady(
+        grid, iout_a=overshoots((10e-9, 1.2, 400e-6), (10.5e-9, 2.0, 780e-6)),
+        iout_b=overshoots((11e-9, 1.4, 360e-6), (11.5e-9, 4.5, 740e-6)),
+        **cores))
+
     write(folder, "rearm_no_dip.txt", steady(
         t, en=np.interp(t, [0, 10e-6, 11e-6, 310e-6, 311e-6, 330e-6, 331e-6],
                         [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0]),
         iout_a=events(10e-9, 371e-6, 371e-6), iout_b=events(10e-9, 371e-6, 371e-6)))
+
+
+# ==== Event shapes ==========================================================
+# After each event an output rises from zero (or from its surge) to a peak of
+# `peak` times its settled value two samples later, falls to 1.1 times it by
+# `exit`, and settles one sample later, so its last exit from the 2% band
+# is `exit`.
+
+def after_event(edge, final, peak, exit):
+    return [edge, edge + 2e-6, exit, exit + 1e-6], [0.0, peak * final, 1.1 * final, final]
+
+
+def shape(t, points):
+    times, values = zip(*sorted(points))
+    return np.interp(t, times, values)
+
+
+# ==== Enable pulses =========================================================
+# Enable rises from 10 to 11 us, then pulses low for 20 us (falling edge from
+# 310 to 311 us, rising edge from 330 to 331 us) and for 2 us (630 to 631 us,
+# 632 to 633 us), so it crosses vdd/2 on the way up at 10.5, 330.5 and 632.5 us.
+# Each output spikes to 50 nA one sample after en falls, which must not count.
+
+PULSE_EN = ([0, 10e-6, 11e-6, 310e-6, 311e-6, 330e-6, 331e-6, 630e-6, 631e-6,
+             632e-6, 633e-6], [0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1])
+
+
+def pulse_output(t, events, first=10e-9):
+    points = [(0, 0.0), (11e-6, 0.0), (100e-6, first), (310e-6, first),
+              (311e-6, 50e-9), (312e-6, 0.0), (331e-6, 0.0),
+              (631e-6, 50e-9), (632e-6, 0.0), (633e-6, 0.0)]
+    for edge, (final, peak, exit) in zip((331e-6, 633e-6), events):
+        times, values = after_event(edge, final, peak, exit)
+        points += list(zip(times, values))
+        if edge == 331e-6:
+            points.append((630e-6, final))
+    return shape(t, points)
+
+
+def pulse_core(t, first=57e-3, second=57e-3):
+    return shape(t, [(0, 0.0), (11e-6, 0.0), (60e-6, 57e-3), (310e-6, 57e-3),
+                     (312e-6, 0.0), (331e-6, 0.0), (341e-6, first),
+                     (630e-6, first), (632e-6, 0.0), (633e-6, 0.0),
+                     (643e-6, second)])
+
+
+def pulse_cases(folder):
+    t = np.linspace(0, 930e-6, 931)
+    en = np.interp(t, *PULSE_EN)
+    idd = shape(t, [(0, 300e-9), (4e-6, 300e-9), (5e-6, 90e-6), (6e-6, 300e-9),
+                    (11e-6, 300e-9), (12e-6, 6e-6), (13e-6, 300e-9),
+                    (331e-6, 300e-9), (332e-6, 8e-6), (333e-6, 300e-9),
+                    (633e-6, 300e-9), (634e-6, 12e-6), (635e-6, 300e-9)])
+    cores = {"en": en, "idd": idd, "vr_high": pulse_core(t),
+             "vr_xhigh": pulse_core(t)}
+
+    # Output A is worse after the first pulse, output B after the second.
+    write(folder, "pulse_first_worse.txt", steady(
+        t, iout_a=pulse_output(t, [(10e-9, 2.8, 460e-6), (9e-9, 1.4, 700e-6)]),
+        iout_b=pulse_output(t, [(11e-9, 1.3, 380e-6), (10e-9, 2.2, 740e-6)]),
+        **cores))
+    write(folder, "pulse_last_worse.txt", steady(
+        t, iout_a=pulse_output(t, [(10e-9, 1.6, 420e-6), (9e-9, 1.2, 690e-6)]),
+        iout_b=pulse_output(t, [(11e-9, 1.9, 400e-6), (10e-9, 3.4, 800e-6)]),
+        **cores, ))
+
+    # Core B stays dead after the first pulse and starts after the second.
+    write(folder, "pulse_dead_after_first.txt", steady(
+        t, iout_a=pulse_output(t, [(14.8e-9, 1.0, 400e-6), (10e-9, 1.5, 700e-6)]),
+        iout_b=pulse_output(t, [(9e-9, 1.0, 400e-6), (10e-9, 1.5, 700e-6)]),
+        en=en, idd=idd, vr_high=pulse_core(t),
+        vr_xhigh=pulse_core(t, first=0.1e-3)))
+
+
+# ==== Supply steps ==========================================================
+# The supply sits at 0.9 V, steps to 1.2 V from 310 to 311 us and back from
+# 611 to 612 us, so it starts each step at 310 and 611 us and crosses its
+# middle at 310.5 and 611.5 us. Enable rises from 10 to 11 us and follows the
+# supply. The wake-up peak of five times at 15 us comes before the steps and
+# must not count.
+
+def step_output(t, up, down, first=10e-9):
+    final_up, peak_up, exit_up = up
+    final_down, low_down, exit_down = down
+    return shape(t, [(0, 0.0), (11e-6, 0.0), (15e-6, 5 * first),
+                     (100e-6, first), (310e-6, first),
+                     (311e-6, peak_up * final_up), (exit_up, 1.1 * final_up),
+                     (exit_up + 1e-6, final_up), (611e-6, final_up),
+                     (612e-6, low_down * final_down),
+                     (exit_down, 0.9 * final_down),
+                     (exit_down + 1e-6, final_down)])
+
+
+def step_core(t, up=57e-3, down=57e-3):
+    return shape(t, [(0, 0.0), (11e-6, 0.0), (60e-6, 57e-3), (310e-6, 57e-3),
+                     (330e-6, up), (611e-6, up), (630e-6, down)])
+
+
+def step_cases(folder):
+    t = np.linspace(0, 912e-6, 913)
+    vdd = shape(t, [(0, 0.9), (310e-6, 0.9), (311e-6, 1.2), (611e-6, 1.2),
+                    (612e-6, 0.9)])
+    en = np.minimum(vdd, shape(t, [(0, 0.0), (10e-6, 0.0), (11e-6, 1.2)]))
+    idd = shape(t, [(0, 300e-9), (11e-6, 300e-9), (12e-6, 5e-6),
+                    (13e-6, 300e-9), (311e-6, 300e-9), (312e-6, 9e-6),
+                    (313e-6, 300e-9), (612e-6, 300e-9), (613e-6, 2e-6),
+                    (614e-6, 300e-9)])
+    cores = {"vdd": vdd, "en": en, "idd": idd, "vr_high": step_core(t),
+             "vr_xhigh": step_core(t)}
+
+    # Output A surges most on the way up and recovers last from it. Output B
+    # reverses to -3.5 times its settled value on the way down and recovers
+    # last from that.
+    write(folder, "step_up_worse.txt", steady(
+        t, iout_a=step_output(t, (10.3e-9, 2.9, 420e-6), (10e-9, 0.3, 660e-6)),
+        iout_b=step_output(t, (11.2e-9, 1.8, 380e-6), (11e-9, 0.5, 680e-6)),
+        **cores))
+    write(folder, "step_down_worse.txt", steady(
+        t, iout_a=step_output(t, (10.3e-9, 1.6, 360e-6), (10e-9, 0.4, 650e-6)),
+        iout_b=step_output(t, (11.2e-9, 2.5, 400e-6), (11e-9, -3.5, 760e-6)),
+        **cores))
+    write(folder, "step_dead_after_up.txt", steady(
+        t, iout_a=step_output(t, (14.8e-9, 1.5, 360e-6), (10e-9, 0.4, 650e-6)),
+        iout_b=step_output(t, (9e-9, 1.5, 360e-6), (11e-9, 0.4, 650e-6)),
+        vdd=vdd, en=en, idd=idd, vr_high=step_core(t),
+        vr_xhigh=step_core(t, up=0.1e-3)))
+
+
+# ==== Power-on ramps ========================================================
+# The supply ramps from 0 to 1 V over 10 us, holds to 360 us, drops to 0 V
+# in one sample and ramps again over 100 us from 361 us, so the ramps end
+# (99%) at 9.9 and 460 us. Enable is tied to the supply.
+
+def poweron_output(t, fast, slow):
+    final_fast, peak_fast, exit_fast = fast
+    final_slow, peak_slow, exit_slow = slow
+    return shape(t, [(0, 0.0), (6e-6, peak_fast * final_fast),
+                     (exit_fast, 1.1 * final_fast),
+                     (exit_fast + 1e-6, final_fast), (360e-6, final_fast),
+                     (361e-6, 0.0), (440e-6, 0.0),
+                     (450e-6, peak_slow * final_slow),
+                     (exit_slow, 1.1 * final_slow),
+                     (exit_slow + 1e-6, final_slow)])
+
+
+def poweron_core(t, fast=57e-3, slow=57e-3):
+    return shape(t, [(0, 0.0), (8e-6, fast), (360e-6, fast), (361e-6, 0.0),
+                     (440e-6, 0.0), (450e-6, slow)])
+
+
+def poweron_cases(folder):
+    t = np.linspace(0, 811e-6, 812)
+    vdd = shape(t, [(0, 0.0), (10e-6, 1.0), (360e-6, 1.0), (361e-6, 0.0),
+                    (461e-6, 1.0)])
+    idd = shape(t, [(0, 0.0), (5e-6, 7e-6), (12e-6, 300e-9), (360e-6, 300e-9),
+                    (361e-6, 0.0), (450e-6, 3e-6), (455e-6, 300e-9)])
+    cores = {"vdd": vdd, "en": vdd, "idd": idd, "vr_high": poweron_core(t),
+             "vr_xhigh": poweron_core(t)}
+
+    # Output A is worse on the fast ramp. Output B is worse on the slow one,
+    # and settles before the fast ramp ends.
+    write(folder, "poweron_fast_worse.txt", steady(
+        t, iout_a=poweron_output(t, (10e-9, 25, 90e-6), (10.5e-9, 1.2, 455e-6)),
+        iout_b=poweron_output(t, (11e-9, 4, 60e-6), (11.5e-9, 1.3, 455e-6)),
+        **cores))
+    write(folder, "poweron_slow_worse.txt", steady(
+        t, iout_a=poweron_output(t, (10e-9, 1.5, 8e-6), (10.5e-9, 2.0, 520e-6)),
+        iout_b=poweron_output(t, (11e-9, 1.4, 8e-6), (11.5e-9, 4.0, 600e-6)),
+        **cores))
+    write(folder, "poweron_dead_after_fast.txt", steady(
+        t, iout_a=poweron_output(t, (14.8e-9, 1.5, 60e-6), (10.5e-9, 1.2, 520e-6)),
+        iout_b=poweron_output(t, (9e-9, 1.4, 60e-6), (11.5e-9, 1.3, 520e-6)),
+        vdd=vdd, en=vdd, idd=idd, vr_high=poweron_core(t),
+        vr_xhigh=poweron_core(t, fast=0.1e-3)))
 
 
 # ==== Mismatch ==============================================================
@@ -278,6 +489,9 @@ def main(folder=HERE):
     wakeup_cases(folder)
     ramp_cases(folder)
     rearm_cases(folder)
+    pulse_cases(folder)
+    step_cases(folder)
+    poweron_cases(folder)
     compliance_cases(folder)
     mismatch_cases(folder)
 

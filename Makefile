@@ -16,7 +16,7 @@ PYTHON             ?= python3
 PYTHON_EXE         ?= python3
 
 .PHONY: all netlists schematic-pictures picture-tools layout model pictures operating \
-        crossings mismatch-long datasheet test clean
+        crossings mismatch-long grid datasheet test clean
 
 all: model operating
 
@@ -93,6 +93,16 @@ mismatch-long: netlists
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) benches/mismatch_long.py --samples $(SAMPLES) \
 	    --tempco-samples $(TEMPCO_SAMPLES) --workers $(WORKERS)
+
+# The grid runs the event benches at both supply ends and both temperature
+# ends of every corner, WORKERS runs at a time. GRID_BENCHES and GRID_CORNERS
+# pick a part of it.
+GRID_BENCHES ?= wakeup,pulse,step,poweron,rearm,poweron_10ms
+GRID_CORNERS ?= typical,slow_cold,fast_hot,fs_hot,sf_cold
+
+grid: netlists layout
+	$(PYTHON) benches/grid.py --workers $(WORKERS) --benches $(GRID_BENCHES) \
+	    --corners $(GRID_CORNERS)
 
 # ==== Datasheet ====================================================
 # The curves come from their own signoff sim runs in build/datasheet.

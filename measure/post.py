@@ -37,6 +37,7 @@ LINE_START = 0.001
 RAMP_START = 0.01
 RAMP_END   = 0.99
 SUPPLY_OK  = 0.99
+SUPPLY_TOP = 0.999
 EDGE_STEP  = 1e-3
 
 # The settled values of an event come from the last sixth of the time between
@@ -288,15 +289,16 @@ def step(wave):
 
 def poweron(wave):
     t, vdd = wave["time"], wave["vdd"]
-    vdd_final = final_value(t, vdd)
-    ends = crossing_times(t, vdd, RAMP_END * vdd_final)
-    starts = crossing_times(t, vdd, RAMP_START * vdd_final)
+    level = float(np.max(vdd))
+    ends = crossing_times(t, vdd, RAMP_END * level)
+    starts = crossing_times(t, vdd, RAMP_START * level)
     if not ends:
         raise ValueError("the supply never ramps up")
 
     # Each ramp runs from 1% to 99% of the supply and is judged up to where
-    # the supply falls for the next one.
-    ramps = []
+    # the supply falls for the next one. Its hold is counted from where the
+    # supply reaches its level, because a slower ramp passes 99% earlier.
+    ramps, holds = [], []
     for index, end in enumerate(ends):
         earlier = [time for time in starts if time < end]
         if not earlier:
@@ -304,16 +306,22 @@ def poweron(wave):
                              "start from 0 V")
         stop = t[-1]
         if index + 1 < len(ends):
-            stop = crossing_time(t, vdd, SUPPLY_OK * vdd_final, rising=False,
+            stop = crossing_time(t, vdd, SUPPLY_OK * level, rising=False,
                                  after=end)
+        top = crossing_time(t, vdd, SUPPLY_TOP * level, after=end)
         ramps.append((earlier[-1], end, stop))
-    check_spans([(end, stop) for _, end, stop in ramps])
+        holds.append((top, stop))
+    check_spans(holds)
     results = [judge_event(t, wave, end, stop, start=start)
                for start, end, stop in ramps]
 
     figures = worst_of_events(results, {"t_settle": "t_settle",
                                         "peak_ratio": "peak_ratio"})
     figures["ramps"] = len(results)
+    for number, result in enumerate(results, start=1):
+        if result is not None:
+            figures[f"t_settle_ramp{number}"] = result["t_settle"]
+            figures[f"peak_ratio_ramp{number}"] = result["peak_ratio"]
     figures["idd_peak"] = float(np.max(wave["idd"])) * MICRO
     return figures
 

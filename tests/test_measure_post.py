@@ -287,23 +287,30 @@ def test_step_dead_core_after_the_rise(run_post):
 # ==== Power-on ramps ========================================================
 # The ramps end at 9.9 and 460 us.
 
-@pytest.mark.parametrize("name, t_settle, peak_ratio", [
-    ("poweron_fast_worse.txt", 90 - 9.9,  25),
-    ("poweron_slow_worse.txt", 600 - 460, 4),
+@pytest.mark.parametrize("name, fast, slow, t_settle, peak_ratio", [
+    ("poweron_fast_worse.txt", (90 - 9.9, 25), (0, 1.3),
+     90 - 9.9, 25),
+    ("poweron_slow_worse.txt", (0, 1.5), (600 - 460, 4.0),
+     600 - 460, 4.0),
 ])
-def test_poweron_takes_worst_ramp_and_output(run_post, name, t_settle,
-                                             peak_ratio):
+def test_poweron_takes_worst_ramp_and_output(run_post, name, fast, slow,
+                                             t_settle, peak_ratio):
     result = run_post("poweron", case(name))
     assert result.code == 0, result.stderr
     assert result.figures == {
         "started": 1, "t_settle": approx(t_settle),
-        "peak_ratio": approx(peak_ratio), "ramps": 2, "idd_peak": approx(7)}
+        "peak_ratio": approx(peak_ratio), "ramps": 2,
+        "t_settle_ramp1": approx(fast[0]), "peak_ratio_ramp1": approx(fast[1]),
+        "t_settle_ramp2": approx(slow[0]), "peak_ratio_ramp2": approx(slow[1]),
+        "idd_peak": approx(7)}
 
 
 def test_poweron_dead_core_after_the_fast_ramp(run_post):
     result = run_post("poweron", case("poweron_dead_after_fast.txt"))
     assert result.code == 0, result.stderr
-    assert result.figures == {"started": 0, "ramps": 2, "idd_peak": approx(7)}
+    assert result.figures == {
+        "started": 0, "ramps": 2, "t_settle_ramp2": approx(520 - 460),
+        "peak_ratio_ramp2": approx(1.3), "idd_peak": approx(7)}
 
 
 # ==== Event input errors ====================================================

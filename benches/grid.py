@@ -203,10 +203,11 @@ def write_document(runs, config, benches, corners_run, workers):
         "",
     ]
     if set(benches) < set(BENCHES + [LONG]) or set(corners_run) < set(CORNERS):
+        chosen = ", ".join(bench for bench in BENCHES + [LONG] if bench in benches)
+        where = "" if set(corners_run) == set(CORNERS) else f" at {', '.join(corners_run)}"
         parts += [
-            f"This record holds the {', '.join(b for b in BENCHES + [LONG] if b in benches)} "
-            f"runs at {', '.join(corners_run)} only, a part of the full grid, and every other "
-            "section says not run.",
+            f"This record holds only the {chosen} runs{where}, a part of the full grid, and "
+            "the sections of the other benches say that they were not run.",
             "",
         ]
     parts += [

@@ -333,9 +333,49 @@ With ``en`` held high, the reference starts on a 1 ms supply ramp, settling with
 
 The kick's current reaches the outputs. After a return from 0.4 V the outputs peak at up to 19 times their settled value (231 nA at fast_hot), and a 10 us power-on ramp with ``en`` tied high gives up to 342 nA (fs_hot), both from ``signoff sim`` runs of the rearm and ramp benches on the extracted leaves, the latter with the ramp shortened to 10 us. The always-on rail and the next stages see that surge for a few microseconds. It stays on the pending list, as section 11 says.
 
-The wake-up at both ends of the supply and temperature range, with each corner's process, resistors and capacitors, is listed in the following table (settling time, then the peak over the settled output, ``make datasheet`` on the extracted leaves). Between the sign-off corners the wake-up takes 258 us at sf, 70 C and 0.9 V, and the output peaks at 5.5 times its settled value at ss, 0 C and 1.2 V. No row judges those points, and both stand on the pending list.
+The wake-up at both ends of the supply and temperature range, with each corner's process, resistors and capacitors, is listed in the following table (settling time, then the peak over the settled output). It is included from the event grid record (squeezebias event grid, section 2), which ``make grid`` writes from the extracted leaves. The wakeup_time_grid, wakeup_overshoot and wakeup_idd_peak rows hold the same points in CI. Between the sign-off corners the wake-up takes 258 us at sf, 70 C and 0.9 V, and the output peaks at 5.5 times its settled value at ss, 0 C and 1.2 V, so both rows stand on the pending list. The supply current peaks at 18.3 uA at most over these points (sf, 0 C, 1.2 V).
 
-.. include:: figures/wakeup_grid.rst
+.. include:: grid.rst
+   :start-after: .. wakeup table start
+   :end-before: .. wakeup table end
+
+The event benches of the start-up's third revision were run by ``signoff sim`` at the five corners on the extracted leaves of the present start-up, whose kick is armed by the ``en`` edge. Their figures are listed in the following table, with the worst over the events of each bench. The corner of each worst figure is given in section 11.
+
++---------------------------------------------------------------+-----------------+-------+
+| Event and figure                                              | Range over the  | Limit |
+|                                                               | five corners    |       |
++===============================================================+=================+=======+
+| ``en`` pulses of 0.5 to 50 us, pulses after which both cores  | 5 to 7 of 7     | 7     |
+| start                                                         |                 |       |
++---------------------------------------------------------------+-----------------+-------+
+| ``en`` pulses, settling where every pulse starts (us)         | 69.1 to 114.4   | 200   |
++---------------------------------------------------------------+-----------------+-------+
+| ``en`` pulses, output peak over the settled value             | 1.79 to 2.84    | 3     |
++---------------------------------------------------------------+-----------------+-------+
+| ``en`` pulses, supply current peak (uA)                       | 6.5 to 38.0     | 20    |
++---------------------------------------------------------------+-----------------+-------+
+| Supply steps of 0.3 V in 1 us, output magnitude over the      | 2.59 to 3.39    | 3     |
+| settled value                                                 |                 |       |
++---------------------------------------------------------------+-----------------+-------+
+| Supply steps, recovery to 2 % (us)                            | 51.1 to 70.1    | 200   |
++---------------------------------------------------------------+-----------------+-------+
+| Supply steps, supply current peak (uA)                        | 4.18 to 6.10    | 20    |
++---------------------------------------------------------------+-----------------+-------+
+| Power-on ramps of 10 us and 1 ms, settling after the ramp     | 65.4 to 91.7    | 200   |
+| (us)                                                          |                 |       |
++---------------------------------------------------------------+-----------------+-------+
+| Power-on ramp of 10 us, output peak over the settled value    | 6.78 to 35.2    | 3     |
++---------------------------------------------------------------+-----------------+-------+
+| Power-on ramp of 1 ms, output peak over the settled value     | 1.03 to 1.16    | 3     |
++---------------------------------------------------------------+-----------------+-------+
+| Power-on ramps, supply current peak (uA)                      | 1.94 to 3.20    | 20    |
++---------------------------------------------------------------+-----------------+-------+
+| 20 us ``en`` pulse of the rearm bench, output peak            | 1.33 to 3.30    | 3     |
++---------------------------------------------------------------+-----------------+-------+
+| Return from a 50 us dip to 0.4 V, output peak                 | 1.18 to 19.3    | 3     |
++---------------------------------------------------------------+-----------------+-------+
+
+At slow_cold and sf_cold a 2 us pulse on ``en`` leaves core B dead for the 300 us that follow, so the output carries I_A alone (13.0 nA), and the next pulse of 5 us leaves both cores dead. The supply current peak of the pulses comes from the edge that enters power-down, 38.0 uA at fast_hot for about 10 ns, while each restart peaks at 15.8 uA at most. The outputs also spike on that edge, to 255 nA at fast_hot for about 100 ns, and no row judges it.
 
 7 Application information
 =========================
@@ -650,7 +690,7 @@ The sign-off of the macro is listed in the following table, from the runs of ``m
      - SIGNOFF PASS
      - DRC, LVS, enable delay of the extracted leaf
 
-The rows and items that are not met are listed in the following table with their best figures. Each start-up row was tried three or more times, as the design failure notes record, and stays printed as unmet.
+The rows and items that are not met are listed in the following table with their best figures. Each start-up row of the second revision was tried three or more times, as the design failure notes record, and stays printed as unmet. The event rows of the third revision (wakeup_time_grid and the pulse, step, poweron and rearm peak rows) are judged on the present start-up by ``signoff sim`` at the five corners on the extracted leaves, not yet by a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -660,8 +700,29 @@ The rows and items that are not met are listed in the following table with their
      - Best figure
      - Reason
    * - wakeup_overshoot (project)
-     - 3.52 at slow_cold, at most 2.70 elsewhere
-     - The 10 x 10 um MIM that holds the kick's gate delays its release. A smaller MIM lowers the peak but slows the wake-up between the sign-off corners, to 388 us at sf, 70 C and 0.9 V with 8 x 8 um (design failure note on the start-up overshoot).
+     - 5.53 at ss, 0 C, 1.2 V; 3.52 at slow_cold itself
+     - The 10 x 10 um MIM that holds the kick's gate delays its release. A smaller MIM lowers the peak but slows the wake-up between the sign-off corners, to 388 us at sf, 70 C and 0.9 V with 8 x 8 um (design failure note on the start-up overshoot). The row now runs at both supply ends and both temperature ends of each corner (section 6).
+   * - wakeup_time_grid (project)
+     - 258 us at sf, 70 C, 0.9 V
+     - The same trade as wakeup_overshoot, between the sign-off corners (section 6).
+   * - pulse_started, pulse_settle, pulse_overshoot (project)
+     - 5 of 7 pulses start at slow_cold and sf_cold, so no settling or peak is measured there
+     - The kick is armed only by a long enough stretch of power-down, so a 2 us pulse leaves core B dead and a 5 us pulse both cores (section 6).
+   * - pulse_idd_peak (project)
+     - 38.0 uA at fast_hot, 33.9 uA at fs_hot
+     - The peak comes from the edge that enters power-down, for about 10 ns. The restarts peak at 15.8 uA.
+   * - step_surge (project)
+     - 3.39 at slow_cold, 3.36 at sf_cold, 3.01 at typical
+     - A supply step fires the supply-edge kick, which cannot tell it from the return after a dip.
+   * - poweron_overshoot (project)
+     - 35.2 at sf_cold, 6.78 to 27.0 elsewhere, on the 10 us ramp
+     - The supply-edge kick's current reaches the outputs (dip_surge).
+   * - rearm_pulse_overshoot (project)
+     - 3.30 at sf_cold, 3.03 at slow_cold
+     - The same release as wakeup_overshoot, after a 20 us pulse.
+   * - rearm_dip_overshoot (project)
+     - 19.3 at fast_hot, 8.90 at fs_hot
+     - The supply-edge kick's current reaches the outputs (dip_surge).
    * - release_margin_high, release_margin_xhigh (project)
      - 4.35 and 4.66 at fs_hot
      - The pull-up gated by ``ng`` is only partly off at 70 C, and a stronger sense breaks the ramp row at the cold corners (design failure note on the release margin).
@@ -676,9 +737,9 @@ The rows and items that are not met are listed in the following table with their
      - The crossing record (squeezebias crossing corners, section 2) shows the miss of slow_cold at ff with high resistors, 0.9 V and 0 C.
    * - wakeup_grid (record)
      - 258 us at sf, 70 C, 0.9 V; peak 5.5 at ss, 0 C, 1.2 V
-     - Points between the sign-off corners, where no row judges them (section 6). A smaller arming MIM trades the one against the other (design failure note on the start-up overshoot).
+     - Points between the sign-off corners, now judged by wakeup_time_grid and wakeup_overshoot (section 6). A smaller arming MIM trades the one against the other (design failure note on the start-up overshoot).
    * - dip_surge (record)
      - 19 times the settled output (231 nA) after a return to 1.2 V at fast_hot; 342 nA on a 10 us ramp at fs_hot
-     - The supply-edge kick's current reaches the outputs. A limiter on ``ng`` bounded it but stopped the restart after a dip to 0 V at the cold corners (design failure note on the slow restart after a supply dip).
+     - The supply-edge kick's current reaches the outputs, now judged by rearm_dip_overshoot and poweron_overshoot. A limiter on ``ng`` bounded it but stopped the restart after a dip to 0 V at the cold corners (design failure note on the slow restart after a supply dip).
 
-The records outside CI are the crossing corners (``make crossings``, on the four extracted leaves), the long mismatch runs (``make mismatch-long`` with ``TEMPCO_SAMPLES=10``, on the four extracted leaves) and the curves, the dip floors and the wake-up grid of sections 5 and 6 (``make datasheet``). The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.
+The records outside CI are the crossing corners (``make crossings``, on the four extracted leaves), the long mismatch runs (``make mismatch-long`` with ``TEMPCO_SAMPLES=10``, on the four extracted leaves), the curves and the dip floors of sections 5 and 6 (``make datasheet``) and the event grid (``make grid``), whose record so far holds the wakeup bench alone. The model does not show the wake-up overshoot of the transistors, as section 9 says, and no row judges it.

@@ -151,6 +151,7 @@ The project needs `signoff`, the project's sign-off tool, besides ngspice, OpenV
 | `make test` | Runs pytest and the whole `signoff run` of each configuration |
 | `make datasheet` | Runs the benches of the datasheet's curves at the five corners into `build/datasheet/` and plots them into `doc/figures/` (outside CI). `JOBS` sets the cores |
 | `make crossings` | Runs the short benches at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
+| `make grid` | Runs the wakeup, pulse, step, poweron and rearm benches at both supply ends and both temperature ends with each corner's process, and a 10 ms power-on ramp at each corner, and writes `doc/grid.rst` (outside CI). `WORKERS` (default 6) sets the runs at a time, and `GRID_BENCHES` and `GRID_CORNERS` pick a part of the grid |
 | `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). The recorded run used `TEMPCO_SAMPLES=10`, because one tempco sample on the extracted leaves takes about 280 s of CPU time. `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
 
 `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
@@ -169,4 +170,4 @@ The folders of the repository are listed below.
 | `measure/` | Measurements on the bench waveforms |
 | `tests/` | pytest cases, their inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
-| `doc/` | The datasheet with its plot script and figures, the design review table, the crossing and mismatch records, and the design failure notes in `doc/failures/` |
+| `doc/` | The datasheet with its plot script and figures, the design review table, the crossing, event grid and mismatch records, and the design failure notes in `doc/failures/` |

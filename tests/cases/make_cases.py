@@ -281,10 +281,9 @@ def rearm_cases(folder):
 
 
 # ==== Event shapes ==========================================================
-# After each event an output rises from zero (or from its surge) to a peak of
-# `peak` times its settled value two samples later, falls to 1.1 times it by
-# `exit`, and settles one sample later, so its last exit from the 2% band
-# is `exit`.
+# After each event an output rises from zero to a peak of its settled value
+# times peak two samples later, falls to 1.1 times that value by exit and
+# settles one sample later, so its last exit from the 2% band is exit.
 
 def after_event(edge, final, peak, exit):
     return [edge, edge + 2e-6, exit, exit + 1e-6], [0.0, peak * final, 1.1 * final, final]
@@ -306,22 +305,20 @@ PULSE_EN = ([0, 10e-6, 11e-6, 310e-6, 311e-6, 330e-6, 331e-6, 630e-6, 631e-6,
 
 
 def pulse_output(t, events, first=10e-9):
+    (final_1, peak_1, exit_1), (final_2, peak_2, exit_2) = events
     points = [(0, 0.0), (11e-6, 0.0), (100e-6, first), (310e-6, first),
-              (311e-6, 50e-9), (312e-6, 0.0), (331e-6, 0.0),
-              (631e-6, 50e-9), (632e-6, 0.0), (633e-6, 0.0)]
-    for edge, (final, peak, exit) in zip((331e-6, 633e-6), events):
-        times, values = after_event(edge, final, peak, exit)
-        points += list(zip(times, values))
-        if edge == 331e-6:
-            points.append((630e-6, final))
+              (311e-6, 50e-9), (312e-6, 0.0), (331e-6, 0.0)]
+    points += zip(*after_event(331e-6, final_1, peak_1, exit_1))
+    points += [(630e-6, final_1), (631e-6, 50e-9), (632e-6, 0.0), (633e-6, 0.0)]
+    points += zip(*after_event(633e-6, final_2, peak_2, exit_2))
     return shape(t, points)
 
 
-def pulse_core(t, first=57e-3, second=57e-3):
+def pulse_core(t, first=57e-3):
     return shape(t, [(0, 0.0), (11e-6, 0.0), (60e-6, 57e-3), (310e-6, 57e-3),
                      (312e-6, 0.0), (331e-6, 0.0), (341e-6, first),
                      (630e-6, first), (632e-6, 0.0), (633e-6, 0.0),
-                     (643e-6, second)])
+                     (643e-6, 57e-3)])
 
 
 def pulse_cases(folder):
@@ -342,7 +339,7 @@ def pulse_cases(folder):
     write(folder, "pulse_last_worse.txt", steady(
         t, iout_a=pulse_output(t, [(10e-9, 1.6, 420e-6), (9e-9, 1.2, 690e-6)]),
         iout_b=pulse_output(t, [(11e-9, 1.9, 400e-6), (10e-9, 3.4, 800e-6)]),
-        **cores, ))
+        **cores))
 
     # Core B stays dead after the first pulse and starts after the second.
     write(folder, "pulse_dead_after_first.txt", steady(
@@ -371,9 +368,9 @@ def step_output(t, up, down, first=10e-9):
                      (exit_down + 1e-6, final_down)])
 
 
-def step_core(t, up=57e-3, down=57e-3):
+def step_core(t, up=57e-3):
     return shape(t, [(0, 0.0), (11e-6, 0.0), (60e-6, 57e-3), (310e-6, 57e-3),
-                     (330e-6, up), (611e-6, up), (630e-6, down)])
+                     (330e-6, up), (611e-6, up), (630e-6, 57e-3)])
 
 
 def step_cases(folder):
@@ -423,9 +420,9 @@ def poweron_output(t, fast, slow):
                      (exit_slow + 1e-6, final_slow)])
 
 
-def poweron_core(t, fast=57e-3, slow=57e-3):
+def poweron_core(t, fast=57e-3):
     return shape(t, [(0, 0.0), (8e-6, fast), (360e-6, fast), (361e-6, 0.0),
-                     (440e-6, 0.0), (450e-6, slow)])
+                     (440e-6, 0.0), (450e-6, 57e-3)])
 
 
 def poweron_cases(folder):
@@ -437,8 +434,9 @@ def poweron_cases(folder):
     cores = {"vdd": vdd, "en": vdd, "idd": idd, "vr_high": poweron_core(t),
              "vr_xhigh": poweron_core(t)}
 
-    # Output A is worse on the fast ramp. Output B is worse on the slow one,
-    # and settles before the fast ramp ends.
+    # Output A is worse on the fast ramp in the first case, where both outputs
+    # settle before the slow ramp ends. Output B is worse on the slow ramp in
+    # the second case, where both settle before the fast ramp ends.
     write(folder, "poweron_fast_worse.txt", steady(
         t, iout_a=poweron_output(t, (10e-9, 25, 90e-6), (10.5e-9, 1.2, 455e-6)),
         iout_b=poweron_output(t, (11e-9, 4, 60e-6), (11.5e-9, 1.3, 455e-6)),

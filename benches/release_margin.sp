@@ -1,6 +1,6 @@
-* release_margin: Start-up sense against the pull-up at the operating point
+* release_margin: Release fraction and margin of each core's start-up
 * ------------------------------------------------------------------
-* release_margin.sp  Start-up sense against the pull-up at the operating point
+* release_margin.sp  Release fraction and margin of each start-up
 * ------------------------------------------------------------------
 .include spice/squeezebias.spice
 .include benches/fixture.spice
@@ -11,36 +11,37 @@ vsup  vdd_src 0 {vdd}
 * enable edge after power-down
 ven   en_src  0 pwl(0 0 10u 0 10.002u {vdd})
 
-* replicas on each core's ng
-* Each replica copies one start-up device with its gate on the running
-* core's ng: the sense with its drain at mid-supply, the pull-up and the
-* preset with their drains at vss, where nsb rests.
-vsa   sa     0 {vdd/2}
-xsa   sa     xdut.xa.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-vpa   pa     0 0
-xpa1  pa1    xdut.xa.ng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0
-xpa2  pa     xdut.xa.ng pa1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0
-vra   ra     0 0
-xra   ra     vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vsb   sb     0 {vdd/2}
-xsb   sb     xdut.xb.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-vpb   pb     0 0
-xpb1  pb1    xdut.xb.ng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0
-xpb2  pb     xdut.xb.ng pb1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0
+* replicas on each running core
+* The winning leg copies xmf with its gate on the core's ng and its drain at
+* mid-supply. The devices that are off on st at the operating point, the
+* preset and the floor mirror, are copied with their drains at 0 V, where st
+* rests.
+vwa   wa     0 {vdd/2}
+xwa   wa     xdut.xa.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+voa   oa     0 0
+xpa   oa     vdd        vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfa   oa     xdut.xa.fn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vwb   wb     0 {vdd/2}
+xwb   wb     xdut.xb.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vob   ob     0 0
+xpb   ob     vdd        vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb   ob     xdut.xb.fn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
+set wr_singlescale
+set wr_vecnames
 option numdgt=7
-tran 1u 800u
-meas tran vr_high  find v(xdut.xa.vr) at=790u
-meas tran vr_xhigh find v(xdut.xb.vr) at=790u
-meas tran sense_a  find i(vsa)        at=790u
-meas tran pullup_a find i(vpa)        at=790u
-meas tran preset   find i(vra)        at=790u
-meas tran sense_b  find i(vsb)        at=790u
-meas tran pullup_b find i(vpb)        at=790u
-let margin_high  = sense_a / (-pullup_a - preset)
-let margin_xhigh = sense_b / (-pullup_b - preset)
-print margin_high margin_xhigh
+save v(vdd) v(en) v(xdut.xa.st) v(xdut.xb.st) v(xdut.xa.vr) v(xdut.xb.vr) i(vwa) i(voa) i(vwb) i(vob)
+tran 0.5u 600u
+let st_high = v(xdut.xa.st)
+let st_xhigh = v(xdut.xb.st)
+let vr_high = v(xdut.xa.vr)
+let vr_xhigh = v(xdut.xb.vr)
+let win_high = -i(vwa)
+let off_high = i(voa)
+let win_xhigh = -i(vwb)
+let off_xhigh = i(vob)
+wrdata wave.txt vdd en st_high st_xhigh vr_high vr_xhigh win_high off_high win_xhigh off_xhigh
 rusage time
 .endc
 .end

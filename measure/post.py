@@ -259,7 +259,18 @@ def pulse(wave):
                                         "peak_ratio": "peak_ratio"})
     figures["pulses"] = len(results)
     figures["pulses_started"] = sum(result is not None for result in results)
-    figures["idd_peak"] = peak_after(t, wave["idd"], rises[0]) * MICRO
+
+    # A start runs from a rising edge of en to the next falling one. The
+    # clamps' charge on each falling edge is printed apart, because it
+    # belongs to entering power-down and not to a start.
+    idd = np.asarray(wave["idd"])
+    starts = [(rise, fall) for rise, fall in zip(rises, falls + [t[-1]])]
+    figures["idd_peak"] = max(
+        float(np.max(idd[(t >= rise) & (t < fall)])) for rise, fall in starts
+    ) * MICRO
+    figures["idd_entry"] = max(
+        float(np.max(idd[(t >= fall) & (t < rise)]))
+        for fall, rise in zip(falls, rises[1:])) * MICRO
     return figures
 
 
@@ -326,6 +337,38 @@ def poweron(wave):
     return figures
 
 
+# The kick stops where st last falls through half the supply. The release
+# fraction is the core's resistor voltage there over its settled value, and the
+# margin is the winning leg's current over the off-state current on st.
+def release_margin(wave):
+    t = wave["time"]
+    high = final_value(t, wave["vdd"])
+    t_enable = crossing_time(t, wave["en"], 0.5 * high)
+
+    figures = {}
+    for core in ("high", "xhigh"):
+        st, vr = wave[f"st_{core}"], wave[f"vr_{core}"]
+        falls = crossing_times(t, st, 0.5 * high, rising=False)
+        falls = [fall for fall in falls if fall > t_enable]
+        if not falls:
+            raise ValueError(f"st_{core} never falls through half the supply "
+                             "after the enable edge")
+        vr_final = final_value(t, vr)
+        if not core_started(vr_final):
+            raise ValueError(f"core {core} settles at {vr_final * 1e3:g} mV "
+                             "and never starts")
+        figures[f"release_{core}"] = float(np.interp(falls[-1], t, vr)) / vr_final
+
+        winning = final_value(t, wave[f"win_{core}"])
+        off = final_value(t, wave[f"off_{core}"])
+        if winning <= 0 or off <= 0:
+            raise ValueError(f"core {core}: winning leg {winning:g} A and "
+                             f"off-state current {off:g} A must both be "
+                             "positive")
+        figures[f"margin_{core}"] = winning / off
+    return figures
+
+
 # The reference current is read where the forced voltage on out_a passes the
 # voltage that the next stage's diode sets on out_b.
 def compliance(wave):
@@ -364,6 +407,10 @@ BENCHES = {
     "poweron":   (poweron,   CORE_COLUMNS + ("vdd", "idd")),
     "compliance": (compliance, ("time", "vout_a", "iout_a", "vout_b")),
     "mismatch":  (mismatch,  CORE_COLUMNS),
+    "release_margin": (release_margin,
+                       ("time", "vdd", "en", "st_high", "st_xhigh", "vr_high",
+                        "vr_xhigh", "win_high", "off_high", "win_xhigh",
+                        "off_xhigh")),
 }
 
 

@@ -239,7 +239,8 @@ def test_rearm_wave_cut_short_after_the_dip_fails(run_post, tmp_path):
 
 # ==== Enable pulses =========================================================
 # en rises again at 330.5 us after a 20 us pulse and at 632.5 us after a
-# 2 us pulse.
+# 2 us pulse. The supply spikes to 30 uA as en falls at 310.5 us, which is
+# not a start, and to 12 uA at the start after the second pulse.
 
 @pytest.mark.parametrize("name, t_settle, peak_ratio", [
     ("pulse_first_worse.txt", 460 - 330.5, 2.8),
@@ -252,14 +253,14 @@ def test_pulse_takes_worst_pulse_and_output(run_post, name, t_settle,
     assert result.figures == {
         "started": 1, "t_settle": approx(t_settle),
         "peak_ratio": approx(peak_ratio), "pulses": 2, "pulses_started": 2,
-        "idd_peak": approx(12)}
+        "idd_peak": approx(12), "idd_entry": approx(30)}
 
 
 def test_pulse_dead_core_after_one_pulse(run_post):
     result = run_post("pulse", case("pulse_dead_after_first.txt"))
     assert result.code == 0, result.stderr
     assert result.figures == {"started": 0, "pulses": 2, "pulses_started": 1,
-                              "idd_peak": approx(12)}
+                              "idd_peak": approx(12), "idd_entry": approx(30)}
 
 
 # ==== Supply steps ==========================================================
@@ -476,7 +477,38 @@ def test_generated_cases_are_current(tmp_path):
     spec.loader.exec_module(make_cases)
     make_cases.main(str(tmp_path))
     names = sorted(os.listdir(tmp_path))
-    assert len(names) == 43
+    assert len(names) == 46
     match, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, names,
                                                shallow=False)
     assert mismatch == [] and errors == []
+
+
+# ==== Start-up release ======================================================
+
+@pytest.mark.parametrize("name, high, xhigh", [
+    ("release_a_later.txt", (40 / 60, 40.0), (30 / 50, 5.0)),
+    ("release_b_later.txt", (30 / 50, 5.0), (40 / 60, 40.0)),
+])
+def test_release_margin_per_core(run_post, name, high, xhigh):
+    result = run_post("release_margin", case(name))
+    assert result.code == 0, result.stderr
+    assert result.figures == {
+        "release_high": approx(high[0]), "margin_high": approx(high[1]),
+        "release_xhigh": approx(xhigh[0]), "margin_xhigh": approx(xhigh[1])}
+
+
+def test_release_margin_kick_never_released_fails(run_post):
+    result = run_post("release_margin", case("release_stuck.txt"))
+    assert result.code == 2
+    assert "st_xhigh never falls" in result.stderr
+
+
+def test_release_margin_missing_column_fails(run_post, tmp_path):
+    lines = open(case("release_a_later.txt")).read().splitlines()[1:]
+    header = lines[0].split()
+    keep = [i for i, name in enumerate(header) if name != "off_xhigh"]
+    path = tmp_path / "cut.txt"
+    path.write_text("\n".join(" ".join(line.split()[i] for i in keep)
+                              for line in lines) + "\n")
+    result = run_post("release_margin", str(path))
+    assert result.code == 2

@@ -106,6 +106,8 @@ Drawn with a 20 x 13 um capacitor and no diode, the kick met the rearm rows on t
 | Diode 3 / 0.5 um alone, 28 x 13 um                 | 101, 86          | restarts          | 31          |
 +----------------------------------------------------+------------------+-------------------+-------------+
 
-The restart of the unbounded kick after a 0 V dip was read from the extracted dip-floor run of ``make datasheet`` on that revision. A series device on ``ng`` scales the kick with the core current, but a dip to 0 V leaves ``ng`` below its running level, so the kick is too weak to restart the cold corners. The diode alone keeps every restart. On the extracted leaves it settles the 0.4 V dip at slow_cold in 177 us with a 24 x 13 um capacitor and in 160 us with 28 x 13 um, where the peak after the return reaches 19 times the settled value at fast_hot (``signoff sim`` of the rearm bench at ``--at vdip=0,0.4``). The capacitor is 28 x 13 um, for the margin on the rearm row, and the peak stays on the pending list as a record. The diode is drawn 0.6 um long, like the kick, the shortest that the start-up row's wiring allows.
+The restart of the unbounded kick after a 0 V dip was read from the extracted dip-floor run of ``make datasheet`` on that revision. A series device on ``ng`` scales the kick with the core current, but a dip to 0 V leaves ``ng`` below its running level, so the kick is too weak to restart the cold corners. The diode alone keeps every restart. On the extracted leaves it settles the 0.4 V dip at slow_cold in 177 us with a 24 x 13 um capacitor and in 160 us with 28 x 13 um, where the peak after the return reaches 19 times the settled value at fast_hot (``signoff sim`` of the rearm bench at ``--at vdip=0,0.4``). The capacitor is 28 x 13 um, for the margin on the rearm row, and the peak stood on the pending list as a record. The diode is drawn 0.6 um long, like the kick, the shortest that the start-up row's wiring allows.
 
 The settling after dips with floors from 0 to 0.7 V is drawn in the datasheet (``make datasheet``).
+
+The third revision of the start-up retired this circuit. Its decision is a static function of the core's own currents, and its failures and figures are kept in the design failure note on the start-up decided by the core's own currents.

@@ -30,4 +30,6 @@ Once the supply-edge kick (design failure note on the slow restart after a suppl
 | 6 x 6 um    | 2.54               | 538 us (sf, 70 C, 0.9 V)                  |
 +-------------+--------------------+-------------------------------------------+
 
-The ramp bench settled within 33.5 us with 6 x 6 um and with 10 x 10 um. The 7 and 8 um sizes were not run on it. A smaller MIM lets the sense release the kick before the core conducts at hot, low-supply points, and at 6 x 6 um core A alone did not settle within 580 us at sf, 70 C and 0.9 V in the model bench, so its fit failed. The MIM stays 10 x 10 um, and wakeup_overshoot stays on the pending list. The grid of ``make datasheet`` on the present revision also shows a wake-up of 258 us at sf, 70 C and 0.9 V and a peak of 5.5 at ss, 0 C and 1.2 V with the built start-up. Those points lie between the sign-off corners, so no row judges them, and they are listed in the pending list and in the datasheet.
+The ramp bench settled within 33.5 us with 6 x 6 um and with 10 x 10 um. The 7 and 8 um sizes were not run on it. A smaller MIM lets the sense release the kick before the core conducts at hot, low-supply points, and at 6 x 6 um core A alone did not settle within 580 us at sf, 70 C and 0.9 V in the model bench, so its fit failed. The MIM stayed 10 x 10 um, and wakeup_overshoot stayed on the pending list. The grid of ``make datasheet`` on that revision also showed a wake-up of 258 us at sf, 70 C and 0.9 V and a peak of 5.5 at ss, 0 C and 1.2 V with the built start-up. Those points lie between the sign-off corners, and the third revision's rows judge them.
+
+The third revision of the start-up retired this circuit. Its decision is a static function of the core's own currents, and its failures and figures are kept in the design failure note on the start-up decided by the core's own currents.

@@ -19,4 +19,6 @@ Three attempts were recorded with the wakeup and ramp benches at the five corner
 |                                             | slow_cold                                |
 +---------------------------------------------+------------------------------------------+
 
-A stronger sense releases the kick before ``pg`` reaches conduction on a slow ramp, because the ``ng`` follower lifts ``ng`` to the release level by itself. Raising the margin needs the pull-up to switch off once the core runs, for example a pfet in the pull-up stack gated by an inverted ``nsb``, with a weak parallel path that keeps the re-arming static. That change was not made. The rows release_margin_high and release_margin_xhigh stay on the pending list with these figures.
+A stronger sense releases the kick before ``pg`` reaches conduction on a slow ramp, because the ``ng`` follower lifts ``ng`` to the release level by itself. Raising the margin needs the pull-up to switch off once the core runs, for example a pfet in the pull-up stack gated by an inverted ``nsb``, with a weak parallel path that keeps the re-arming static. That change was not made, and the rows release_margin_high and release_margin_xhigh stood on the pending list with these figures until the third revision.
+
+The third revision of the start-up retired this circuit. Its decision is a static function of the core's own currents, and its failures and figures are kept in the design failure note on the start-up decided by the core's own currents.

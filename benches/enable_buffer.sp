@@ -15,13 +15,15 @@ xdut    vdd 0 en en_on en_off  enable_buffer
 * ==== en_on loads, both cores =======================================
 * Each gate sees its own rail on source and drain.
 xcp_a   vdd en_on  vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; pg clamp
-xset_a  vdd en_on  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nsb preset
-xkon_a  0   en_on  0   0   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kick switch
-xknon_a vdd en_on  0   0   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kn switch
+xpre_a  vdd en_on  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; st preset
+xson_a  0   en_on  0   0   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; floor switch
+xkl_a   0   en_on  0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; kick limit
+xfl_a   vdd en_on  0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lift limit
 xcp_b   vdd en_on  vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; pg clamp
-xset_b  vdd en_on  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nsb preset
-xkon_b  0   en_on  0   0   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kick switch
-xknon_b vdd en_on  0   0   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kn switch
+xpre_b  vdd en_on  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; st preset
+xson_b  0   en_on  0   0   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; floor switch
+xkl_b   0   en_on  0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; kick limit
+xfl_b   vdd en_on  0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lift limit
 
 * ==== en_off loads, both cores and the bank =========================
 xcn_a   0   en_off 0   0   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ng clamp

@@ -176,3 +176,65 @@ The supply-edge kick changes the start-up of section 3, so its first drawn revis
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+----------------------------+
 
 The review found no fault in a supply step from 0.9 to 1.2 V while running, in slow supply returns after a dip, in repeated dips, in dips during the wake-up, or in the leakage of the kick at 70 C, which moves the output by less than 0.01 %. It ran no schematic simulation, no tempco, line, model or mismatch bench, and no antenna check.
+
+
+5 Third review, after the drawn macro
+=====================================
+
+The drawn macro was run between the sign-off corners and under enable pulses, supply steps, dips and ramps that no bench had covered, and the plan of the third start-up revision was then read by a reviewer who had no part in it. Every start-up fault traced back to a kick released by a race between a sense device and stored charge. The third revision decides from the core's own currents (design failure note on the start-up decided by the core's own currents). The findings are listed in the following table. Findings 29 and 33 to 36 reach into the trimmed variant and the model, and the parts that are not covered yet are marked so.
+
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| No.  | Finding                | Severity  | Failing case                           | Fix                                    | Row or run that covers it    |
++======+========================+===========+========================================+========================================+==============================+
+| 26   | A short enable pulse   | serious   | A 5 us low pulse on ``en`` stopped     | ``st`` is pulled to vdd in power-down  | pulse_started, pulse_settle  |
+|      | leaves a core dead     |           | both cores but was too short to arm    | within a fraction of a microsecond,    | and pulse_overshoot at the   |
+|      |                        |           | the kick. Both cores stayed dead for   | and the comparator on ``ng`` decides   | five corners; ``make grid``  |
+|      |                        |           | 800 us at slow_cold, core B alone at   | from the core's currents as soon as    |                              |
+|      |                        |           | sf, 0.9 V, 0 C (13.5 nA out).          | they reach a fraction of a nanoamp.    |                              |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 27   | Supply steps fire the  | serious   | A 0.9 to 1.2 V step in 1 us with       | The supply-edge kick is retired. The   | step_surge and step_recovery |
+|      | supply-edge kick       |           | ``en`` high surged the outputs to 2.6  | remaining surge came from the          | at the five corners          |
+|      |                        |           | to 3.4 times their settled value.      | difference node, which now carries a   |                              |
+|      |                        |           |                                        | 1 pF MIM to vss in core A.             |                              |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 28   | Wake-up and surge fail | serious   | 258 us at sf, 70 C, 0.9 V. Peaks of    | The kick stops at a fixed fraction of  | wakeup_time_grid,            |
+|      | between the corners    |           | 5.5 at ss, 0 C, 1.2 V, 19 after a dip  | the operating current at every corner, | wakeup_overshoot and         |
+|      |                        |           | and 342 nA on a 10 us ramp.            | each core holds the difference node at | wakeup_idd_peak over 0 and   |
+|      |                        |           |                                        | vss while it is kicked, and the 1 pF   | 70 C and 0.9 and 1.2 V;      |
+|      |                        |           |                                        | MIM filters what remains.              | poweron and rearm peak rows  |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 29   | The model shows no     | serious   | The model rises on two real poles      | Not built. The model still fits two    | Not covered; model_wakeup on |
+|      | wake-up surge          |           | (peak 1.00) while the transistors      | real poles, and its wake-up is not     | the pending list             |
+|      |                        |           | peaked at 4.19 at typical, 0 C.        | compared with the transistors'.        |                              |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 30   | ``make`` fails on a    | minor     | "there is no file                      | The operating target builds the        | ``make`` on a fresh clone    |
+|      | fresh clone            |           | build/layout/enable_buffer.mag".       | netlists, the drawn leaves and the     | with an empty HOME           |
+|      |                        |           |                                        | model that the configuration names.    |                              |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 31   | The LEF cannot serve a | minor     | No pin had DIRECTION or USE, and vdd   | Every pin has its direction and use,   | signoff's LEF check;         |
+|      | power grid             |           | and vss were 0.4 um stubs.             | and vdd and vss are 4 um metal 4       | tests/test_lef_pins.py       |
+|      |                        |           |                                        | straps over the macro's height.        |                              |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 32   | A copy from ``pg``     | serious   | A pfet copy of ``pg`` carries a fixed  | The comparator sets a quarter of M1    | wakeup and pulse rows at     |
+|      | cannot judge the core  |           | multiple of an M2 replica in every     | with its source on ``vr`` against a    | slow_cold and sf_cold;       |
+|      |                        |           | state, so it reads 2.83 to 1 at any    | quarter of M1 at vss, both on ``ng``,  | release fraction of the      |
+|      |                        |           | current.                               | so the ratio carries exp(-V_R / nVT).  | release_margin bench         |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 33   | The grid and the trim  | serious   | Event benches at 20 points and the     | Only the wakeup bench runs the 20      | CI run time in the           |
+|      | bench break the CI     |           | trim bench over 20 parts add 32 to 47  | points in CI. The event benches run    | ``.ci/run`` log; the trim    |
+|      | budget                 |           | minutes on 8 cores.                    | the five corners, and ``make grid``    | bench is not built           |
+|      |                        |           |                                        | runs the whole grid.                   |                              |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 34   | The weight trim cannot | serious   | A slow_cold part needs about 13% of    | Planned as 5 bits over plus and minus  | Not covered; the trimmed     |
+|      | reach a slow_cold part |           | weight with mismatch, against plus and | 20%, after a weight sweep at each      | variant is on the pending    |
+|      |                        |           | minus 9% of a 4-bit word.              | corner.                                | list                         |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 35   | The magnitude trim     | serious   | N0 / (N0 + code) with N0 = 40 reaches  | Planned as 6 bits.                     | Not covered; the trimmed     |
+|      | cannot reach 0.65      |           | only 0.714 with 5 bits.                |                                        | variant is on the pending    |
+|      | times                  |           |                                        |                                        | list                         |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 36   | Bench definitions      | minor     | Two benches named ``ramp``, no 10 ms   | The ``poweron`` bench runs 10 us and 1 | poweron rows at the five     |
+|      |                        |           | ramp, per-part coefficients from 0 C   | ms ramps, and ``make grid`` a 10 ms    | corners; ``make grid``. The  |
+|      |                        |           | runs only.                             | ramp. The tempco log of both core      | tempco log is not built      |
+|      |                        |           |                                        | currents over mismatch is not built.   |                              |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+

@@ -4,7 +4,7 @@ Start-up decided by the core's own currents
 
 The third start-up decides whether to kick from the core's present state alone. A replica of a quarter of M1 with its source on ``vr`` (``xmr``) and a quarter of M1 with its source at vss (``xmf``) sit on ``ng``. A pfet mirror of four times the replica's current pulls the decision node ``st`` up and ``xmf`` pulls it down, so ``st`` is high while the resistor voltage lies below about two thirds of its operating value, whatever the current's magnitude, and low above it. While ``st`` is high, a switch passes a limited kick (an nfet_01v8 of 0.5 / 10 um gated by ``en_on``) from ``pg`` to vss, a second switch passes a limited lift (0.5 / 20 um) from vdd into ``ng``, and a small nfet holds the difference node at vss, so neither output moves until both cores have released.
 
-A dead core carries picoamps, which move ``st`` by about 0.2 V a millisecond. Two static paths give ``st`` its dead state. A pfet gated by ``en_on`` holds ``st`` at vdd in power-down, when the clamps hold the core dead. Eight nfet_01v8 of 0.5 / 20 um in series, gated by ``pg``, draw tens of nanoamps while ``pg`` sits near vdd (a dead core after a supply ramp or dip with ``en`` high), and a mirror of 1 to about 380 passes a fraction of a nanoamp of it onto ``st``. At the operating point ``pg`` lies 0.55 to 0.75 V below vdd and the stack carries almost nothing.
+A dead core carries picoamps, which move ``st`` by about 0.2 V a millisecond. Two static paths give ``st`` its dead state. A pfet gated by ``en_on`` holds ``st`` at vdd in power-down, when the clamps hold the core dead. Five nfet_01v8 of 0.5 / 20 um in series, gated by ``pg``, draw tens of nanoamps while ``pg`` sits near vdd (a dead core after a supply ramp or dip with ``en`` high), and a mirror of 1 to about 950 passes a fraction of a nanoamp of it onto ``st``. At the operating point ``pg`` lies 0.55 to 0.75 V below vdd and the stack carries almost nothing.
 
 The sizes were found in transient runs of the macro made outside the repository: the extracted leaves of commit 3661073 with their start-up devices replaced in the extracted netlists, the new nodes given 3 to 5 fF each, and the difference-node capacitor added as an ideal 1 pF. Each run started from power-down and covered the wake-up at the twenty points of the five processes at 0.9 and 1.2 V and 0 and 70 C, enable pulses of 0.5, 5 and 50 us, supply dips to 0.4 and 0 V, power-on ramps of 10 us and 1 ms, and the 0.3 V supply steps at the five corners. The failures met on the way are listed in the following table, each with its fix.
 
@@ -14,7 +14,7 @@ The sizes were found in transient runs of the macro made outside the repository:
 | The comparator alone, no dead state            | Cores stay dead after every enable edge, ``st``| Preset in power-down and the floor gated by    |
 |                                                | moves at picoamps                              | ``pg``                                         |
 +------------------------------------------------+------------------------------------------------+------------------------------------------------+
-| Dead state from a long pfet pull-up gated by   | Too weak at 0.9 V and 0 C: both cores dead     | Floor gated by ``pg`` through a 1 to 380       |
+| Dead state from a long pfet pull-up gated by   | Too weak at 0.9 V and 0 C: both cores dead     | Floor gated by ``pg`` through a 1 to 950       |
 | ``ng``                                         | after a 5 us pulse at slow_cold and sf_cold,   | mirror                                         |
 |                                                | and after dips to 0 V. Too strong at 1.2 V and |                                                |
 |                                                | 70 C: core B kicked at its operating point     |                                                |

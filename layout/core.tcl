@@ -329,52 +329,144 @@ proc resistor_array {name device length x y lying} {
 # Small devices in their own tap rings, left to right from x_start,
 # between a vss rail (y_base) and a vdd rail (y_top): nfet rings sit on
 # the vss rail, pfet rings hang from the vdd rail, pfets lead the row
-# under one well. Each device is {name device kind w l left right gate}.
-# A left strip on vdd or vss jogs to its rail, every other terminal
-# rises in m2 to its m3 bus. Returns each bus's x span.
+# under one well. Each device is {name device kind w l left right gate}
+# with an optional dict after it, nf for fingers of width w or turn 1
+# for a pfet laid on its side. A left strip on vdd or vss jogs to its
+# rail, and a right strip that the next device's left strip continues
+# is joined to it in m1. Every other terminal rises in m2 to its m3
+# bus, or to its rail when it is vdd or vss. Returns each bus's x span.
 proc small_row {x_start y_base y_top devices buses} {
     set well {}
     set spans [dict create]
+    set rails [dict create vdd $y_top vss $y_base]
     set edge $x_start
-    foreach device $devices {
-        lassign $device name type kind w l left right gate
-        set x [expr {$edge + $l / 2.0 + 0.8}]
-        set edge [expr {$x + $l / 2.0 + 0.8 + 1.4}]
-        if {$kind eq "p"} {
+    set count [llength $devices]
+
+    # shared strips of neighbours
+    set linked {}
+    for {set i 1} {$i < $count} {incr i} {
+        lassign [lindex $devices [expr {$i - 1}]] - - kind_a - - - right_a - options_a
+        lassign [lindex $devices $i] - - kind_b - - left_b - - options_b
+        if {$kind_a eq $kind_b && $right_a eq $left_b && ![dict exists $rails $left_b]
+                && $options_a eq "" && $options_b eq ""} {
+            lappend linked $i
+        }
+    }
+
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $devices $i] name type kind w l left right gate options
+        set nf     [expr {[dict exists $options nf] ? [dict get $options nf] : 1}]
+        set turn   [expr {[dict exists $options turn] ? [dict get $options turn] : 0}]
+        set length [expr {$nf * ($l + 0.29) - 0.29}]
+        set half   [expr {$turn ? $w / 2.0 + 0.915 : $length / 2.0 + 0.8}]
+        set x [expr {$edge + $half}]
+        set edge [expr {$x + $half + 1.4}]
+        if {$kind eq "p" && $turn} {
+            set y [expr {$y_top - $l / 2.0 - 0.715}]
+            place $name $type $x $y w $w l $l nf 1 guard 1 viagl 100 turn 1
+            set box_well [list [expr {$x - $w / 2.0 - 1.095}] [expr {$y - $l / 2.0 - 0.98}] \
+                [expr {$x + $w / 2.0 + 1.095}] [expr {$y + $l / 2.0 + 0.98}]]
+        } elseif {$kind eq "p"} {
             set y [expr {$y_top - $w / 2.0 - 0.83}]
-            place $name $type $x $y w $w l $l nf 1 guard 1 viagt 100
+            place $name $type $x $y w $w l $l nf $nf guard 1 viagt 100
             set pad_y [expr {$y + $w / 2.0 + 0.32}]
-            set box_well [list [expr {$x - $l / 2.0 - 0.98}] [expr {$y - $w / 2.0 - 1.095}] \
-                [expr {$x + $l / 2.0 + 0.98}] [expr {$y + $w / 2.0 + 1.095}]]
+            set box_well [list [expr {$x - $length / 2.0 - 0.98}] [expr {$y - $w / 2.0 - 1.095}] \
+                [expr {$x + $length / 2.0 + 0.98}] [expr {$y + $w / 2.0 + 1.095}]]
+        } else {
+            set y [expr {$y_base + $w / 2.0 + 0.785}]
+            place $name $type $x $y w $w l $l nf $nf guard 1 viagb 100
+            set pad_y [expr {$y + $w / 2.0 + 0.275}]
+        }
+        if {$kind eq "p"} {
             if {$well eq ""} { set well $box_well }
             lassign $well wx0 wy0 wx1 wy1
             lassign $box_well bx0 by0 bx1 by1
             set well [list [expr {min($wx0, $bx0)}] [expr {min($wy0, $by0)}] \
                 [expr {max($wx1, $bx1)}] [expr {max($wy1, $by1)}]]
+        }
+
+        set terminals {}
+        if {$turn} {
+            # The strips run along x, the left one on top next to the
+            # rail, and the gate pads sit at the ends.
+            if {$left ne "vdd"} { error "small_row: $name lies turned, its left strip must be on vdd" }
+            set y_upper [expr {$y + $l / 2.0 + 0.145}]
+            set y_lower [expr {$y - $l / 2.0 - 0.145}]
+            rect metal1 [expr {$x + $w / 2.0 - 2.0}] [expr {$y_upper - 0.115}] \
+                [expr {$x + $w / 2.0 - 1.0}] [expr {$y_top + 0.115}]
+            lappend terminals [list $x $y_lower $right]
+            if {$gate eq $right} {
+                rect metal1 [expr {$x - $w / 2.0 - 0.435}] [expr {$y_lower - 0.115}] \
+                    [expr {$x - $w / 2.0 + 0.3}] [expr {$y - $l / 2.0 + 0.2}]
+            } else {
+                lappend terminals [list [expr {$x + $w / 2.0 + 0.32}] $y $gate]
+            }
+        } elseif {$nf > 1} {
+            # Sources on the even strips meet in an m2 bar on the rail
+            # side, drains on the odd strips in a bar beside it, and the
+            # gate pads on the far side are joined in m1.
+            set side   [expr {$kind eq "p" ? 1 : -1}]
+            set y_even [expr {$y + $side * 0.25}]
+            set y_odd  [expr {$y - $side * 0.25}]
+            set pad_y  [expr {$y - $side * ($w / 2.0 + ($kind eq "p" ? 0.32 : 0.275))}]
+            set x_first [strip_x $x $l $nf 0]
+            set x_drain [strip_x $x $l $nf [expr {$nf - 1}]]
+            hwire metal1 [expr {$x_first + 0.165}] [expr {[strip_x $x $l $nf $nf] - 0.165}] $pad_y 0.23
+            hwire metal2 $x_first [strip_x $x $l $nf $nf] $y_even 0.32
+            hwire metal2 [strip_x $x $l $nf 1] $x_drain $y_odd 0.32
+            for {set index 0} {$index <= $nf} {incr index} {
+                via1 [strip_x $x $l $nf $index] [expr {$index % 2 ? $y_odd : $y_even}]
+            }
+            if {[dict exists $rails $left]} {
+                vwire metal2 $x_first $y_even [dict get $rails $left] 0.2
+                via1 $x_first [dict get $rails $left]
+            } else {
+                lappend terminals [list $x_first $y_even $left]
+            }
+            # the drain riser is as wide as its via, so no notch is left
+            # between the via and the bar
+            vwire metal2 $x_drain $y_odd [dict get $buses $right] 0.38
+            lappend terminals [list $x_drain $y_odd $right] [list $x $pad_y $gate]
         } else {
-            set y [expr {$y_base + $w / 2.0 + 0.785}]
-            place $name $type $x $y w $w l $l nf 1 guard 1 viagb 100
-            set pad_y [expr {$y + $w / 2.0 + 0.275}]
+            set x_left  [strip_x $x $l 1 0]
+            set x_right [strip_x $x $l 1 1]
+            # A short gate's via steps back from the right strip's riser,
+            # and up from the left strip on an nfet's narrower pad.
+            set x_gate $x
+            set y_gate $pad_y
+            if {$l < 0.6} {
+                set x_gate [expr {$x - 0.07}]
+                if {$kind eq "n"} { set y_gate [expr {$pad_y + 0.045}] }
+            }
+            if {[expr {$i + 1}] ni $linked} { lappend terminals [list $x_right $y $right] }
+            lappend terminals [list $x_gate $y_gate $gate]
+            if {$i in $linked} {
+                set y_link [expr {$kind eq "p" ? $y_top - 1.04 : $y_base + 0.995}]
+                hwire metal1 [expr {$x_shared - 0.115}] [expr {$x_left + 0.115}] $y_link 0.3
+            } elseif {$left eq "vdd" || $left eq "vss"} {
+                set jog [expr {$x - $l / 2.0 - 1.2}]
+                set rail [expr {$left eq "vdd" ? $y_top : $y_base}]
+                hwire metal1 [expr {$x_left + 0.115}] [expr {$jog - 0.15}] $y 0.3
+                vwire metal1 $jog $y $rail 0.3
+            } else {
+                lappend terminals [list $x_left $y $left]
+            }
+            # a diode's gate and drain pads merge at its bus
+            if {$gate eq $right} {
+                hwire metal2 $x_gate $x_right [dict get $buses $gate] 0.38
+            }
+            set x_shared $x_right
         }
-        set x_left  [strip_x $x $l 1 0]
-        set x_right [strip_x $x $l 1 1]
-        set terminals [list [list $x_right $y $right] [list $x $pad_y $gate]]
-        if {$left eq "vdd" || $left eq "vss"} {
-            set jog [expr {$x - $l / 2.0 - 1.2}]
-            set rail [expr {$left eq "vdd" ? $y_top : $y_base}]
-            hwire metal1 [expr {$x_left + 0.115}] [expr {$jog - 0.15}] $y 0.3
-            vwire metal1 $jog $y $rail 0.3
-        } else {
-            lappend terminals [list $x_left $y $left]
-        }
-        # a diode's gate and drain pads merge at its bus
-        if {$gate eq $right} {
-            hwire metal2 $x $x_right [dict get $buses $gate] 0.38
-        }
+
         foreach terminal $terminals {
             lassign $terminal tx ty net
-            set bus_y [dict get $buses $net]
             via1 $tx $ty
+            if {[dict exists $rails $net]} {
+                vwire metal2 $tx $ty [dict get $rails $net] 0.2
+                via1 $tx [dict get $rails $net]
+                continue
+            }
+            set bus_y [dict get $buses $net]
             vwire metal2 $tx $ty $bus_y 0.2
             via2 $tx $bus_y
             if {[dict exists $spans $net]} {
@@ -394,76 +486,103 @@ proc small_row {x_start y_base y_top devices buses} {
 }
 
 # ==== Start-up row ===========================================================
-# Both cores carry the same start-up, supply-edge kick and clamps in one row
-# below the pair, with the arming MIM at x_cap and the supply-edge MIM at
-# x_edge, clear of the row's buses, with eg led there in eg_layer (3 or 4).
-# switch_gate is the gate net of the
-# kick's series switch xkon. Returns y_vdd, y_vss, the bus heights, the bus
-# spans, the row's right end and the en_on and en_off pin positions.
-proc startup_row {y_bus x_pg x_ng x_cap x_edge eg_layer switch_gate} {
-    set y_vdd [expr {$y_bus - 2}]
-    set y_vss [expr {$y_vdd - 5}]
-    set buses [dict create pg $y_bus ng [expr {$y_bus + 1}] \
-        nsb [expr {$y_bus + 2}] ps [expr {$y_bus + 3}] \
-        en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}] \
-        pu1 [expr {$y_bus + 6}] kn [expr {$y_bus + 7}] eg [expr {$y_bus + 8}]]
-    set spans [small_row 28.7 $y_vss $y_vdd [subst {
-        {xcp1  pfet_01v8     p 3    1  vdd pg  en_on}
-        {xcp2  pfet_01v8     p 3    1  vdd pg  en_on}
-        {xcp3  pfet_01v8     p 3    1  vdd pg  en_on}
-        {xset1 pfet_01v8     p 2    1  vdd nsb en_on}
-        {xset2 pfet_01v8     p 2    1  vdd nsb en_on}
-        {xsu1  pfet_01v8     p 0.5  20 vdd pu1 ng}
-        {xsu2  pfet_01v8     p 0.5  20 pu1 nsb ng}
-        {xsd   nfet_01v8_lvt n 3    1  vss nsb ng}
-        {xkick nfet_01v8     n 0.5  20 ps  pg  nsb}
-        {xkon  nfet_01v8     n 1    1  vss ps  $switch_gate}
-        {xkng  nfet_01v8     n 0.5  8  ng  kn  nsb}
-        {xknon nfet_01v8     n 1    1  vdd kn  en_on}
-        {xcn   nfet_01v8     n 1    1  vss ng  en_off}
-        {xer   nfet_01v8_lvt n 1.5  4  vss eg  ng}
-        {xep   nfet_01v8     n 0.42 1  vss eg  en_off}
-        {xeq   nfet_01v8     n 3    0.6 vss eg  eg}
-        {xek   nfet_01v8_lvt n 3    0.6 vss pg  eg}
+# Both cores carry the same start-up and clamps below the pair, in two rows
+# of small devices between three rails. The lower row holds the floor's
+# stack and the kick limiter on the lower vss rail, the upper row the
+# clamps, comparator, floor mirror, preset and lift, pfets hanging from the
+# vdd rail and nfets on the upper vss rail. Every bus lies over the upper
+# row, and the lower row's pg gates meet on a bus of their own below it.
+# mr_width and mf_width are the comparator's two nfet widths, x_cap the
+# centre of the difference node's MIM (none when empty) and switch_gate the
+# gate net of the kick limiter xkl. Returns y_vdd, the bus heights, the bus
+# spans, the rows' right end and the en_on and en_off pin positions.
+proc startup_row {y_bus trunks x_ring mr_width mf_width x_cap switch_gate} {
+    dict with trunks {}
+    set y_vdd      [expr {$y_bus + 8}]
+    set y_vss      [expr {$y_bus - 7}]
+    set y_vss_high [expr {$y_bus - 0.2}]
+    set y_gates    [expr {$y_bus - 1}]
+    set buses [dict create fn $y_bus vr [expr {$y_bus + 1}] ng [expr {$y_bus + 2}] \
+        kf [expr {$y_bus + 3}] en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}] \
+        st [expr {$y_bus + 6}] pg [expr {$y_bus + 7}]]
+    set x_start [expr {$x_ring + 2.7}]
+
+    set upper [small_row $x_start $y_vss_high $y_vdd [subst {
+        {xcp1 pfet_01v8     p 3         1   vdd pg  en_on}
+        {xcp2 pfet_01v8     p 3         1   vdd pg  en_on}
+        {xcp3 pfet_01v8     p 3         1   vdd pg  en_on}
+        {xpr  pfet_01v8     p 1         0.5 vdd kf  kf}
+        {xpm  pfet_01v8     p 1         0.5 vdd st  kf     {nf 20}}
+        {xpn  pfet_01v8     p 20        1   vdd fn  fn     {turn 1}}
+        {xpf  pfet_01v8     p 0.42      8   vdd st  fn}
+        {xpre pfet_01v8     p 4         0.5 vdd st  en_on}
+        {xcn  nfet_01v8     n 1         1   vss ng  en_off}
+        {xmr  nfet_01v8_lvt n $mr_width 8   vr  kf  ng}
+        {xmf  nfet_01v8_lvt n $mf_width 8   vss st  ng}
+        {xfl  nfet_01v8     n 0.5       20  vdd kn  en_on}
+        {xfs  nfet_01v8     n 0.42      0.5 kn  ng  st}
     }] $buses]
+    set lower [small_row $x_start $y_vss $y_vdd [subst {
+        {xst5 nfet_01v8     n 0.5       20  vss f4  pg}
+        {xst4 nfet_01v8     n 0.5       20  f4  f3  pg}
+        {xst3 nfet_01v8     n 0.5       20  f3  f2  pg}
+        {xst2 nfet_01v8     n 0.5       20  f2  f1  pg}
+        {xst1 nfet_01v8     n 0.5       20  f1  fe  pg}
+        {xson nfet_01v8     n 1         1   fe  fn  en_on}
+        {xkl  nfet_01v8     n 0.5       10  vss ps  $switch_gate}
+        {xks  nfet_01v8     n 0.42      0.5 ps  pg  st}
+    }] [dict merge $buses [dict create pg $y_gates]]]
+    set x_upper_end 0
+    dict for {net span} $upper { set x_upper_end [expr {max($x_upper_end, [lindex $span 1] + 1.0)}] }
     set x_row_end 0
-    dict for {net span} $spans { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
+    dict for {net span} $lower { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
+
+    # Both rows' pieces of one bus join at its height. The lower row's pg
+    # gates climb to the pg bus at the row's last pg riser, right of the
+    # upper row.
+    set spans $upper
+    dict for {net span} $lower {
+        if {$net eq "pg"} { continue }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] sx0 sx1
+            set span [list [expr {min($sx0, [lindex $span 0])}] [expr {max($sx1, [lindex $span 1])}]]
+        }
+        dict set spans $net $span
+        hwire metal3 {*}$span [dict get $buses $net] 0.4
+    }
+    set x_join [lindex [dict get $lower pg] 1]
+    vwire metal2 $x_join $y_gates [dict get $buses pg] 0.2
+    via2 $x_join [dict get $buses pg]
+    lassign [dict get $spans pg] sx0 sx1
+    dict set spans pg [list $sx0 $x_join]
 
     # to the trunks
-    hwire metal3 $x_pg [lindex [dict get $spans pg] 0] [dict get $buses pg] 0.4
-    hwire metal3 23 [lindex [dict get $spans ng] 0] [dict get $buses ng] 0.4
-    via2 23 [dict get $buses ng]
-    hwire metal2 $x_ng 23 [dict get $buses ng] 0.4
-    via2 $x_ng [dict get $buses ng]
-
-    # arming capacitor, top plate nsb, bottom plate vdd
-    place xkc cap_mim_m3_1 $x_cap [expr {$y_bus + 1}] w 10 l 10
-    set x_nsb [expr {[lindex [dict get $spans nsb] 1] + 0.7}]
-    hwire metal3 [expr {$x_nsb - 0.7}] $x_nsb [dict get $buses nsb] 0.4
-    via3 $x_nsb [dict get $buses nsb]
-    hwire metal4 $x_nsb [expr {$x_cap - 2}] [dict get $buses nsb] 0.6
-
-    # supply-edge capacitor, top plate eg, bottom plate vdd; eg passes the
-    # arming capacitor in m3 or m4 and drops onto the top plate in m4
-    place xec cap_mim_m3_1 $x_edge [expr {$y_bus - 0.2}] w 28 l 13
-    set x_eg [expr {$x_edge - 8}]
-    set y_eg [dict get $buses eg]
-    set x_eg_end [lindex [dict get $spans eg] 1]
-    if {$eg_layer == 3} {
-        hwire metal3 $x_eg_end $x_eg $y_eg 0.4
-        via3 $x_eg $y_eg
-    } else {
-        set x_via [expr {$x_eg_end + 0.7}]
-        hwire metal3 $x_eg_end $x_via $y_eg 0.4
-        via3 $x_via $y_eg
-        hwire metal4 $x_via $x_eg $y_eg 0.6
+    foreach {net x_trunk} [list vr $x_vr ng $x_ng pg $x_pg] {
+        hwire metal3 $x_trunk [lindex [dict get $spans $net] 1] [dict get $buses $net] 0.4
     }
-    vwire metal4 $x_eg [expr {$y_bus + 4}] $y_eg 0.6
 
-    # enable pins
+    # rails
+    hwire metal1 [expr {$x_start - 0.55}] $x_row_end $y_vdd 0.3
+    hwire metal1 [expr {$x_ring - 0.15}] $x_upper_end $y_vss_high 0.3
+    hwire metal1 [expr {$x_ring - 0.15}] $x_row_end $y_vss 0.3
+
+    # The difference node's capacitor sits right of the rows, its bottom
+    # plate on the lower vss rail and its top plate reached in m4 from src
+    # above. The generator caps a MIM side at 30 um unless wmax is raised,
+    # a limit of its own that neither DRC deck holds.
+    if {$x_cap ne ""} {
+        place xcd cap_mim_m3_1 $x_cap [expr {$y_bus + 0.2}] w 38 l 13 wmax 38
+        set x_tap [expr {$x_cap - 19}]
+        hwire metal1 $x_row_end $x_tap $y_vss 0.3
+        vwire metal3 $x_tap $y_vss [expr {$y_bus - 6}] 0.4
+        via1 $x_tap $y_vss
+        via2 $x_tap $y_vss
+    }
+
+    # enable pins; the macro lands on en_off at x = 143.6
     set x_en_on  [lindex [dict get $spans en_on] 0]
-    set x_en_off [expr {[lindex [dict get $spans en_off] 1] + 2}]
+    set x_en_off 155.0
     hwire metal3 [lindex [dict get $spans en_off] 1] $x_en_off [dict get $buses en_off] 0.4
 
-    return [list $y_vdd $y_vss $buses $spans $x_row_end $x_en_on $x_en_off]
+    return [list $y_vdd $buses $spans $x_row_end $x_en_on $x_en_off]
 }

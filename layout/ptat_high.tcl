@@ -38,13 +38,11 @@ set x_x2      343
 set x_x1      345
 set x_xc      347
 
-# start-up row, its first two buses pg and ng; the arming and the
-# supply-edge capacitors right of the row, the edge one clear of the
-# macro's en_off riser in m4 at x = 184
+# start-up rows under the pair block, their upper buses from y_bus; the
+# difference node's MIM right of the rows, clear of the macro's en_off
+# riser in m4 at x = 184
 set y_bus     121
-set x_vdd     165
-set x_cap     172
-set x_edge    202
+set x_cap     207
 
 # ==== Resistor =====================================================
 
@@ -117,6 +115,21 @@ hwire metal1 [expr {$x_dummy_r + 0.28}] $p_right $y_lower 0.4
 lassign [core_pair $ring_left $n_bottom {{K K K} {K M K} {K K K}} 8 8 \
     [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg]] n_right n_top
 
+# ==== Start-up and clamps ==========================================
+
+lassign [startup_row $y_bus [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg] $ring_left \
+    1 4 $x_cap en_on] y_vdd startup_buses spans x_row_end x_en_on x_en_off
+
+# rails to the rings, the MIM's top plate to src in m4
+vwire metal1 $p_left $y_vdd [expr {$p_bottom + 0.1}] 0.3
+vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3
+set x_plate [expr {$x_cap - 7}]
+set y_src   [expr {$y_lower + 0.8}]
+vwire metal4 $x_plate [expr {$y_bus + 6}] $y_src 0.6
+vwire metal3 $x_plate [expr {$y_src - 0.35}] [expr {$y_src + 0.35}] 0.4
+via2 $x_plate $y_src
+via3 $x_plate $y_src
+
 # ==== Trunks =======================================================
 # The pfet block reaches the trunks in m3 over the pair block.
 
@@ -127,7 +140,7 @@ vwire metal3 $x_vr $y_rtop $n_top 0.6
 set y_pg [expr {$y_lower + 4.0}]
 via2 [expr {$p_left - 2}] $y_pg
 hwire metal3 $x_pg [expr {$p_left - 2}] $y_pg 0.4
-vwire metal3 $x_pg $y_bus $n_top 0.6
+vwire metal3 $x_pg [dict get $startup_buses pg] $n_top 0.6
 
 set y_ng [expr {$y_lower + 2.4}]
 via2 [expr {$p_left - 4}] $y_ng
@@ -135,24 +148,7 @@ hwire metal3 23 [expr {$p_left - 4}] $y_ng 0.4
 via2 23 $y_ng
 hwire metal2 $x_ng 23 $y_ng 0.4
 via2 $x_ng $y_ng
-vwire metal3 $x_ng [expr {$y_bus + 1}] $n_top 0.6
-
-# ==== Start-up and clamps ==========================================
-
-lassign [startup_row $y_bus $x_pg $x_ng $x_cap $x_edge 3 en_on] \
-    y_vdd y_vss startup_buses spans x_row_end x_en_on x_en_off
-
-# both capacitors' bottom plates to vdd
-hwire metal3 $x_vdd [expr {$x_edge - 6}] [expr {$y_vdd + 0.9}] 0.6
-
-# rails
-hwire metal1 28.15 $x_vdd $y_vdd 0.3
-vwire metal1 $p_left $y_vdd [expr {$p_bottom + 0.1}] 0.3
-hwire metal1 [expr {$ring_left - 0.15}] $x_row_end $y_vss 0.3
-vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3
-via1 $x_vdd $y_vdd
-vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
-via2 $x_vdd [expr {$y_vdd + 0.9}]
+vwire metal3 $x_ng [dict get $startup_buses ng] $n_top 0.6
 
 # ==== Ports ========================================================
 

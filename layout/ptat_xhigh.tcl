@@ -36,13 +36,10 @@ set x_x1      98
 # nfet block
 set n_bottom  130
 
-# start-up row, its first two buses pg and ng
+# start-up rows under the pair block, their upper buses from y_bus; the
+# vdd riser right of the rows
 set y_bus     121
 set x_vdd     165
-# the arming and the supply-edge capacitors right of the row; eg
-# crosses the vdd riser in m4
-set x_cap     [expr {$x_vdd + 9}]
-set x_edge    [expr {$x_cap + 23}]
 
 # ==== Resistor =====================================================
 
@@ -115,35 +112,31 @@ hwire metal1 [expr {$x_dummy_r + 0.28}] $p_right $y_lower 0.4
 lassign [core_pair $ring_left $n_bottom {{K K C K K} {K K M K K}} 4 8 \
     [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg]] n_right n_top snk_label
 
+# ==== Start-up and clamps ==========================================
+
+lassign [startup_row $y_bus [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg] $ring_left \
+    0.5 2 "" en_on] y_vdd startup_buses spans x_row_end x_en_on x_en_off
+
+# rails to the ring and up to the pfet block's vdd bus
+vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3
+hwire metal1 $x_row_end $x_vdd $y_vdd 0.3
+via1 $x_vdd $y_vdd
+vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
+via2 $x_vdd [expr {$y_vdd + 0.9}]
+vwire metal3 $x_vdd [expr {$y_vdd + 0.9}] [expr {$y_upper - 3.75}] 0.4
+via2 $x_vdd [expr {$y_upper - 3.75}]
+
 # ==== Trunks =======================================================
 
 hwire metal2 $x_rtop $x_vr $y_rtop 0.4
 via2 $x_vr $y_rtop
 vwire metal3 $x_vr $y_rtop $n_top 0.6
 
-vwire metal3 $x_ng [expr {$y_bus + 1}] [expr {$y_lower + 2.4}] 0.6
+vwire metal3 $x_ng [dict get $startup_buses ng] [expr {$y_lower + 2.4}] 0.6
 via2 $x_ng [expr {$y_lower + 2.4}]
 
-vwire metal3 $x_pg $y_bus [expr {$y_lower + 4.0}] 0.6
+vwire metal3 $x_pg [dict get $startup_buses pg] [expr {$y_lower + 4.0}] 0.6
 via2 $x_pg [expr {$y_lower + 4.0}]
-
-# ==== Start-up and clamps ==========================================
-
-lassign [startup_row $y_bus $x_pg $x_ng $x_cap $x_edge 4 en_on] \
-    y_vdd y_vss startup_buses spans x_row_end x_en_on x_en_off
-
-# both capacitors' bottom plates to vdd
-hwire metal3 $x_vdd [expr {$x_edge - 6}] [expr {$y_vdd + 0.9}] 0.6
-
-# rails
-hwire metal1 28.15 $x_vdd $y_vdd 0.3
-hwire metal1 [expr {$ring_left - 0.15}] $x_row_end $y_vss 0.3
-vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3
-via1 $x_vdd $y_vdd
-vwire metal2 $x_vdd $y_vdd [expr {$y_vdd + 0.9}] 0.32
-via2 $x_vdd [expr {$y_vdd + 0.9}]
-vwire metal3 $x_vdd [expr {$y_vdd + 0.9}] [expr {$y_upper - 3.75}] 0.4
-via2 $x_vdd [expr {$y_upper - 3.75}]
 
 # ==== Ports ========================================================
 

@@ -185,78 +185,6 @@ N 1620 850 1640 850 {lab=vss}
 N 1640 830 1640 850 {lab=vss}
 C {devices/gnd.sym} 1640 850 0 0 {name=l20 lab=vss global=false}
 
-T {start-up, armed while ng is low, released by M1's own current} -250 300 0 0 0.3 0.3 {}
-T {The pull-up and the sense share the gate ng, so the kick
-re-arms from a static path whenever the core dies.} -250 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet3_01v8.sym} -130 460 0 0 {name=su1 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} -130 560 0 0 {name=su2 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} -130 720 0 0 {name=sd W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {devices/vdd.sym} -110 430 0 0 {name=l21 lab=vdd global=false}
-C {devices/gnd.sym} -110 750 0 0 {name=l22 lab=vss global=false}
-N -110 490 -110 530 {lab=pu1}
-C {devices/lab_wire.sym} -110 510 0 0 {name=l23 lab=pu1}
-N -110 590 -110 690 {lab=nsb}
-N -150 460 -150 560 {lab=ng}
-N -150 560 -150 640 {lab=ng}
-N -150 640 -150 720 {lab=ng}
-N -210 640 -150 640 {lab=ng}
-C {devices/lab_pin.sym} -210 640 0 0 {name=l24 lab=ng}
-T {two in series, w = 0.42 um
-fails the ss model check} -10 440 0 0 0.25 0.25 {}
-T {pull-up 2 of 2} -10 550 0 0 0.25 0.25 {}
-T {three times M1's W/L, a wider
-sense releases too early on a
-cold supply ramp} -10 700 0 0 0.25 0.25 {}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 390 500 0 0 {name=set W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {devices/vdd.sym} 410 470 0 0 {name=l25 lab=vdd global=false}
-N 330 500 370 500 {lab=en_on}
-C {devices/lab_pin.sym} 330 500 0 0 {name=l26 lab=en_on}
-N 410 530 410 640 {lab=nsb}
-T {presets nsb within a 20 us
-enable pulse at sf, 0 C,
-standard Vt for low leakage} 510 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 790 520 2 1 {name=kc W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/vdd.sym} 790 490 0 0 {name=l27 lab=vdd global=false}
-N 790 550 790 640 {lab=nsb}
-T {holds nsb up while the kick runs;
-6 um lowers the peak to 2.5 but
-slows the wake-up at sf, 70 C,
-0.9 V to 540 us} 900 470 0 0 0.25 0.25 {}
-N -110 640 790 640 {lab=nsb}
-C {devices/lab_wire.sym} 200 640 0 0 {name=l28 lab=nsb}
-
-C {sky130_fd_pr/nfet3_01v8.sym} 350 760 0 1 {name=kick W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 350 860 0 1 {name=kon W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/gnd.sym} 330 890 0 0 {name=l29 lab=vss global=false}
-N 330 730 330 700 {lab=pg}
-N 290 700 330 700 {lab=pg}
-C {devices/lab_pin.sym} 290 700 0 0 {name=l30 lab=pg}
-N 330 790 330 830 {lab=ps}
-C {devices/lab_wire.sym} 330 810 0 0 {name=l31 lab=ps}
-N 450 640 450 760 {lab=nsb}
-N 370 760 450 760 {lab=nsb}
-N 370 860 410 860 {lab=en_on}
-C {devices/lab_pin.sym} 410 860 0 1 {name=l32 lab=en_on}
-T {pulls pg down with a few hundred
-nA, its gate load slows the release} -50 780 0 0 0.25 0.25 {}
-T {series switch, open in power-down} -50 855 0 0 0.25 0.25 {}
-
-C {sky130_fd_pr/nfet3_01v8.sym} 710 760 0 1 {name=knon W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 670 860 0 0 {name=kng W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=2.0 ps=2.0 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/vdd.sym} 690 730 0 0 {name=l33 lab=vdd global=false}
-N 690 790 690 830 {lab=kn}
-C {devices/lab_wire.sym} 690 810 0 1 {name=l34 lab=kn}
-N 570 640 570 860 {lab=nsb}
-N 570 860 650 860 {lab=nsb}
-N 730 760 770 760 {lab=en_on}
-C {devices/lab_pin.sym} 770 760 0 1 {name=l35 lab=en_on}
-N 690 890 690 920 {lab=ng}
-C {devices/lab_pin.sym} 690 920 0 0 {name=l36 lab=ng}
-T {series switch, open in power-down} 860 750 0 0 0.25 0.25 {}
-T {lifts ng to the release level,
-so M1 and M2 start with pg} 790 850 0 0 0.25 0.25 {}
-
 T {power-down clamps} 1200 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1320 -420 0 0 {name=cp W=9 L=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/vdd.sym} 1340 -450 0 0 {name=l37 lab=vdd global=false}
@@ -273,60 +201,136 @@ N 1620 -450 1620 -490 {lab=ng}
 C {devices/lab_pin.sym} 1620 -490 0 0 {name=l40 lab=ng}
 T {lvt gates to vss} 1540 -320 0 0 0.25 0.25 {}
 
-T {supply-edge kick, restarts the core after a supply dip} -250 1000 0 0 0.3 0.3 {}
-T {A supply step lifts pg with vdd through the pfet gates and leaves ng charged,
-so the start-up above sees a running core. xec carries the step onto eg, and xek
-pulls pg down until xer, at a core current, drains eg again. xeq holds eg near a
-standard threshold, which bounds the kick where the step is large.} -250 1040 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 10 1190 2 1 {name=ec W=28 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/vdd.sym} 10 1160 0 0 {name=l101 lab=vdd global=false}
-N 10 1220 10 1240 {lab=eg}
-N 10 1240 140 1240 {lab=eg}
-N 140 1240 480 1240 {lab=eg}
-N 480 1240 720 1240 {lab=eg}
-N 720 1240 960 1240 {lab=eg}
-N 960 1240 960 1270 {lab=eg}
-N 960 1270 960 1290 {lab=eg}
-N 900 1270 960 1270 {lab=eg}
-N 900 1270 900 1320 {lab=eg}
-N 900 1320 940 1320 {lab=eg}
-C {sky130_fd_pr/nfet3_01v8.sym} 940 1320 0 0 {name=eq W=3 L=0.6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {devices/gnd.sym} 960 1350 0 0 {name=l111 lab=vss global=false}
-T {holds eg near a standard Vt;
-without it the outputs peak at
-6.5 uA after a return to 1.2 V,
-a limiter on ng instead stops the
-restart after a dip to 0 V cold} 880 1380 0 0 0.25 0.25 {}
-C {devices/lab_wire.sym} 300 1240 0 0 {name=l102 lab=eg}
-T {28 x 13 um, 0.7 pF: 24 x 13 um
-leaves 177 us of dip settling at
-slow_cold once extracted, and a
-larger one raises the output peak
-after a return to 1.2 V} 130 1100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 1320 0 0 {name=ek W=3 L=0.6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-N 140 1240 140 1320 {lab=eg}
-N 140 1320 180 1320 {lab=eg}
-N 220 1270 220 1290 {lab=pg}
-N 220 1270 320 1270 {lab=pg}
-C {devices/lab_pin.sym} 320 1270 0 1 {name=l103 lab=pg}
-C {devices/gnd.sym} 220 1350 0 0 {name=l104 lab=vss global=false}
-T {lvt, W/L 5: a standard-Vt kick
-at the step's 0.45 V settles the
-dip in 225 to 249 us cold} -240 1290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 1320 0 0 {name=er W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-N 480 1240 480 1290 {lab=eg}
-N 400 1320 440 1320 {lab=ng}
-C {devices/lab_pin.sym} 400 1320 0 0 {name=l105 lab=ng}
-C {devices/gnd.sym} 480 1350 0 0 {name=l106 lab=vss global=false}
-T {drains eg at about M1's current
-over 3, so the kick ends within
-tens of us; W = 3, L = 8 loads
-ng and raises the wake-up peak} 380 1380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 700 1320 0 0 {name=ep W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-N 720 1240 720 1290 {lab=eg}
-N 640 1320 680 1320 {lab=en_off}
-C {devices/lab_pin.sym} 640 1320 0 0 {name=l107 lab=en_off}
-C {devices/gnd.sym} 720 1350 0 0 {name=l108 lab=vss global=false}
-T {holds eg at vss in power-down,
-where xer is off, so eg cannot
-drift up by leakage} 640 1380 0 0 0.25 0.25 {}
+T {start-up comparator, releases near 0.77 of the operating V_R} -250 300 0 0 0.3 0.3 {}
+T {Both legs hang on the core's own ng, so st follows the present core
+current: high in a dead or slow core, low at the operating point.} -250 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 150 480 0 1 {name=pr W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 310 480 0 0 {name=pm W=20 L=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 150 620 0 1 {name=mr W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 310 620 0 0 {name=mf W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {devices/vdd.sym} 130 450 0 0 {name=l50 lab=vdd global=false}
+C {devices/vdd.sym} 330 450 0 0 {name=l51 lab=vdd global=false}
+C {devices/gnd.sym} 330 650 0 0 {name=l52 lab=vss global=false}
+N 130 510 130 540 {lab=kf}
+N 130 540 130 590 {lab=kf}
+N 130 540 230 540 {lab=kf}
+N 230 480 230 540 {lab=kf}
+N 170 480 230 480 {lab=kf}
+N 230 480 290 480 {lab=kf}
+C {devices/lab_wire.sym} 190 540 0 0 {name=l53 lab=kf}
+N 330 510 330 590 {lab=st}
+C {devices/lab_wire.sym} 330 550 0 1 {name=l54 lab=st}
+N 170 620 230 620 {lab=ng}
+N 230 620 290 620 {lab=ng}
+N 230 620 230 660 {lab=ng}
+C {devices/lab_pin.sym} 230 660 0 0 {name=l55 lab=ng}
+N 130 650 130 680 {lab=vr}
+C {devices/lab_pin.sym} 130 680 0 0 {name=l56 lab=vr}
+T {diode, short so kf follows in
+microseconds at a fraction of a nA} -250 455 0 0 0.25 0.25 {}
+T {an eighth of M1 on vr, its
+current carries exp(-V_R / nVT)} -250 600 0 0 0.25 0.25 {}
+T {20 times xpr: the replica leg wins
+5 to 1 in a dead core and loses
+5 to 8 at the operating point} 450 445 0 0 0.25 0.25 {}
+T {half of M1 at vss, the winning
+leg at the operating point} 450 600 0 0 0.25 0.25 {}
+
+T {preset} 800 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 480 0 1 {name=pre W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {devices/vdd.sym} 980 450 0 0 {name=l57 lab=vdd global=false}
+N 1020 480 1060 480 {lab=en_on}
+C {devices/lab_pin.sym} 1060 480 0 1 {name=l58 lab=en_on}
+N 980 510 980 540 {lab=st}
+C {devices/lab_pin.sym} 980 540 0 0 {name=l59 lab=st}
+T {sets st high within a fraction
+of a us in power-down} 800 600 0 0 0.25 0.25 {}
+
+T {floor, holds st up while pg is high} -250 960 0 0 0.3 0.3 {}
+T {The stack passes tens of nA while pg sits high in a dead core and almost
+nothing at the operating point, and xpf copies about 1/380 of it onto st.} -250 1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 150 1140 0 1 {name=pn W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 310 1140 0 0 {name=pf W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 150 1280 0 1 {name=son W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 150 1380 0 1 {name=st1 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 150 1480 0 1 {name=st2 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 150 1580 0 1 {name=st3 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 150 1680 0 1 {name=st4 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 150 1780 0 1 {name=st5 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {devices/vdd.sym} 130 1110 0 0 {name=l60 lab=vdd global=false}
+C {devices/vdd.sym} 330 1110 0 0 {name=l61 lab=vdd global=false}
+N 130 1170 130 1200 {lab=fn}
+N 130 1200 130 1250 {lab=fn}
+N 130 1200 230 1200 {lab=fn}
+N 230 1140 230 1200 {lab=fn}
+N 170 1140 230 1140 {lab=fn}
+N 230 1140 290 1140 {lab=fn}
+C {devices/lab_wire.sym} 190 1200 0 0 {name=l62 lab=fn}
+N 330 1170 330 1200 {lab=st}
+C {devices/lab_pin.sym} 330 1200 0 1 {name=l63 lab=st}
+N 170 1280 210 1280 {lab=en_on}
+C {devices/lab_pin.sym} 210 1280 0 1 {name=l64 lab=en_on}
+N 130 1310 130 1350 {lab=fe}
+C {devices/lab_wire.sym} 130 1330 0 0 {name=l65 lab=fe}
+N 130 1410 130 1450 {lab=f1}
+C {devices/lab_wire.sym} 130 1430 0 0 {name=l66 lab=f1}
+N 130 1510 130 1550 {lab=f2}
+C {devices/lab_wire.sym} 130 1530 0 0 {name=l67 lab=f2}
+N 130 1610 130 1650 {lab=f3}
+C {devices/lab_wire.sym} 130 1630 0 0 {name=l68 lab=f3}
+N 130 1710 130 1750 {lab=f4}
+C {devices/lab_wire.sym} 130 1730 0 0 {name=l69 lab=f4}
+N 170 1380 210 1380 {lab=pg}
+N 210 1380 210 1480 {lab=pg}
+N 170 1480 210 1480 {lab=pg}
+N 210 1480 210 1580 {lab=pg}
+N 170 1580 210 1580 {lab=pg}
+N 210 1580 210 1680 {lab=pg}
+N 170 1680 210 1680 {lab=pg}
+N 210 1680 210 1780 {lab=pg}
+N 170 1780 210 1780 {lab=pg}
+N 210 1380 250 1380 {lab=pg}
+C {devices/lab_pin.sym} 250 1380 0 1 {name=l70 lab=pg}
+C {devices/gnd.sym} 130 1810 0 0 {name=l71 lab=vss global=false}
+T {diode of the floor mirror, 20/1
+against xpf's 0.42/8 for 1/380} -250 1115 0 0 0.25 0.25 {}
+T {floor on st, long and narrow
+for a small share of the stack} 450 1115 0 0 0.25 0.25 {}
+T {opens the floor in power-down} -250 1270 0 0 0.25 0.25 {}
+T {five long units in series on pg,
+tens of nA while pg is high,
+almost none at the operating point} -250 1550 0 0 0.25 0.25 {}
+
+T {kick and lift, on while st is high} 780 960 0 0 0.3 0.3 {}
+T {xks pulls pg down through the limiter xkl, and xfs holds
+ng up against that pull-down while the kick runs.} 780 1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1130 1140 0 1 {name=ks W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1130 1240 0 1 {name=kl W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 1140 0 0 {name=fl W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 1240 0 0 {name=fs W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 1110 1110 1110 1080 {lab=pg}
+C {devices/lab_pin.sym} 1110 1080 0 0 {name=l72 lab=pg}
+N 1110 1170 1110 1210 {lab=ps}
+C {devices/lab_wire.sym} 1110 1190 0 0 {name=l73 lab=ps}
+N 1150 1140 1190 1140 {lab=st}
+C {devices/lab_pin.sym} 1190 1140 0 1 {name=l74 lab=st}
+N 1150 1240 1190 1240 {lab=en_on}
+C {devices/lab_pin.sym} 1190 1240 0 1 {name=l75 lab=en_on}
+C {devices/gnd.sym} 1110 1270 0 0 {name=l76 lab=vss global=false}
+C {devices/vdd.sym} 1420 1110 0 0 {name=l77 lab=vdd global=false}
+N 1380 1140 1340 1140 {lab=en_on}
+C {devices/lab_pin.sym} 1340 1140 0 0 {name=l78 lab=en_on}
+N 1420 1170 1420 1210 {lab=kn}
+C {devices/lab_wire.sym} 1420 1190 0 1 {name=l79 lab=kn}
+N 1380 1240 1340 1240 {lab=st}
+C {devices/lab_pin.sym} 1340 1240 0 0 {name=l80 lab=st}
+N 1420 1270 1420 1300 {lab=ng}
+C {devices/lab_pin.sym} 1420 1300 0 0 {name=l81 lab=ng}
+T {kick switch, short and small
+so st carries little load} 780 1115 0 0 0.25 0.25 {}
+T {limits the kick current,
+gated by en_on} 780 1225 0 0 0.25 0.25 {}
+T {limits the lift current,
+gated by en_on} 1530 1115 0 0 0.25 0.25 {}
+T {lift switch, holds ng up
+while the kick pulls pg} 1530 1225 0 0 0.25 0.25 {}

@@ -47,9 +47,13 @@ proc via3 {x y} {
 }
 
 proc port_label {name layer x y index} {
+    net_label $name $layer $x $y
+    port make $index
+}
+
+proc net_label {name layer x y} {
     box values [iu [expr {$x - 0.1}]] [iu [expr {$y - 0.1}]] [iu [expr {$x + 0.1}]] [iu [expr {$y + 0.1}]]
     label $name c $layer
-    port make $index
 }
 
 # ==== Devices ======================================================
@@ -489,14 +493,17 @@ proc small_row {x_start y_base y_top devices buses} {
 # Both cores carry the same start-up and clamps below the pair, in two rows
 # of small devices between three rails. The lower row holds the floor's
 # stack and the kick limiter on the lower vss rail, the upper row the
-# clamps, comparator, floor mirror, preset and lift, pfets hanging from the
-# vdd rail and nfets on the upper vss rail. Every bus lies over the upper
-# row, and the lower row's pg gates meet on a bus of their own below it.
-# mr_width and mf_width are the comparator's two nfet widths, x_cap the
-# centre of the difference node's MIM (none when empty) and switch_gate the
-# gate net of the kick limiter xkl. Returns y_vdd, the bus heights, the bus
-# spans, the rows' right end and the en_on and en_off pin positions.
-proc startup_row {y_bus trunks x_ring mr_width mf_width x_cap switch_gate} {
+# clamps, comparator, floor mirror, preset, lift and hold, pfets hanging
+# from the vdd rail and nfets on the upper vss rail. Every bus lies over the
+# upper row, and the lower row's pg gates meet on a bus of their own below
+# it. The hold switch xhd ends the upper row, its drain on a short bus of
+# its own at the vdd rail's height for the caller to take to the core's
+# output. mr_width and mf_width are the comparator's two nfet widths, x_cap
+# the centre of the difference node's MIM (none when empty), output the
+# core's output net and switch_gate the gate net of the kick limiter xkl.
+# Returns y_vdd, the bus heights, the bus spans, the rows' right end and
+# the en_on and en_off pin positions.
+proc startup_row {y_bus trunks x_ring mr_width mf_width x_cap output switch_gate} {
     dict with trunks {}
     set y_vdd      [expr {$y_bus + 8}]
     set y_vss      [expr {$y_bus - 7}]
@@ -504,23 +511,24 @@ proc startup_row {y_bus trunks x_ring mr_width mf_width x_cap switch_gate} {
     set y_gates    [expr {$y_bus - 1}]
     set buses [dict create fn $y_bus vr [expr {$y_bus + 1}] ng [expr {$y_bus + 2}] \
         kf [expr {$y_bus + 3}] en_on [expr {$y_bus + 4}] en_off [expr {$y_bus + 5}] \
-        st [expr {$y_bus + 6}] pg [expr {$y_bus + 7}]]
+        st [expr {$y_bus + 6}] pg [expr {$y_bus + 7}] $output [expr {$y_bus + 8}]]
     set x_start [expr {$x_ring + 2.7}]
 
     set upper [small_row $x_start $y_vss_high $y_vdd [subst {
         {xcp1 pfet_01v8     p 3         1   vdd pg  en_on}
         {xcp2 pfet_01v8     p 3         1   vdd pg  en_on}
         {xcp3 pfet_01v8     p 3         1   vdd pg  en_on}
-        {xpr  pfet_01v8     p 1         0.5 vdd kf  kf}
-        {xpm  pfet_01v8     p 1         0.5 vdd st  kf     {nf 20}}
+        {xpr  pfet_01v8     p 1         1   vdd kf  kf}
+        {xpm  pfet_01v8     p 1         1   vdd st  kf     {nf 4}}
         {xpn  pfet_01v8     p 20        1   vdd fn  fn     {turn 1}}
-        {xpf  pfet_01v8     p 0.42      8   vdd st  fn}
+        {xpf  pfet_01v8     p 0.42      20  vdd st  fn}
         {xpre pfet_01v8     p 4         0.5 vdd st  en_on}
         {xcn  nfet_01v8     n 1         1   vss ng  en_off}
         {xmr  nfet_01v8_lvt n $mr_width 8   vr  kf  ng}
         {xmf  nfet_01v8_lvt n $mf_width 8   vss st  ng}
         {xfl  nfet_01v8     n 0.5       20  vdd kn  en_on}
-        {xfs  nfet_01v8     n 0.42      0.5 kn  ng  st}
+        {xfs  nfet_01v8_lvt n 0.42      0.5 kn  ng  st}
+        {xhd  nfet_01v8     n 0.42      1   vss $output st}
     }] $buses]
     set lower [small_row $x_start $y_vss $y_vdd [subst {
         {xst5 nfet_01v8     n 0.5       20  vss f4  pg}
@@ -530,7 +538,7 @@ proc startup_row {y_bus trunks x_ring mr_width mf_width x_cap switch_gate} {
         {xst1 nfet_01v8     n 0.5       20  f1  fe  pg}
         {xson nfet_01v8     n 1         1   fe  fn  en_on}
         {xkl  nfet_01v8     n 0.5       10  vss ps  $switch_gate}
-        {xks  nfet_01v8     n 0.42      0.5 ps  pg  st}
+        {xks  nfet_01v8_lvt n 0.42      0.5 ps  pg  st}
     }] [dict merge $buses [dict create pg $y_gates]]]
     set x_upper_end 0
     dict for {net span} $upper { set x_upper_end [expr {max($x_upper_end, [lindex $span 1] + 1.0)}] }
@@ -577,6 +585,12 @@ proc startup_row {y_bus trunks x_ring mr_width mf_width x_cap switch_gate} {
         vwire metal3 $x_tap $y_vss [expr {$y_bus - 6}] 0.4
         via1 $x_tap $y_vss
         via2 $x_tap $y_vss
+    }
+
+    # Plain labels, not ports, so the extracted netlist keeps these names
+    # for the testbenches that probe them.
+    foreach net {st fn kf} {
+        net_label $net metal3 [lindex [dict get $spans $net] 0] [dict get $buses $net]
     }
 
     # enable pins; the macro lands on en_off at x = 143.6

@@ -115,7 +115,14 @@ lassign [core_pair $ring_left $n_bottom {{K K C K K} {K K M K K}} 4 8 \
 # ==== Start-up and clamps ==========================================
 
 lassign [startup_row $y_bus [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg] $ring_left \
-    0.5 2 "" en_on] y_vdd startup_buses spans x_row_end x_en_on x_en_off
+    1 1 "" snk en_on] y_vdd startup_buses spans x_row_end x_en_on x_en_off
+
+# hold switch up and across to the end of the snk bus
+lassign $snk_label x_snk y_snk
+set x_hold [lindex [dict get $spans snk] 0]
+vwire metal3 $x_hold [dict get $startup_buses snk] $y_snk 0.4
+via2 $x_hold $y_snk
+hwire metal2 $x_snk $x_hold $y_snk 0.4
 
 # rails to the ring and up to the pfet block's vdd bus
 vwire metal1 $ring_left $r_ring [expr {$n_bottom + 0.1}] 0.3

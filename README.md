@@ -85,7 +85,7 @@ Its bench feeds 10 nA into `diff` after a stretch of power-down and loads each o
 
 ### 2.2 Core layouts
 
-The two cores are drawn by `layout/ptat_high.tcl` and `layout/ptat_xhigh.tcl`, which share the placement procedures and the start-up row of `layout/core.tcl`, and each is signed off on its own by `signoff run signoff/ptat_high.toml` and `signoff run signoff/ptat_xhigh.toml` on its extracted netlist at the three locked corners. Each core pair is a common-centroid array in a ring of dummy units, with M1 at the centre of core A's 3 by 3 array and M1 and the copy of core B either side of the centre of its 2 by 5 array. The cascode halves repeat the pattern in a second array beside the first, both inside one p+ tap ring. The pfet mirror and, in core A, the copy are interdigitated in units of 8 (core A) or 6 (core B) fingers between dummy fingers, with the cascode halves in a second row of the same order inside an n-well tap ring. The eight resistor segments lie side by side between two dummy strips along the bottom of each cell, and the start-up and the clamps sit in two rows of their own between the pair array and the resistor. The lower row holds the floor's stack of five long nfets with its power-down switch and the kick's limiter and switch, and the upper row holds the clamps, the comparator, the floor mirror, the preset and the lift, with core A's MIM capacitor on the difference node at the right end of the rows.
+The two cores are drawn by `layout/ptat_high.tcl` and `layout/ptat_xhigh.tcl`, which share the placement procedures and the start-up row of `layout/core.tcl`, and each is signed off on its own by `signoff run signoff/ptat_high.toml` and `signoff run signoff/ptat_xhigh.toml` on its extracted netlist at the three locked corners. Each core pair is a common-centroid array in a ring of dummy units, with M1 at the centre of core A's 3 by 3 array and M1 and the copy of core B either side of the centre of its 2 by 5 array. The cascode halves repeat the pattern in a second array beside the first, both inside one p+ tap ring. The pfet mirror and, in core A, the copy are interdigitated in units of 8 (core A) or 6 (core B) fingers between dummy fingers, with the cascode halves in a second row of the same order inside an n-well tap ring. The eight resistor segments lie side by side between two dummy strips along the bottom of each cell, and the start-up and the clamps sit in two rows of their own between the pair array and the resistor. The lower row holds the floor's stack of five long nfets with its power-down switch and the kick's limiter and switch, and the upper row holds the clamps, the comparator, the floor mirror, the preset, the lift and the switch that holds the core's output at vss while the core is kicked, with core A's MIM capacitor on the difference node at the right end of the rows. The start-up nets st, fn and kf carry labels, so they keep their names in the extracted netlists.
 
 ![ptat_high layout](layout/ptat_high.png)
 

@@ -17,15 +17,15 @@ ven   en_src  0 pwl(0 0 10u 0 10.002u {vdd})
 * preset and the floor mirror, are copied with their drains at 0 V, where st
 * rests.
 vwa   wa     0 {vdd/2}
-xwa   wa     xdut.xa.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwa   wa     xdut.xa.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 voa   oa     0 0
 xpa   oa     vdd        vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfa   oa     xdut.xa.fn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfa   oa     xdut.xa.fn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 vwb   wb     0 {vdd/2}
-xwb   wb     xdut.xb.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwb   wb     xdut.xb.ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vob   ob     0 0
 xpb   ob     vdd        vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb   ob     xdut.xb.fn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfb   ob     xdut.xb.fn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 set wr_singlescale

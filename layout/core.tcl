@@ -413,10 +413,11 @@ proc small_row {x_start y_base y_top devices buses} {
             set y_even [expr {$y + $side * 0.25}]
             set y_odd  [expr {$y - $side * 0.25}]
             set pad_y  [expr {$y - $side * ($w / 2.0 + ($kind eq "p" ? 0.32 : 0.275))}]
-            set x_first [strip_x $x $l $nf 0]
-            set x_drain [strip_x $x $l $nf [expr {$nf - 1}]]
+            set x_first  [strip_x $x $l $nf 0]
+            set x_drain  [strip_x $x $l $nf [expr {$nf % 2 ? $nf : $nf - 1}]]
+            set x_source [strip_x $x $l $nf [expr {$nf % 2 ? $nf - 1 : $nf}]]
             hwire metal1 [expr {$x_first + 0.165}] [expr {[strip_x $x $l $nf $nf] - 0.165}] $pad_y 0.23
-            hwire metal2 $x_first [strip_x $x $l $nf $nf] $y_even 0.32
+            hwire metal2 $x_first $x_source $y_even 0.32
             hwire metal2 [strip_x $x $l $nf 1] $x_drain $y_odd 0.32
             for {set index 0} {$index <= $nf} {incr index} {
                 via1 [strip_x $x $l $nf $index] [expr {$index % 2 ? $y_odd : $y_even}]
@@ -470,8 +471,11 @@ proc small_row {x_start y_base y_top devices buses} {
                 via1 $tx [dict get $rails $net]
                 continue
             }
+            # A riser shorter than two via pads is drawn as wide as the
+            # via2 pad, so no notch is left between the two pads.
             set bus_y [dict get $buses $net]
-            vwire metal2 $tx $ty $bus_y 0.2
+            set riser [expr {abs($bus_y - $ty) < 0.7 ? 0.38 : 0.2}]
+            vwire metal2 $tx $ty $bus_y $riser
             via2 $tx $bus_y
             if {[dict exists $spans $net]} {
                 lassign [dict get $spans $net] sx0 sx1
@@ -519,16 +523,16 @@ proc startup_row {y_bus trunks x_ring mr_width mf_width x_cap output switch_gate
         {xcp2 pfet_01v8     p 3         1   vdd pg  en_on}
         {xcp3 pfet_01v8     p 3         1   vdd pg  en_on}
         {xpr  pfet_01v8     p 1         1   vdd kf  kf}
-        {xpm  pfet_01v8     p 1         1   vdd st  kf     {nf 4}}
+        {xpm  pfet_01v8     p 1         1   vdd st  kf     {nf 5}}
         {xpn  pfet_01v8     p 20        1   vdd fn  fn     {turn 1}}
-        {xpf  pfet_01v8     p 0.42      20  vdd st  fn}
+        {xpf  pfet_01v8     p 0.42      10  vdd st  fn}
         {xpre pfet_01v8     p 4         0.5 vdd st  en_on}
         {xcn  nfet_01v8     n 1         1   vss ng  en_off}
         {xmr  nfet_01v8_lvt n $mr_width 8   vr  kf  ng}
         {xmf  nfet_01v8_lvt n $mf_width 8   vss st  ng}
         {xfl  nfet_01v8     n 0.5       20  vdd kn  en_on}
         {xfs  nfet_01v8_lvt n 0.42      0.5 kn  ng  st}
-        {xhd  nfet_01v8     n 0.42      1   vss $output st}
+        {xhd  nfet_01v8_lvt n 0.42      1   vss $output st}
     }] $buses]
     set lower [small_row $x_start $y_vss $y_vdd [subst {
         {xst5 nfet_01v8     n 0.5       20  vss f4  pg}
@@ -576,11 +580,10 @@ proc startup_row {y_bus trunks x_ring mr_width mf_width x_cap output switch_gate
 
     # The difference node's capacitor sits right of the rows, its bottom
     # plate on the lower vss rail and its top plate reached in m4 from src
-    # above. The generator caps a MIM side at 30 um unless wmax is raised,
-    # a limit of its own that neither DRC deck holds.
+    # above.
     if {$x_cap ne ""} {
-        place xcd cap_mim_m3_1 $x_cap [expr {$y_bus + 0.2}] w 38 l 13 wmax 38
-        set x_tap [expr {$x_cap - 19}]
+        place xcd cap_mim_m3_1 $x_cap [expr {$y_bus + 0.2}] w 28 l 13
+        set x_tap [expr {$x_cap - 14}]
         hwire metal1 $x_row_end $x_tap $y_vss 0.3
         vwire metal3 $x_tap $y_vss [expr {$y_bus - 6}] 0.4
         via1 $x_tap $y_vss

@@ -118,7 +118,7 @@ lassign [core_pair $ring_left $n_bottom {{K K K} {K M K} {K K K}} 8 8 \
 # ==== Start-up and clamps ==========================================
 
 lassign [startup_row $y_bus [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg] $ring_left \
-    2 2 $x_cap src en_on] y_vdd startup_buses spans x_row_end x_en_on x_en_off
+    4 4 $x_cap src en_on] y_vdd startup_buses spans x_row_end x_en_on x_en_off
 
 # rails to the rings, the MIM's top plate to src in m4
 vwire metal1 $p_left $y_vdd [expr {$p_bottom + 0.1}] 0.3
@@ -130,10 +130,11 @@ vwire metal3 $x_plate [expr {$y_src - 0.35}] [expr {$y_src + 0.35}] 0.4
 via2 $x_plate $y_src
 via3 $x_plate $y_src
 
-# hold switch up to the src bus of the pfet block
+# hold switch up and across to the src bus of the pfet block
 set x_hold [lindex [dict get $spans src] 0]
 vwire metal3 $x_hold [dict get $startup_buses src] $y_src 0.4
 via2 $x_hold $y_src
+hwire metal2 $x_hold [expr {$x_unit0 - 5.5}] $y_src 0.5
 
 # ==== Trunks =======================================================
 # The pfet block reaches the trunks in m3 over the pair block.

@@ -115,7 +115,7 @@ lassign [core_pair $ring_left $n_bottom {{K K C K K} {K K M K K}} 4 8 \
 # ==== Start-up and clamps ==========================================
 
 lassign [startup_row $y_bus [dict create x_vr $x_vr x_ng $x_ng x_pg $x_pg] $ring_left \
-    1 1 "" snk en_on] y_vdd startup_buses spans x_row_end x_en_on x_en_off
+    2 2 "" snk en_on] y_vdd startup_buses spans x_row_end x_en_on x_en_off
 
 # hold switch up and across to the end of the snk bus
 lassign $snk_label x_snk y_snk

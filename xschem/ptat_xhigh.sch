@@ -201,13 +201,13 @@ N 1620 -450 1620 -490 {lab=ng}
 C {devices/lab_pin.sym} 1620 -490 0 0 {name=l40 lab=ng}
 T {lvt gates to vss} 1540 -320 0 0 0.25 0.25 {}
 
-T {start-up comparator, releases near two thirds of the operating V_R} -250 300 0 0 0.3 0.3 {}
+T {start-up comparator, releases near three quarters of the operating V_R} -250 300 0 0 0.3 0.3 {}
 T {Both legs hang on the core's own ng, so st follows the present core
 current: high in a dead or slow core, low at the operating point.} -250 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 150 480 0 1 {name=pr W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 310 480 0 0 {name=pm W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 150 620 0 1 {name=mr W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 310 620 0 0 {name=mf W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 310 480 0 0 {name=pm W=5 L=1 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 150 620 0 1 {name=mr W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 310 620 0 0 {name=mf W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {devices/vdd.sym} 130 450 0 0 {name=l50 lab=vdd global=false}
 C {devices/vdd.sym} 330 450 0 0 {name=l51 lab=vdd global=false}
 C {devices/gnd.sym} 330 650 0 0 {name=l52 lab=vss global=false}
@@ -229,19 +229,19 @@ C {devices/lab_pin.sym} 130 680 0 0 {name=l56 lab=vr}
 T {diode, 1 um long, so the mirror
 gain stays flat with drain
 voltage at 1.2 V} -250 455 0 0 0.25 0.25 {}
-T {a quarter of M1 on vr, its
-current carries exp(-V_R / nVT).
-Large, so kf recovers within
-microseconds after a supply dip,
-for about 3 % more current in vr
-(the same in both cores).} -250 600 0 0 0.25 0.25 {}
-T {4 times xpr: the replica leg wins
-4 to 1 in a dead core and loses
-4 to 8 at the operating point, so
-the kick stops near two thirds of
-the operating V_R} 450 445 0 0 0.25 0.25 {}
-T {a quarter of M1 at vss, the
-winning leg at the operating point} 450 600 0 0 0.25 0.25 {}
+T {half of M1 on vr, its current
+carries exp(-V_R / nVT). Large, so
+st moves within tens of us in a
+core at half its current at 0 C,
+for about 6 % more current in vr
+(alike in both cores).} -250 600 0 0 0.25 0.25 {}
+T {5 times xpr: the replica leg wins
+5 to 1 in a dead core and loses
+5 to 8 at the operating point, so
+the kick stops near three quarters
+of the operating V_R} 450 445 0 0 0.25 0.25 {}
+T {half of M1 at vss, the winning
+leg at the operating point} 450 600 0 0 0.25 0.25 {}
 
 T {preset} 800 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1000 480 0 1 {name=pre W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
@@ -255,9 +255,9 @@ of a us in power-down} 800 600 0 0 0.25 0.25 {}
 
 T {floor, holds st up while pg is high} -250 960 0 0 0.3 0.3 {}
 T {The stack passes tens of nA while pg sits high in a dead core and almost
-nothing at the operating point, and xpf copies about 1/950 of it onto st.} -250 1000 0 0 0.25 0.25 {}
+nothing at the operating point, and xpf copies about 1/480 of it onto st.} -250 1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 150 1140 0 1 {name=pn W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 310 1140 0 0 {name=pf W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 310 1140 0 0 {name=pf W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 150 1280 0 1 {name=son W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 150 1380 0 1 {name=st1 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 150 1480 0 1 {name=st2 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
@@ -300,7 +300,7 @@ N 210 1380 250 1380 {lab=pg}
 C {devices/lab_pin.sym} 250 1380 0 1 {name=l70 lab=pg}
 C {devices/gnd.sym} 130 1810 0 0 {name=l71 lab=vss global=false}
 T {diode of the floor mirror, 20/1
-against xpf's 0.42/20 for 1/950} -250 1115 0 0 0.25 0.25 {}
+against xpf's 0.42/10 for 1/480} -250 1115 0 0 0.25 0.25 {}
 T {floor on st, a few pA at the
 operating point at 1.2 V, 70 C} 450 1115 0 0 0.25 0.25 {}
 T {opens the floor in power-down} -250 1270 0 0 0.25 0.25 {}
@@ -344,7 +344,7 @@ gated by en_on} 1530 1115 0 0 0.25 0.25 {}
 T {lift switch, holds ng up while
 the kick pulls pg, lvt as xks} 1530 1225 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 1140 0 0 {name=hd W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1800 1140 0 0 {name=hd W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 N 1820 1110 1820 1080 {lab=snk}
 C {devices/lab_pin.sym} 1820 1080 0 0 {name=l84 lab=snk}
 N 1780 1140 1740 1140 {lab=st}
@@ -353,4 +353,6 @@ C {devices/gnd.sym} 1820 1170 0 0 {name=l86 lab=vss global=false}
 T {hold switch, keeps snk at vss
 while this core is kicked, so
 the outputs stay at zero until
-both cores have released} 1930 1115 0 0 0.25 0.25 {}
+both cores have released. Low
+threshold, so the hold acts as
+soon as the kick does} 1930 1115 0 0 0.25 0.25 {}

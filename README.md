@@ -97,7 +97,7 @@ Each bench enables the core with an edge after a stretch of power-down and loads
 |--------------|-------|-----------|------------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors | 0 errors |
 | LVS | match | match | match |
-| source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 14.06 to 21.26 nA | 5.44 to 9.40 nA |
+| source_current, sink_current | 11 to 28 nA, 3.5 to 14 nA | 13.33 to 20.01 nA | 5.12 to 8.78 nA |
 | Area | | 33,511 um² | 13,919 um² |
 
 A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_open_unit.patch`).

@@ -9,7 +9,7 @@ squeezebias is a 10 nA current reference hard macro for the always-on domain of 
 
 The output is the weighted difference of two PTAT currents. Core A is a beta multiplier whose resistor is res_high_po, and core B is one whose resistor is res_xhigh_po. Both cores run their nfet_01v8_lvt pairs (K = 8) in weak inversion. A pfet copy of core A sources I_A into the node ``diff``, an nfet copy of core B sinks I_B from it, and the remainder flows into the diode of the output bank, which copies it 1:1 into ``out_a`` and ``out_b``. With the model card's temperature coefficients, I_A rises by about 2,400 ppm/C and I_B by about 5,500 ppm/C at 27 C, so a weight I_A / I_B of about 2.4 cancels the first-order terms of the difference.
 
-Each core has a start-up of its own, which pulls the core's pfet gate down from a rail and releases on the core's own M1 current, and a supply-edge kick, which pulls the same gate down for a few tens of microseconds after the supply rises, so the core restarts after a supply dip. Power-down clamps pull every pfet gate to vdd and every nfet gate to vss while ``en`` is low. Every mirror, copy and pair is self-cascoded, because a lone weak-inversion device moves its current by 8 to 16 %/V of drain voltage.
+Each core has a start-up of its own, which decides from the core's present currents alone. A replica of half of M1 with its source on the resistor and half of M1 at vss compare the resistor voltage with about three quarters of its operating value, whatever the current's magnitude. While the core lies below that, a limited kick pulls its pfet gate down, a limited lift raises its nfet gate, and a switch holds ``diff`` at vss, so the outputs stay at zero until both cores have released. In power-down, and with ``en`` high while the core's pfet gate sits near the supply, static paths set the decision to kick. No capacitor or precharged node decides, so an enable pulse of any width, a supply dip or a ramp ends in a start and a supply step fires nothing. A 0.75 pF MIM on ``diff`` filters what remains of the surge on a supply step. Power-down clamps pull every pfet gate to vdd and every nfet gate to vss while ``en`` is low. Every mirror, copy and pair is self-cascoded, because a lone weak-inversion device moves its current by 8 to 16 %/V of drain voltage.
 
 The block diagram is shown below.
 

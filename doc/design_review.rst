@@ -195,12 +195,12 @@ The drawn macro was run between the sign-off corners and under enable pulses, su
 | 27   | Supply steps fire the  | serious   | A 0.9 to 1.2 V step in 1 us with       | The supply-edge kick is retired. The   | step_surge and step_recovery |
 |      | supply-edge kick       |           | ``en`` high surged the outputs to 2.6  | remaining surge came from the          | at the five corners          |
 |      |                        |           | to 3.4 times their settled value.      | difference node, which now carries a   |                              |
-|      |                        |           |                                        | 1 pF MIM to vss in core A.             |                              |
+|      |                        |           |                                        | 0.75 pF MIM to vss in core A.          |                              |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
 | 28   | Wake-up and surge fail | serious   | 258 us at sf, 70 C, 0.9 V. Peaks of    | The kick stops at a fixed fraction of  | wakeup_time_grid,            |
 |      | between the corners    |           | 5.5 at ss, 0 C, 1.2 V, 19 after a dip  | the operating current at every corner, | wakeup_overshoot and         |
 |      |                        |           | and 342 nA on a 10 us ramp.            | each core holds the difference node at | wakeup_idd_peak over 0 and   |
-|      |                        |           |                                        | vss while it is kicked, and the 1 pF   | 70 C and 0.9 and 1.2 V;      |
+|      |                        |           |                                        | vss while it is kicked, and the MIM    | 70 C and 0.9 and 1.2 V;      |
 |      |                        |           |                                        | MIM filters what remains.              | poweron and rearm peak rows  |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
 | 29   | The model shows no     | serious   | The model rises on two real poles      | Not built. The model still fits two    | Not covered; model_wakeup on |
@@ -215,10 +215,10 @@ The drawn macro was run between the sign-off corners and under enable pulses, su
 |      | power grid             |           | and vss were 0.4 um stubs.             | and vdd and vss are 4 um metal 4       | tests/test_lef_pins.py       |
 |      |                        |           |                                        | straps over the macro's height.        |                              |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
-| 32   | A copy from ``pg``     | serious   | A pfet copy of ``pg`` carries a fixed  | The comparator sets a quarter of M1    | wakeup and pulse rows at     |
-|      | cannot judge the core  |           | multiple of an M2 replica in every     | with its source on ``vr`` against a    | slow_cold and sf_cold;       |
-|      |                        |           | state, so it reads 2.83 to 1 at any    | quarter of M1 at vss, both on ``ng``,  | release fraction of the      |
-|      |                        |           | current.                               | so the ratio carries exp(-V_R / nVT).  | release_margin bench         |
+| 32   | A copy from ``pg``     | serious   | A pfet copy of ``pg`` carries a fixed  | The comparator sets half of M1 with    | wakeup and pulse rows at     |
+|      | cannot judge the core  |           | multiple of an M2 replica in every     | its source on ``vr`` against half of   | slow_cold and sf_cold;       |
+|      |                        |           | state, so it reads 2.83 to 1 at any    | M1 at vss, both on ``ng``, so the      | release fraction of the      |
+|      |                        |           | current.                               | ratio carries exp(-V_R / nVT).         | release_margin bench         |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
 | 33   | The grid and the trim  | serious   | Event benches at 20 points and the     | Only the wakeup bench runs the 20      | CI run time in the           |
 |      | bench break the CI     |           | trim bench over 20 parts add 32 to 47  | points in CI. The event benches run    | ``.ci/run`` log; the trim    |

@@ -4,7 +4,7 @@ squeezebias is a 10 nA current reference hard macro for the always-on domain of 
 
 The output is the weighted difference of two PTAT currents. Core A is a beta multiplier on res_high_po and core B one on res_xhigh_po. A pfet copy of core A sources I_A into the node `diff`, an nfet copy of core B sinks I_B from it, and the remainder flows into the diode of the output bank, which copies it 1:1 into `out_a` and `out_b`. The weight I_A / I_B of about 2.4 cancels the first-order temperature terms of the two cores, with the model card's temperature coefficient of res_xhigh_po restored (squeezebias architecture, section 2).
 
-Each core starts from its own start-up, which decides from the core's own currents. A replica of a quarter of M1 with its source on the resistor and a quarter of M1 at vss compare the resistor voltage with about two thirds of its operating value, whatever the current's magnitude. While the core lies below that, a limited kick pulls its pfet gate down, a limited lift raises its nfet gate, and a small switch holds the difference node at vss, so neither output moves until both cores have released. Power-down and, with `en` high, a pfet gate near the supply give the dead state statically, so an enable pulse of any width, a supply dip or a ramp all end in a start, and an ordinary supply step fires nothing (design failure note on the start-up decided by the core's own currents).
+Each core starts from its own start-up, which decides from the core's own currents. A replica of half of M1 with its source on the resistor and half of M1 at vss compare the resistor voltage with about three quarters of its operating value, whatever the current's magnitude. While the core lies below that, a limited kick pulls its pfet gate down, a limited lift raises its nfet gate, and a small switch holds the difference node at vss, so neither output moves until both cores have released. Power-down and, with `en` high, a pfet gate near the supply give the dead state statically, so an enable pulse of any width, a supply dip or a ramp all end in a start, and an ordinary supply step fires nothing (design failure note on the start-up decided by the core's own currents).
 
 ```
             vdd

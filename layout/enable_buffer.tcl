@@ -23,9 +23,10 @@ set buses   [dict create en 10.5 en_off 11.5 en_on 12.5]
 
 set spans [small_row $x_start $y_vss $y_vdd {
     {xp1 pfet_01v8 p 4 1 vdd en_off en}
-    {xp2 pfet_01v8 p 4 1 vdd en_on  en_off}
-    {xn1 nfet_01v8 n 1 1 vss en_off en}
-    {xn2 nfet_01v8 n 1 1 vss en_on  en_off}
+    {xp2a pfet_01v8 p 4 1 vdd en_on  en_off}
+    {xp2b pfet_01v8 p 4 1 vdd en_on  en_off}
+    {xn1 nfet_01v8 n 1 2 vss en_off en}
+    {xn2 nfet_01v8 n 1 2 vss en_on  en_off}
 } $buses]
 set x_end 0
 dict for {net span} $spans { set x_end [expr {max($x_end, [lindex $span 1] + 1.0)}] }

@@ -238,3 +238,26 @@ The drawn macro was run between the sign-off corners and under enable pulses, su
 |      |                        |           | runs only.                             | ramp. The tempco log of both core      | tempco log is not built      |
 |      |                        |           |                                        | currents over mismatch is not built.   |                              |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+
+The wake-up of the third revision at slow_cold, 0.9 V and 0 C is budgeted from Q = C dV in the following table, with the total from the wakeup bench in the ``.ci/run`` of commit 8302165 (104.4 us). The kick limit, an nfet_01v8 of 0.5 / 10 um with its gate on ``en_on``, carries 0.52 uA at 0.9 V and 0 C on the ss process (a single-device run), and its switch passes it once ``st`` lies well above the switch's threshold. The kick tapers because ``st`` falls as the comparator's pull-down grows, and the hold keeps the outputs at zero until both cores release, so the output bank's node ``diff`` (the 0.75 pF MIM and about 1.5 pF of gates and wiring) charges from vss only after the release. The release comes late, once each core carries about twice its operating current at slow_cold (1.98 and 2.30 times, release bench outside CI), because the resistor voltage lags the core's current, so most of the wake-up is the cores' fall back to their operating point.
+
++----------------------------------------------+-----------------------------------------+---------+
+| Step                                         | Charge and current                      | Time    |
++==============================================+=========================================+=========+
+| Enable buffer and clamp release              | en_on at 90 % (enable_delay row)        | 3.5 us  |
++----------------------------------------------+-----------------------------------------+---------+
+| Kick pulls pg to conduction                  | 5.9 pF x 0.5 V = 3.0 pC at 0.52 uA      | 6 us    |
++----------------------------------------------+-----------------------------------------+---------+
+| Growth under the kick and lift to the release| ``st`` falls 16.8 us (core A) and 11.1  | 17 us   |
+|                                              | us (core B) after the edge, release     |         |
+|                                              | bench at slow_cold, outside CI          |         |
++----------------------------------------------+-----------------------------------------+---------+
+| Cores fall from about twice their operating  | measured remainder                      | 87 us   |
+| current, ``diff`` charges from vss after the |                                         |         |
+| hold releases (2.25 pF x 0.47 V = 1.06 pC),  |                                         |         |
+| and 2 % settling                             |                                         |         |
++----------------------------------------------+-----------------------------------------+---------+
+| Total, measured on the extracted leaves      |                                         | 104 us  |
++----------------------------------------------+-----------------------------------------+---------+
+
+The power-on ramp of 10 us with ``en`` tied high lacks the first two steps' speed, because ``st`` starts at 0 V and only the floor lifts it. It settles in 197.4 us at slow_cold in CI, within 3 us of the row's limit, and misses it between the sign-off corners at 0.9 V (252.3 us at ss and 70 C, ``make grid``).

@@ -41,32 +41,38 @@ Each leaf is drawn in xschem as `xschem/CELL.sch`, with the devices grouped by f
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` in the CI run of commit 0d83a8c (`.ci/run` on a clean clone, 763 s of `make test` on 8 cores) with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
+The figures below come from one `signoff run signoff/squeezebias.toml` in a run of `.ci/run` on a clean clone of commit 8302165, with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. Rows marked grid run at both supply ends and both temperature ends of each corner's process, twenty points in all. The event benches run at the five corners in CI, and `make grid` runs them over the same twenty points (`doc/grid.rst`). The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
 
 | Row | Limit | Worst, extracted | Where |
 |-----|-------|------------------|-------|
-| function_typical | 9 to 11 nA | 9.92 nA | typical |
-| output_current | 6 to 15 nA | 8.13 to 12.74 nA | sf_cold 0 C 0.9 V, fs_hot 70 C 1.2 V |
-| tempco (card coefficient) | at most 400 ppm/C | 271.6 ppm/C | slow_cold |
-| tempco_stretch | at most 200 ppm/C | 271.6 ppm/C, missed | slow_cold |
-| line_sensitivity | at most 10 %/V | 7.36 %/V | sf_cold |
-| supply_current | at most 400 nA | 84.1 nA | typical |
-| powerdown_current | at most 5 nA | 0.59 nA | fast_hot |
-| wakeup_time | at most 200 us | 117.1 us | sf_cold |
-| ramp_wakeup | at most 200 us | 31.5 us | sf_cold |
+| function_typical | 9 to 11 nA | 9.43 nA | typical |
+| output_current (grid) | 6 to 15 nA | 7.76 to 12.08 nA | sf_cold 0 C 0.9 V, fs_hot 70 C 1.2 V |
+| tempco (card coefficient) | at most 400 ppm/C | 269.7 ppm/C | slow_cold |
+| tempco_stretch | at most 200 ppm/C | 269.7 ppm/C, missed | slow_cold |
+| line_sensitivity | at most 10 %/V | 5.56 %/V | sf_cold |
+| supply_current | at most 400 nA | 87.2 nA | typical |
+| powerdown_current | at most 5 nA | 0.46 nA | fast_hot |
+| wakeup_time | at most 200 us | 104.4 us | slow_cold |
+| ramp_wakeup | at most 200 us | 86.5 us | slow_cold |
 | startup_high, startup_xhigh | started | started | every corner |
 | mismatch_startup | every sample starts | 50 of 50 | slow_cold |
-| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.0434, 0.0461 | slow_cold, 50 samples |
-| model_agreement | at most 3 % | 1.05 %, model against the extracted macro | fs_hot, 27 C |
-| output_current_card (project) | 6 to 15 nA | 8.49 to 11.79 nA | sf_cold, fs_hot |
-| weight_drift (project) | at most 1.5 % | 0.045 % | fast_hot |
-| powerdown_current_fs (project) | at most 5 nA | 0.35 nA | fs_hot |
-| wakeup_overshoot (project) | at most 3 | 3.52, missed | slow_cold |
-| rearm_pulse_started, _settle (project) | started, at most 200 us | started, 106.5 us | fast_hot |
-| rearm_dip_started, _settle (project) | started, at most 200 us | started, 159.8 us | slow_cold |
-| release_margin_high, _xhigh (project) | at least 10 | 4.35, 4.66, missed | fs_hot |
+| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.0485, 0.0515 | slow_cold, 50 samples |
+| model_agreement | at most 3 % | 1.06 %, model against the extracted macro | fs_hot, 27 C |
+| output_current_card (project) | 6 to 15 nA | 8.10 to 11.18 nA | sf_cold, fs_hot |
+| weight_drift (project) | at most 1.5 % | 0.068 % | slow_cold |
+| powerdown_current_fs (project) | at most 5 nA | 0.33 nA | fs_hot |
+| wakeup_time_grid (project, grid) | at most 200 us | 104.4 us | slow_cold 0 C 0.9 V |
+| wakeup_overshoot (project, grid) | at most 3 | 1.32 | fast_hot 0 C 1.2 V |
+| wakeup_idd_peak (project, grid) | at most 20 uA | 14.8 uA | fs_hot 70 C 1.2 V |
+| pulse_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 119.9 us, 1.32 | slow_cold, fs_hot |
+| pulse_idd_peak (project) | at most 20 uA | 14.8 uA | fs_hot |
+| step_surge, step_recovery (project) | at most 3, at most 200 us | 2.53, 138.7 us | slow_cold |
+| poweron_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 197.4 us, 1.73 | slow_cold, fast_hot |
+| rearm_pulse_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 112.6 us, 1.29 | sf_cold, fs_hot |
+| rearm_dip_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 136.9 us, 2.35 | slow_cold, fs_hot |
+| release_margin_high, _xhigh (project) | at least 10 | 27.3, 13.1 | fast_hot |
 
-In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads 1,815 to 2,063 ppm/C. Every row that is not met is listed in `signoff/pending` with its reason.
+In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads 1,791 to 2,032 ppm/C. The power-on settling after a 10 us ramp at slow_cold (197.4 us) lies within 3 us of its limit. No row of the specification is missed. `make grid` (`doc/grid.rst`, extracted leaves of commit 8302165) ends every event in a start at all twenty points, but finds four figures missed between the sign-off corners, where no CI row judges them: the settling after a 10 us power-on ramp (252.3 us at ss, 70 C, 0.9 V, and two more points at 0.9 V) and the peak after an enable pulse (3.51 at sf, 70 C, 0.9 V). Dips deeper than the rearm bench's 0.4 V all end in a start, but after a dip to 0 V the outputs settle in up to 249.7 us (slow_cold) and peak at up to 3.53 times their settled value (fast_hot), from the dip-floor runs of `make datasheet`. `signoff/pending` lists these, what is not built yet, and the records that predate the present start-up.
 
 ### 2.1 Output bank layout
 
@@ -91,7 +97,7 @@ The two cores are drawn by `layout/ptat_high.tcl` and `layout/ptat_xhigh.tcl`, w
 
 ![ptat_xhigh layout](layout/ptat_xhigh.png)
 
-Each bench enables the core with an edge after a stretch of power-down and loads it with its next stage. Core A sources into the output bank's self-cascoded diode, and core B sinks from a 4 by 4 um pfet_01v8_lvt diode to vdd. The results of the layouts are listed below.
+Each bench enables the core with an edge after a stretch of power-down and loads it with its next stage. Core A sources into the output bank's self-cascoded diode, and core B sinks from a 4 by 4 um pfet_01v8_lvt diode to vdd. The results of the layouts are listed below, worst at slow_cold.
 
 | Check or row | Limit | ptat_high | ptat_xhigh |
 |--------------|-------|-----------|------------|
@@ -104,7 +110,7 @@ A K unit of core A drawn off the shared drain fails LVS (`tests/faults/layout_op
 
 ### 2.3 Enable buffer layout
 
-The enable buffer is drawn by `layout/enable_buffer.tcl` with the row procedures of `layout/core.tcl`, each nfet in its own p+ tap ring and each pfet in its own n-well tap ring. `signoff run signoff/enable_buffer.toml` drives `en` through 1 kohm and loads `en_on` and `en_off` with the gates of every clamp and switch that they drive in the macro.
+The enable buffer is drawn by `layout/enable_buffer.tcl` with the row procedures of `layout/core.tcl`, each nfet in its own p+ tap ring and each pfet in its own n-well tap ring. The second inverter's pull-up is two pfets of 4 / 1 um, because `en_on` drives the long gates of the start-ups' kick and lift limits, and both nfets are 2 um long, which halves the crowbar current as `en` crosses mid-supply. `signoff run signoff/enable_buffer.toml` drives `en` through 1 kohm and loads `en_on` and `en_off` with the gates of every clamp and switch that they drive in the macro.
 
 ![enable_buffer layout](layout/enable_buffer.png)
 
@@ -112,8 +118,8 @@ The enable buffer is drawn by `layout/enable_buffer.tcl` with the row procedures
 |--------------|-------|--------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors |
 | LVS | match | match |
-| enable_delay, `en` edge to `en_on` or `en_off` at 90 % of vdd | at most 5 us | 3.17 us extracted (slow_cold) |
-| Area | | 185 um² |
+| enable_delay, `en` edge to `en_on` or `en_off` at 90 % of vdd | at most 5 us | 3.48 us extracted (slow_cold) |
+| Area | | 256 um² |
 
 ### 2.4 Macro layout
 
@@ -133,14 +139,14 @@ Magic writes the macro's LEF into `build/layout/squeezebias.lef` during `make la
 
 `tests/test_lef_pins.py` reads the built LEF and checks each pin's direction and use, and that vdd and vss each have a metal 4 strap at least 3 um wide across the macro. `xschem/squeezebias.sym` places the macro in a schematic and netlists to the SPICE top cell.
 
-`signoff run signoff/macro.toml` checks the macro on its own, with its LVS netlist `build/spice/squeezebias.spice` (the top cell and the four leaf netlists), and simulates the extracted macro at the five corners through the next stage's pfet diodes. The results below are from the CI run of commit 0d83a8c. A run on the layout of commit e640029, which added the straps and the pins' direction and use, gave the same DRC, LVS and output current results and passed the LEF check with the pins above.
+`signoff run signoff/macro.toml` checks the macro on its own, with its LVS netlist `build/spice/squeezebias.spice` (the top cell and the four leaf netlists), and simulates the extracted macro at the five corners through the next stage's pfet diodes. The results below, and those of sections 2.1 to 2.3, are from the `.ci/run` of commit 8302165 on a clean clone.
 
 | Check or row | Limit | Result |
 |--------------|-------|--------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors |
 | LVS | match | match |
 | LEF | size, pins on their own nets' metal, all metal under a PIN or OBS | passed, 5 pins |
-| output_current, 0.9 and 1.2 V, 0 and 70 C | 6 to 15 nA | 8.13 to 12.74 nA extracted (sf_cold, fs_hot) |
+| output_current, 0.9 and 1.2 V, 0 and 70 C | 6 to 15 nA | 7.76 to 12.08 nA extracted (sf_cold, fs_hot) |
 | Size | | 457 by 174 um, 79,518 um² |
 
 Core B's `snk` drawn off the `diff` wire fails LVS of the macro (`tests/faults/macro_open_snk.patch`).

@@ -86,7 +86,7 @@ Its bench feeds 10 nA into `diff` after a stretch of power-down and loads each o
 |--------------|-------|--------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors |
 | LVS | match | match |
-| copy_error, each output | at most 1 % | 0.36 % extracted, 0.42 % schematic (fast_hot) |
+| copy_error, each output | at most 1 % | 0.36 % extracted (fast_hot) |
 | Area | | 1,941 um² |
 
 ### 2.2 Core layouts

@@ -16,7 +16,7 @@ PYTHON             ?= python3
 PYTHON_EXE         ?= python3
 
 .PHONY: all netlists schematic-pictures picture-tools layout model pictures operating \
-        crossings mismatch-long grid datasheet test clean
+        crossings mismatch-long grid trim-sweep datasheet test clean
 
 all: model operating
 
@@ -107,6 +107,13 @@ GRID_CORNERS ?= typical,slow_cold,fast_hot,fs_hot,sf_cold
 grid: netlists layout
 	$(PYTHON) benches/grid.py --workers $(WORKERS) --benches $(GRID_BENCHES) \
 	    --corners $(GRID_CORNERS)
+
+# The weight sweep runs the tempco points over weight offsets at the five
+# corners, SWEEP_JOBS corners at a time with four points each.
+SWEEP_JOBS ?= 2
+
+trim-sweep: $(BENCH_INPUTS)
+	$(PYTHON) benches/trim_sweep.py --jobs $(SWEEP_JOBS)
 
 # ==== Datasheet ====================================================
 # The curves come from their own signoff sim runs in build/datasheet.

@@ -32,6 +32,6 @@ let iout_b = i(vmeas_b)
 let vout_a = v(out_a)
 let vout_b = v(out_b)
 wrdata wave.txt vout_a iout_a vout_b iout_b
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -47,6 +47,6 @@ let delay_on  = (t_on - t_rise) * 1e6
 let delay_off = (t_off - t_fall) * 1e6
 echo "t_delay = $&delay_on"
 echo "t_delay = $&delay_off"
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -59,7 +59,7 @@ SECTIONS = [
      "with ``en`` high."),
 ]
 
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+ANALYSIS = re.compile(r"^cpu_s = ([0-9.eE+-]+)$", re.M)
 WAKEUP_START = ".. wakeup table start"
 WAKEUP_END   = ".. wakeup table end"
 
@@ -277,10 +277,10 @@ def write_document(runs, config, benches, corners_run, workers):
     parts += [
         title(f"{number + 2} Run time"),
         "",
-        "The wall time of each run and the analysis time that ngspice logged over its transients "
-        "are given in the following table.",
+        "The wall time of each run and the CPU time that its ngspice runs logged are given in "
+        "the following table.",
         "",
-        grid_table(["Run", "Points", "Analysis time", "Wall time"],
+        grid_table(["Run", "Points", "CPU time", "Wall time"],
                    [[run["name"], str(POINTS[run["bench"]]), f"{run['cpu']:.0f} s",
                      f"{run['wall']:.0f} s"] for run in runs]),
         "",

@@ -24,6 +24,6 @@ let vr_xhigh = v(xdut.xb.vr)
 let vout_a = v(out_a)
 let vout_b = v(out_b)
 wrdata wave.txt vdd en iout_a iout_b idd vr_high vr_xhigh vout_a vout_b
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -17,6 +17,6 @@ let iout_a = ia * 1e9
 let iout_b = ib * 1e9
 echo "iout = $&iout_a"
 echo "iout = $&iout_b"
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -33,7 +33,7 @@ TEMPCO_POINTS   = 4
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 ROW_LINE    = re.compile(r"^row (\w+), ([^:]+): (.*)$")
-ANALYSIS    = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+ANALYSIS    = re.compile(r"^cpu_s = ([0-9.eE+-]+)$", re.M)
 
 
 # ==== Runs ===================================================================
@@ -316,7 +316,7 @@ def write_document(mismatch, tempco, commands, pictured, timing, tempco_pictured
         title("5 Run time"),
         "",
         "The run time of these records is given in the following table. The mismatch figure is "
-        "ngspice's analysis time of one sample, and the tempco figure is the CPU time of one sample "
+        "the CPU time that ngspice logged for one sample, and the tempco figure is the CPU time of one sample "
         "with its 16 temperature points.",
         "",
         grid_table(["Run", "Per sample", "Wall time of the run"], timing),

@@ -33,6 +33,6 @@ let error_a = 100 * abs(ia / iin - 1)
 let error_b = 100 * abs(ib / iin - 1)
 echo "copy_error = $&error_a"
 echo "copy_error = $&error_b"
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

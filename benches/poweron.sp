@@ -36,7 +36,7 @@ reset
 option gmin=1e-15
 save v(vdd) v(en) i(vmeas_a) i(vmeas_b) i(vsup) v(xdut.xa.vr) v(xdut.xb.vr)
 run
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 let iout_a = i(vmeas_a)
 let iout_b = i(vmeas_b)
 let idd = -i(vsup)
@@ -51,7 +51,7 @@ reset
 option gmin=1e-15
 save v(vdd) v(en) i(vmeas_a) i(vmeas_b) i(vsup) v(xdut.xa.vr) v(xdut.xb.vr)
 run
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 let iout_a = i(vmeas_a)
 let iout_b = i(vmeas_b)
 let idd = -i(vsup)

@@ -28,6 +28,6 @@ meas tran ioff_a avg i(vmeas) from=10u to=19u
 let isrc = isrc_a * 1e9
 let isrc_off = ioff_a * 1e9
 print isrc isrc_off
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

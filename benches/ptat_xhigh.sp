@@ -27,6 +27,6 @@ meas tran ioff_a avg i(vmeas) from=10u to=19u
 let isnk = isnk_a * 1e9
 let isnk_off = ioff_a * 1e9
 print isnk isnk_off
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

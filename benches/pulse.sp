@@ -33,6 +33,6 @@ let idd = -i(vsup)
 let vr_high = v(xdut.xa.vr)
 let vr_xhigh = v(xdut.xb.vr)
 wrdata wave.txt vdd en iout_a iout_b idd vr_high vr_xhigh
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

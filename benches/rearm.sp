@@ -28,6 +28,6 @@ let iout_b = i(vmeas_b)
 let vr_high = v(xdut.xa.vr)
 let vr_xhigh = v(xdut.xb.vr)
 wrdata wave.txt vdd en iout_a iout_b vr_high vr_xhigh
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

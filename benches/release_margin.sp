@@ -42,6 +42,6 @@ let off_high = i(voa)
 let win_xhigh = -i(vwb)
 let off_xhigh = i(vob)
 wrdata wave.txt vdd en st_high st_xhigh vr_high vr_xhigh win_high off_high win_xhigh off_xhigh
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

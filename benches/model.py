@@ -71,7 +71,7 @@ btemp    temp_sim 0        v=temper
 CORE_LOADS = {
     "high": """\
 * ==== Core A into the output bank diode =====================================
-xdut     vdd 0 en_on en_off src  ptat_high
+xdut     vdd 0 en_on en_off src 0 0 0 0 0 ptat_high
 vmeas    src      diff     0
 xdc      diff     diff     dx   0   sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; as the bank diode cascode half
 xd       dx       diff     0    0   sky130_fd_pr__nfet_01v8 w=6 l=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as the bank diode

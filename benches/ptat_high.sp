@@ -13,7 +13,7 @@ voff   off_src 0       pwl(0 {vdd} 20u {vdd} 20.002u 0)
 ron    on_src  en_on   1k
 roff   off_src en_off  1k
 
-xdut   vdd 0 en_on en_off src ptat_high
+xdut   vdd 0 en_on en_off src 0 0 0 0 0 ptat_high
 
 * next stage, the output bank's self-cascoded diode
 vmeas  src     diff    0

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 .subckt squeezebias vdd vss en out_a out_b
 xen   vdd vss en en_on en_off enable_buffer
-xa    vdd vss en_on en_off diff ptat_high
+xa    vdd vss en_on en_off diff vss vss vss vss vss ptat_high
 xb    vdd vss en_on en_off diff ptat_xhigh
 xbank vss en_off diff out_a out_b output_bank
 .ends

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ------------------------------------------------------------------
-* ptat_high.sch  PTAT core A on res_high_po with copy
+* ptat_high.sch  PTAT core A on res_high_po with trimmed copy
 * ------------------------------------------------------------------
 }
 G {}
@@ -16,6 +16,11 @@ C {devices/iopin.sym} 700 -515 0 0 {name=pin2 lab=vss}
 C {devices/ipin.sym} 1260 -420 0 0 {name=pin3 lab=en_on}
 C {devices/ipin.sym} 1540 -420 0 0 {name=pin4 lab=en_off}
 C {devices/opin.sym} 860 -160 0 0 {name=pin5 lab=src}
+C {devices/ipin.sym} 1950 160 0 0 {name=pin6 lab=tc4}
+C {devices/ipin.sym} 1950 195 0 0 {name=pin7 lab=tc3}
+C {devices/ipin.sym} 1950 230 0 0 {name=pin8 lab=tc2}
+C {devices/ipin.sym} 1950 265 0 0 {name=pin9 lab=tc1}
+C {devices/ipin.sym} 1950 300 0 0 {name=pin10 lab=tc0}
 
 T {pfet mirror, self-cascoded} 0 -450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 -340 0 1 {name=p1u W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
@@ -42,9 +47,9 @@ adds little gate load} -210 -270 0 0 0.25 0.25 {}
 T {diode, matched to xp1u} 420 -350 0 0 0.25 0.25 {}
 T {diode cascode half} 420 -250 0 0 0.25 0.25 {}
 
-T {copy of I_A into the difference node} 700 -450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 760 -340 0 0 {name=cu W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 760 -240 0 0 {name=cl W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+T {copy of I_A into the difference node, trimmed groups at right} 700 -450 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 760 -340 0 0 {name=cu W=320 L=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 760 -240 0 0 {name=cl W=320 L=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {devices/vdd.sym} 780 -370 0 0 {name=l5 lab=vdd global=false}
 N 720 -340 720 -240 {lab=pg}
 N 720 -240 720 -180 {lab=pg}
@@ -54,7 +59,8 @@ N 780 -310 780 -270 {lab=xc}
 C {devices/lab_wire.sym} 780 -290 0 1 {name=l6 lab=xc}
 N 780 -210 780 -160 {lab=src}
 N 780 -160 860 -160 {lab=src}
-T {matched to xp1u} 880 -350 0 0 0.25 0.25 {}
+T {always-on part, 32 fingers
+matched to xp1u} 880 -370 0 0 0.25 0.25 {}
 T {cascode half boosts
 output resistance} 880 -250 0 0 0.25 0.25 {}
 
@@ -366,3 +372,230 @@ Keeps the rise after a 0.3 V supply
 step under 2.6 times at slow_cold,
 and still charges within the wake-up
 time once the hold releases} 1100 1490 0 0 0.25 0.25 {}
+
+T {trimmed copy, 40 + code / 2 fingers, each switched group with its own cascode half} 2200 -560 0 0 0.3 0.3 {}
+T {A switched group is cut off at its gate, never in series with its source, because a source
+drop of 1 mV at nanoamps costs the group 4 % of its current. The groups share xc, and each
+carries cascode fingers in the ratio of the always-on part, so the copy scales exactly with code.} 2200 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 -340 0 0 {name=c4u W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2280 -340 2240 -340 {lab=g4}
+C {devices/lab_pin.sym} 2240 -340 0 0 {name=l101 lab=g4}
+N 2320 -370 2320 -400 {lab=vdd}
+C {devices/lab_pin.sym} 2320 -400 0 1 {name=l102 lab=vdd}
+N 2320 -310 2320 -280 {lab=xc}
+C {devices/lab_pin.sym} 2320 -280 0 1 {name=l103 lab=xc}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 -200 0 0 {name=c4l W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2280 -200 2240 -200 {lab=g4}
+C {devices/lab_pin.sym} 2240 -200 0 0 {name=l104 lab=g4}
+N 2320 -230 2320 -260 {lab=xc}
+C {devices/lab_pin.sym} 2320 -260 0 1 {name=l105 lab=xc}
+N 2320 -170 2320 -140 {lab=src}
+C {devices/lab_pin.sym} 2320 -140 0 1 {name=l106 lab=src}
+T {sign group, the fifth copy unit,
+on for codes 0 to 15 (tc4 low)} 2240 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2580 -340 0 0 {name=c3u W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2560 -340 2520 -340 {lab=g3}
+C {devices/lab_pin.sym} 2520 -340 0 0 {name=l107 lab=g3}
+N 2600 -370 2600 -400 {lab=vdd}
+C {devices/lab_pin.sym} 2600 -400 0 1 {name=l108 lab=vdd}
+N 2600 -310 2600 -280 {lab=xc}
+C {devices/lab_pin.sym} 2600 -280 0 1 {name=l109 lab=xc}
+C {sky130_fd_pr/pfet3_01v8.sym} 2580 -200 0 0 {name=c3l W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2560 -200 2520 -200 {lab=g3}
+C {devices/lab_pin.sym} 2520 -200 0 0 {name=l110 lab=g3}
+N 2600 -230 2600 -260 {lab=xc}
+C {devices/lab_pin.sym} 2600 -260 0 1 {name=l111 lab=xc}
+N 2600 -170 2600 -140 {lab=src}
+C {devices/lab_pin.sym} 2600 -140 0 1 {name=l112 lab=src}
+T {4 fingers, 10 % of the weight} 2520 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2860 -340 0 0 {name=c2u W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2840 -340 2800 -340 {lab=g2}
+C {devices/lab_pin.sym} 2800 -340 0 0 {name=l113 lab=g2}
+N 2880 -370 2880 -400 {lab=vdd}
+C {devices/lab_pin.sym} 2880 -400 0 1 {name=l114 lab=vdd}
+N 2880 -310 2880 -280 {lab=xc}
+C {devices/lab_pin.sym} 2880 -280 0 1 {name=l115 lab=xc}
+C {sky130_fd_pr/pfet3_01v8.sym} 2860 -200 0 0 {name=c2l W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2840 -200 2800 -200 {lab=g2}
+C {devices/lab_pin.sym} 2800 -200 0 0 {name=l116 lab=g2}
+N 2880 -230 2880 -260 {lab=xc}
+C {devices/lab_pin.sym} 2880 -260 0 1 {name=l117 lab=xc}
+N 2880 -170 2880 -140 {lab=src}
+C {devices/lab_pin.sym} 2880 -140 0 1 {name=l118 lab=src}
+T {2 fingers, 5 %} 2800 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3140 -340 0 0 {name=c1u W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3120 -340 3080 -340 {lab=g1}
+C {devices/lab_pin.sym} 3080 -340 0 0 {name=l119 lab=g1}
+N 3160 -370 3160 -400 {lab=vdd}
+C {devices/lab_pin.sym} 3160 -400 0 1 {name=l120 lab=vdd}
+N 3160 -310 3160 -280 {lab=xc}
+C {devices/lab_pin.sym} 3160 -280 0 1 {name=l121 lab=xc}
+C {sky130_fd_pr/pfet3_01v8.sym} 3140 -200 0 0 {name=c1l W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3120 -200 3080 -200 {lab=g1}
+C {devices/lab_pin.sym} 3080 -200 0 0 {name=l122 lab=g1}
+N 3160 -230 3160 -260 {lab=xc}
+C {devices/lab_pin.sym} 3160 -260 0 1 {name=l123 lab=xc}
+N 3160 -170 3160 -140 {lab=src}
+C {devices/lab_pin.sym} 3160 -140 0 1 {name=l124 lab=src}
+T {1 finger, 2.5 %} 3080 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3420 -340 0 0 {name=c0ua W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3400 -340 3360 -340 {lab=g0}
+C {devices/lab_pin.sym} 3360 -340 0 0 {name=l125 lab=g0}
+N 3440 -370 3440 -400 {lab=vdd}
+C {devices/lab_pin.sym} 3440 -400 0 1 {name=l126 lab=vdd}
+N 3440 -310 3440 -280 {lab=half_u}
+C {devices/lab_pin.sym} 3440 -280 0 1 {name=l127 lab=half_u}
+C {sky130_fd_pr/pfet3_01v8.sym} 3420 -200 0 0 {name=c0ub W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3400 -200 3360 -200 {lab=g0}
+C {devices/lab_pin.sym} 3360 -200 0 0 {name=l128 lab=g0}
+N 3440 -230 3440 -260 {lab=half_u}
+C {devices/lab_pin.sym} 3440 -260 0 1 {name=l129 lab=half_u}
+N 3440 -170 3440 -140 {lab=xc}
+C {devices/lab_pin.sym} 3440 -140 0 1 {name=l130 lab=xc}
+C {sky130_fd_pr/pfet3_01v8.sym} 3420 -60 0 0 {name=c0la W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3400 -60 3360 -60 {lab=g0}
+C {devices/lab_pin.sym} 3360 -60 0 0 {name=l131 lab=g0}
+N 3440 -90 3440 -120 {lab=xc}
+C {devices/lab_pin.sym} 3440 -120 0 1 {name=l132 lab=xc}
+N 3440 -30 3440 0 {lab=half_l}
+C {devices/lab_pin.sym} 3440 0 0 1 {name=l133 lab=half_l}
+C {sky130_fd_pr/pfet3_01v8.sym} 3420 80 0 0 {name=c0lb W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3400 80 3360 80 {lab=g0}
+C {devices/lab_pin.sym} 3360 80 0 0 {name=l134 lab=g0}
+N 3440 50 3440 20 {lab=half_l}
+C {devices/lab_pin.sym} 3440 20 0 1 {name=l135 lab=half_l}
+N 3440 110 3440 140 {lab=src}
+C {devices/lab_pin.sym} 3440 140 0 1 {name=l136 lab=src}
+T {half a finger, 1.25 %, two fingers
+in series in each half, so xc sees
+the same ratio} 3360 180 0 0 0.25 0.25 {}
+T {group gate switches, static, from the vdd domain} 2200 300 0 0 0.3 0.3 {}
+T {A used group's gate is joined to pg, an unused one is held at vdd, and every group gate is
+clamped to vdd in power-down like pg. No current flows through the pass switches, so they
+add no error.} 2200 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2300 500 0 0 {name=sw4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+N 2280 500 2240 500 {lab=sign_on}
+C {devices/lab_pin.sym} 2240 500 0 0 {name=l137 lab=sign_on}
+N 2320 470 2320 440 {lab=g4}
+C {devices/lab_pin.sym} 2320 440 0 1 {name=l138 lab=g4}
+N 2320 530 2320 560 {lab=pg}
+C {devices/lab_pin.sym} 2320 560 0 1 {name=l139 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 680 0 0 {name=su4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2280 680 2240 680 {lab=sign_on}
+C {devices/lab_pin.sym} 2240 680 0 0 {name=l140 lab=sign_on}
+N 2320 650 2320 620 {lab=vdd}
+C {devices/lab_pin.sym} 2320 620 0 1 {name=l141 lab=vdd}
+N 2320 710 2320 740 {lab=g4}
+C {devices/lab_pin.sym} 2320 740 0 1 {name=l142 lab=g4}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 860 0 0 {name=sc4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2280 860 2240 860 {lab=en_on}
+C {devices/lab_pin.sym} 2240 860 0 0 {name=l143 lab=en_on}
+N 2320 830 2320 800 {lab=vdd}
+C {devices/lab_pin.sym} 2320 800 0 1 {name=l144 lab=vdd}
+N 2320 890 2320 920 {lab=g4}
+C {devices/lab_pin.sym} 2320 920 0 1 {name=l145 lab=g4}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2560 500 0 0 {name=sw3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+N 2540 500 2500 500 {lab=tc3}
+C {devices/lab_pin.sym} 2500 500 0 0 {name=l146 lab=tc3}
+N 2580 470 2580 440 {lab=g3}
+C {devices/lab_pin.sym} 2580 440 0 1 {name=l147 lab=g3}
+N 2580 530 2580 560 {lab=pg}
+C {devices/lab_pin.sym} 2580 560 0 1 {name=l148 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 680 0 0 {name=su3 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2540 680 2500 680 {lab=tc3}
+C {devices/lab_pin.sym} 2500 680 0 0 {name=l149 lab=tc3}
+N 2580 650 2580 620 {lab=vdd}
+C {devices/lab_pin.sym} 2580 620 0 1 {name=l150 lab=vdd}
+N 2580 710 2580 740 {lab=g3}
+C {devices/lab_pin.sym} 2580 740 0 1 {name=l151 lab=g3}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 860 0 0 {name=sc3 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2540 860 2500 860 {lab=en_on}
+C {devices/lab_pin.sym} 2500 860 0 0 {name=l152 lab=en_on}
+N 2580 830 2580 800 {lab=vdd}
+C {devices/lab_pin.sym} 2580 800 0 1 {name=l153 lab=vdd}
+N 2580 890 2580 920 {lab=g3}
+C {devices/lab_pin.sym} 2580 920 0 1 {name=l154 lab=g3}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2820 500 0 0 {name=sw2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+N 2800 500 2760 500 {lab=tc2}
+C {devices/lab_pin.sym} 2760 500 0 0 {name=l155 lab=tc2}
+N 2840 470 2840 440 {lab=g2}
+C {devices/lab_pin.sym} 2840 440 0 1 {name=l156 lab=g2}
+N 2840 530 2840 560 {lab=pg}
+C {devices/lab_pin.sym} 2840 560 0 1 {name=l157 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 680 0 0 {name=su2 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2800 680 2760 680 {lab=tc2}
+C {devices/lab_pin.sym} 2760 680 0 0 {name=l158 lab=tc2}
+N 2840 650 2840 620 {lab=vdd}
+C {devices/lab_pin.sym} 2840 620 0 1 {name=l159 lab=vdd}
+N 2840 710 2840 740 {lab=g2}
+C {devices/lab_pin.sym} 2840 740 0 1 {name=l160 lab=g2}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 860 0 0 {name=sc2 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2800 860 2760 860 {lab=en_on}
+C {devices/lab_pin.sym} 2760 860 0 0 {name=l161 lab=en_on}
+N 2840 830 2840 800 {lab=vdd}
+C {devices/lab_pin.sym} 2840 800 0 1 {name=l162 lab=vdd}
+N 2840 890 2840 920 {lab=g2}
+C {devices/lab_pin.sym} 2840 920 0 1 {name=l163 lab=g2}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3080 500 0 0 {name=sw1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+N 3060 500 3020 500 {lab=tc1}
+C {devices/lab_pin.sym} 3020 500 0 0 {name=l164 lab=tc1}
+N 3100 470 3100 440 {lab=g1}
+C {devices/lab_pin.sym} 3100 440 0 1 {name=l165 lab=g1}
+N 3100 530 3100 560 {lab=pg}
+C {devices/lab_pin.sym} 3100 560 0 1 {name=l166 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 3080 680 0 0 {name=su1 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3060 680 3020 680 {lab=tc1}
+C {devices/lab_pin.sym} 3020 680 0 0 {name=l167 lab=tc1}
+N 3100 650 3100 620 {lab=vdd}
+C {devices/lab_pin.sym} 3100 620 0 1 {name=l168 lab=vdd}
+N 3100 710 3100 740 {lab=g1}
+C {devices/lab_pin.sym} 3100 740 0 1 {name=l169 lab=g1}
+C {sky130_fd_pr/pfet3_01v8.sym} 3080 860 0 0 {name=sc1 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3060 860 3020 860 {lab=en_on}
+C {devices/lab_pin.sym} 3020 860 0 0 {name=l170 lab=en_on}
+N 3100 830 3100 800 {lab=vdd}
+C {devices/lab_pin.sym} 3100 800 0 1 {name=l171 lab=vdd}
+N 3100 890 3100 920 {lab=g1}
+C {devices/lab_pin.sym} 3100 920 0 1 {name=l172 lab=g1}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3340 500 0 0 {name=sw0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+N 3320 500 3280 500 {lab=tc0}
+C {devices/lab_pin.sym} 3280 500 0 0 {name=l173 lab=tc0}
+N 3360 470 3360 440 {lab=g0}
+C {devices/lab_pin.sym} 3360 440 0 1 {name=l174 lab=g0}
+N 3360 530 3360 560 {lab=pg}
+C {devices/lab_pin.sym} 3360 560 0 1 {name=l175 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 3340 680 0 0 {name=su0 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3320 680 3280 680 {lab=tc0}
+C {devices/lab_pin.sym} 3280 680 0 0 {name=l176 lab=tc0}
+N 3360 650 3360 620 {lab=vdd}
+C {devices/lab_pin.sym} 3360 620 0 1 {name=l177 lab=vdd}
+N 3360 710 3360 740 {lab=g0}
+C {devices/lab_pin.sym} 3360 740 0 1 {name=l178 lab=g0}
+C {sky130_fd_pr/pfet3_01v8.sym} 3340 860 0 0 {name=sc0 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3320 860 3280 860 {lab=en_on}
+C {devices/lab_pin.sym} 3280 860 0 0 {name=l179 lab=en_on}
+N 3360 830 3360 800 {lab=vdd}
+C {devices/lab_pin.sym} 3360 800 0 1 {name=l180 lab=vdd}
+N 3360 890 3360 920 {lab=g0}
+C {devices/lab_pin.sym} 3360 920 0 1 {name=l181 lab=g0}
+T {xsw: pass switch, low threshold so it still conducts 0.45 uS at fs, 70 C, 1.2 V, where pg
+sits 0.5 V below vdd (standard nfet: 0.02 uS). When off it leaks only into pg.
+xsu: holds an unused group's gate at vdd. Standard threshold, so the pA it leaks into a
+used group's gate gives well under 1 uV across the pass switch.
+xsc: power-down clamp of the group gate, as xcp on pg.} 2200 960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3700 500 0 0 {name=ip4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3680 500 3640 500 {lab=tc4}
+C {devices/lab_pin.sym} 3640 500 0 0 {name=l182 lab=tc4}
+N 3720 470 3720 440 {lab=vdd}
+C {devices/lab_pin.sym} 3720 440 0 1 {name=l183 lab=vdd}
+N 3720 530 3720 560 {lab=sign_on}
+C {devices/lab_pin.sym} 3720 560 0 1 {name=l184 lab=sign_on}
+C {sky130_fd_pr/nfet3_01v8.sym} 3700 680 0 0 {name=in4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 3680 680 3640 680 {lab=tc4}
+C {devices/lab_pin.sym} 3640 680 0 0 {name=l185 lab=tc4}
+N 3720 650 3720 620 {lab=sign_on}
+C {devices/lab_pin.sym} 3720 620 0 1 {name=l186 lab=sign_on}
+N 3720 710 3720 740 {lab=vss}
+C {devices/lab_pin.sym} 3720 740 0 1 {name=l187 lab=vss}
+T {inverter of the sign bit, static,
+standard threshold so it leaks pA} 3640 780 0 0 0.25 0.25 {}

@@ -470,132 +470,185 @@ T {half a finger, 1.25 %, two fingers
 in series in each half, so xc sees
 the same ratio} 3360 180 0 0 0.25 0.25 {}
 T {group gate switches, static, from the vdd domain} 2200 300 0 0 0.3 0.3 {}
-T {A used group's gate is joined to pg, an unused one is held at vdd, and every group gate is
-clamped to vdd in power-down like pg. No current flows through the pass switches, so they
-add no error.} 2200 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2300 500 0 0 {name=sw4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-N 2280 500 2240 500 {lab=sign_on}
-C {devices/lab_pin.sym} 2240 500 0 0 {name=l137 lab=sign_on}
+T {A used group's gate is joined to pg through a transmission gate, an unused one is held
+at vdd. No current flows through the pass gates, so they add no error, and in power-down
+they pass the clamped pg to the used groups.} 2200 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2300 500 0 0 {name=sn4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+N 2280 500 2240 500 {lab=tc4_n}
+C {devices/lab_pin.sym} 2240 500 0 0 {name=l137 lab=tc4_n}
 N 2320 470 2320 440 {lab=g4}
 C {devices/lab_pin.sym} 2320 440 0 1 {name=l138 lab=g4}
 N 2320 530 2320 560 {lab=pg}
 C {devices/lab_pin.sym} 2320 560 0 1 {name=l139 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 2300 680 0 0 {name=su4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2280 680 2240 680 {lab=sign_on}
-C {devices/lab_pin.sym} 2240 680 0 0 {name=l140 lab=sign_on}
-N 2320 650 2320 620 {lab=vdd}
-C {devices/lab_pin.sym} 2320 620 0 1 {name=l141 lab=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 680 0 0 {name=sp4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2280 680 2240 680 {lab=tc4}
+C {devices/lab_pin.sym} 2240 680 0 0 {name=l140 lab=tc4}
+N 2320 650 2320 620 {lab=pg}
+C {devices/lab_pin.sym} 2320 620 0 1 {name=l141 lab=pg}
 N 2320 710 2320 740 {lab=g4}
 C {devices/lab_pin.sym} 2320 740 0 1 {name=l142 lab=g4}
-C {sky130_fd_pr/pfet3_01v8.sym} 2300 860 0 0 {name=sc4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2280 860 2240 860 {lab=en_on}
-C {devices/lab_pin.sym} 2240 860 0 0 {name=l143 lab=en_on}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 860 0 0 {name=su4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2280 860 2240 860 {lab=tc4_n}
+C {devices/lab_pin.sym} 2240 860 0 0 {name=l143 lab=tc4_n}
 N 2320 830 2320 800 {lab=vdd}
 C {devices/lab_pin.sym} 2320 800 0 1 {name=l144 lab=vdd}
 N 2320 890 2320 920 {lab=g4}
 C {devices/lab_pin.sym} 2320 920 0 1 {name=l145 lab=g4}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2560 500 0 0 {name=sw3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 1040 0 0 {name=ip4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2280 1040 2240 1040 {lab=tc4}
+C {devices/lab_pin.sym} 2240 1040 0 0 {name=l146 lab=tc4}
+N 2320 1010 2320 980 {lab=vdd}
+C {devices/lab_pin.sym} 2320 980 0 1 {name=l147 lab=vdd}
+N 2320 1070 2320 1100 {lab=tc4_n}
+C {devices/lab_pin.sym} 2320 1100 0 1 {name=l148 lab=tc4_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 2300 1220 0 0 {name=in4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 2280 1220 2240 1220 {lab=tc4}
+C {devices/lab_pin.sym} 2240 1220 0 0 {name=l149 lab=tc4}
+N 2320 1190 2320 1160 {lab=tc4_n}
+C {devices/lab_pin.sym} 2320 1160 0 1 {name=l150 lab=tc4_n}
+N 2320 1250 2320 1280 {lab=vss}
+C {devices/lab_pin.sym} 2320 1280 0 1 {name=l151 lab=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2560 500 0 0 {name=sn3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 N 2540 500 2500 500 {lab=tc3}
-C {devices/lab_pin.sym} 2500 500 0 0 {name=l146 lab=tc3}
+C {devices/lab_pin.sym} 2500 500 0 0 {name=l152 lab=tc3}
 N 2580 470 2580 440 {lab=g3}
-C {devices/lab_pin.sym} 2580 440 0 1 {name=l147 lab=g3}
+C {devices/lab_pin.sym} 2580 440 0 1 {name=l153 lab=g3}
 N 2580 530 2580 560 {lab=pg}
-C {devices/lab_pin.sym} 2580 560 0 1 {name=l148 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 2560 680 0 0 {name=su3 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2540 680 2500 680 {lab=tc3}
-C {devices/lab_pin.sym} 2500 680 0 0 {name=l149 lab=tc3}
-N 2580 650 2580 620 {lab=vdd}
-C {devices/lab_pin.sym} 2580 620 0 1 {name=l150 lab=vdd}
+C {devices/lab_pin.sym} 2580 560 0 1 {name=l154 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 680 0 0 {name=sp3 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2540 680 2500 680 {lab=tc3_n}
+C {devices/lab_pin.sym} 2500 680 0 0 {name=l155 lab=tc3_n}
+N 2580 650 2580 620 {lab=pg}
+C {devices/lab_pin.sym} 2580 620 0 1 {name=l156 lab=pg}
 N 2580 710 2580 740 {lab=g3}
-C {devices/lab_pin.sym} 2580 740 0 1 {name=l151 lab=g3}
-C {sky130_fd_pr/pfet3_01v8.sym} 2560 860 0 0 {name=sc3 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2540 860 2500 860 {lab=en_on}
-C {devices/lab_pin.sym} 2500 860 0 0 {name=l152 lab=en_on}
+C {devices/lab_pin.sym} 2580 740 0 1 {name=l157 lab=g3}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 860 0 0 {name=su3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2540 860 2500 860 {lab=tc3}
+C {devices/lab_pin.sym} 2500 860 0 0 {name=l158 lab=tc3}
 N 2580 830 2580 800 {lab=vdd}
-C {devices/lab_pin.sym} 2580 800 0 1 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 2580 800 0 1 {name=l159 lab=vdd}
 N 2580 890 2580 920 {lab=g3}
-C {devices/lab_pin.sym} 2580 920 0 1 {name=l154 lab=g3}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2820 500 0 0 {name=sw2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2580 920 0 1 {name=l160 lab=g3}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 1040 0 0 {name=ip3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2540 1040 2500 1040 {lab=tc3}
+C {devices/lab_pin.sym} 2500 1040 0 0 {name=l161 lab=tc3}
+N 2580 1010 2580 980 {lab=vdd}
+C {devices/lab_pin.sym} 2580 980 0 1 {name=l162 lab=vdd}
+N 2580 1070 2580 1100 {lab=tc3_n}
+C {devices/lab_pin.sym} 2580 1100 0 1 {name=l163 lab=tc3_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 2560 1220 0 0 {name=in3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 2540 1220 2500 1220 {lab=tc3}
+C {devices/lab_pin.sym} 2500 1220 0 0 {name=l164 lab=tc3}
+N 2580 1190 2580 1160 {lab=tc3_n}
+C {devices/lab_pin.sym} 2580 1160 0 1 {name=l165 lab=tc3_n}
+N 2580 1250 2580 1280 {lab=vss}
+C {devices/lab_pin.sym} 2580 1280 0 1 {name=l166 lab=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2820 500 0 0 {name=sn2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 N 2800 500 2760 500 {lab=tc2}
-C {devices/lab_pin.sym} 2760 500 0 0 {name=l155 lab=tc2}
+C {devices/lab_pin.sym} 2760 500 0 0 {name=l167 lab=tc2}
 N 2840 470 2840 440 {lab=g2}
-C {devices/lab_pin.sym} 2840 440 0 1 {name=l156 lab=g2}
+C {devices/lab_pin.sym} 2840 440 0 1 {name=l168 lab=g2}
 N 2840 530 2840 560 {lab=pg}
-C {devices/lab_pin.sym} 2840 560 0 1 {name=l157 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 680 0 0 {name=su2 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2800 680 2760 680 {lab=tc2}
-C {devices/lab_pin.sym} 2760 680 0 0 {name=l158 lab=tc2}
-N 2840 650 2840 620 {lab=vdd}
-C {devices/lab_pin.sym} 2840 620 0 1 {name=l159 lab=vdd}
+C {devices/lab_pin.sym} 2840 560 0 1 {name=l169 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 680 0 0 {name=sp2 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2800 680 2760 680 {lab=tc2_n}
+C {devices/lab_pin.sym} 2760 680 0 0 {name=l170 lab=tc2_n}
+N 2840 650 2840 620 {lab=pg}
+C {devices/lab_pin.sym} 2840 620 0 1 {name=l171 lab=pg}
 N 2840 710 2840 740 {lab=g2}
-C {devices/lab_pin.sym} 2840 740 0 1 {name=l160 lab=g2}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 860 0 0 {name=sc2 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2800 860 2760 860 {lab=en_on}
-C {devices/lab_pin.sym} 2760 860 0 0 {name=l161 lab=en_on}
+C {devices/lab_pin.sym} 2840 740 0 1 {name=l172 lab=g2}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 860 0 0 {name=su2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2800 860 2760 860 {lab=tc2}
+C {devices/lab_pin.sym} 2760 860 0 0 {name=l173 lab=tc2}
 N 2840 830 2840 800 {lab=vdd}
-C {devices/lab_pin.sym} 2840 800 0 1 {name=l162 lab=vdd}
+C {devices/lab_pin.sym} 2840 800 0 1 {name=l174 lab=vdd}
 N 2840 890 2840 920 {lab=g2}
-C {devices/lab_pin.sym} 2840 920 0 1 {name=l163 lab=g2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3080 500 0 0 {name=sw1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2840 920 0 1 {name=l175 lab=g2}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 1040 0 0 {name=ip2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2800 1040 2760 1040 {lab=tc2}
+C {devices/lab_pin.sym} 2760 1040 0 0 {name=l176 lab=tc2}
+N 2840 1010 2840 980 {lab=vdd}
+C {devices/lab_pin.sym} 2840 980 0 1 {name=l177 lab=vdd}
+N 2840 1070 2840 1100 {lab=tc2_n}
+C {devices/lab_pin.sym} 2840 1100 0 1 {name=l178 lab=tc2_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 2820 1220 0 0 {name=in2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 2800 1220 2760 1220 {lab=tc2}
+C {devices/lab_pin.sym} 2760 1220 0 0 {name=l179 lab=tc2}
+N 2840 1190 2840 1160 {lab=tc2_n}
+C {devices/lab_pin.sym} 2840 1160 0 1 {name=l180 lab=tc2_n}
+N 2840 1250 2840 1280 {lab=vss}
+C {devices/lab_pin.sym} 2840 1280 0 1 {name=l181 lab=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3080 500 0 0 {name=sn1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 N 3060 500 3020 500 {lab=tc1}
-C {devices/lab_pin.sym} 3020 500 0 0 {name=l164 lab=tc1}
+C {devices/lab_pin.sym} 3020 500 0 0 {name=l182 lab=tc1}
 N 3100 470 3100 440 {lab=g1}
-C {devices/lab_pin.sym} 3100 440 0 1 {name=l165 lab=g1}
+C {devices/lab_pin.sym} 3100 440 0 1 {name=l183 lab=g1}
 N 3100 530 3100 560 {lab=pg}
-C {devices/lab_pin.sym} 3100 560 0 1 {name=l166 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 3080 680 0 0 {name=su1 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3060 680 3020 680 {lab=tc1}
-C {devices/lab_pin.sym} 3020 680 0 0 {name=l167 lab=tc1}
-N 3100 650 3100 620 {lab=vdd}
-C {devices/lab_pin.sym} 3100 620 0 1 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 3100 560 0 1 {name=l184 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 3080 680 0 0 {name=sp1 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3060 680 3020 680 {lab=tc1_n}
+C {devices/lab_pin.sym} 3020 680 0 0 {name=l185 lab=tc1_n}
+N 3100 650 3100 620 {lab=pg}
+C {devices/lab_pin.sym} 3100 620 0 1 {name=l186 lab=pg}
 N 3100 710 3100 740 {lab=g1}
-C {devices/lab_pin.sym} 3100 740 0 1 {name=l169 lab=g1}
-C {sky130_fd_pr/pfet3_01v8.sym} 3080 860 0 0 {name=sc1 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3060 860 3020 860 {lab=en_on}
-C {devices/lab_pin.sym} 3020 860 0 0 {name=l170 lab=en_on}
+C {devices/lab_pin.sym} 3100 740 0 1 {name=l187 lab=g1}
+C {sky130_fd_pr/pfet3_01v8.sym} 3080 860 0 0 {name=su1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3060 860 3020 860 {lab=tc1}
+C {devices/lab_pin.sym} 3020 860 0 0 {name=l188 lab=tc1}
 N 3100 830 3100 800 {lab=vdd}
-C {devices/lab_pin.sym} 3100 800 0 1 {name=l171 lab=vdd}
+C {devices/lab_pin.sym} 3100 800 0 1 {name=l189 lab=vdd}
 N 3100 890 3100 920 {lab=g1}
-C {devices/lab_pin.sym} 3100 920 0 1 {name=l172 lab=g1}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3340 500 0 0 {name=sw0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3100 920 0 1 {name=l190 lab=g1}
+C {sky130_fd_pr/pfet3_01v8.sym} 3080 1040 0 0 {name=ip1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3060 1040 3020 1040 {lab=tc1}
+C {devices/lab_pin.sym} 3020 1040 0 0 {name=l191 lab=tc1}
+N 3100 1010 3100 980 {lab=vdd}
+C {devices/lab_pin.sym} 3100 980 0 1 {name=l192 lab=vdd}
+N 3100 1070 3100 1100 {lab=tc1_n}
+C {devices/lab_pin.sym} 3100 1100 0 1 {name=l193 lab=tc1_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 3080 1220 0 0 {name=in1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 3060 1220 3020 1220 {lab=tc1}
+C {devices/lab_pin.sym} 3020 1220 0 0 {name=l194 lab=tc1}
+N 3100 1190 3100 1160 {lab=tc1_n}
+C {devices/lab_pin.sym} 3100 1160 0 1 {name=l195 lab=tc1_n}
+N 3100 1250 3100 1280 {lab=vss}
+C {devices/lab_pin.sym} 3100 1280 0 1 {name=l196 lab=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3340 500 0 0 {name=sn0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 N 3320 500 3280 500 {lab=tc0}
-C {devices/lab_pin.sym} 3280 500 0 0 {name=l173 lab=tc0}
+C {devices/lab_pin.sym} 3280 500 0 0 {name=l197 lab=tc0}
 N 3360 470 3360 440 {lab=g0}
-C {devices/lab_pin.sym} 3360 440 0 1 {name=l174 lab=g0}
+C {devices/lab_pin.sym} 3360 440 0 1 {name=l198 lab=g0}
 N 3360 530 3360 560 {lab=pg}
-C {devices/lab_pin.sym} 3360 560 0 1 {name=l175 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 3340 680 0 0 {name=su0 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3320 680 3280 680 {lab=tc0}
-C {devices/lab_pin.sym} 3280 680 0 0 {name=l176 lab=tc0}
-N 3360 650 3360 620 {lab=vdd}
-C {devices/lab_pin.sym} 3360 620 0 1 {name=l177 lab=vdd}
+C {devices/lab_pin.sym} 3360 560 0 1 {name=l199 lab=pg}
+C {sky130_fd_pr/pfet3_01v8.sym} 3340 680 0 0 {name=sp0 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3320 680 3280 680 {lab=tc0_n}
+C {devices/lab_pin.sym} 3280 680 0 0 {name=l200 lab=tc0_n}
+N 3360 650 3360 620 {lab=pg}
+C {devices/lab_pin.sym} 3360 620 0 1 {name=l201 lab=pg}
 N 3360 710 3360 740 {lab=g0}
-C {devices/lab_pin.sym} 3360 740 0 1 {name=l178 lab=g0}
-C {sky130_fd_pr/pfet3_01v8.sym} 3340 860 0 0 {name=sc0 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3320 860 3280 860 {lab=en_on}
-C {devices/lab_pin.sym} 3280 860 0 0 {name=l179 lab=en_on}
+C {devices/lab_pin.sym} 3360 740 0 1 {name=l202 lab=g0}
+C {sky130_fd_pr/pfet3_01v8.sym} 3340 860 0 0 {name=su0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3320 860 3280 860 {lab=tc0}
+C {devices/lab_pin.sym} 3280 860 0 0 {name=l203 lab=tc0}
 N 3360 830 3360 800 {lab=vdd}
-C {devices/lab_pin.sym} 3360 800 0 1 {name=l180 lab=vdd}
+C {devices/lab_pin.sym} 3360 800 0 1 {name=l204 lab=vdd}
 N 3360 890 3360 920 {lab=g0}
-C {devices/lab_pin.sym} 3360 920 0 1 {name=l181 lab=g0}
-T {xsw: pass switch, low threshold so it still conducts 0.45 uS at fs, 70 C, 1.2 V, where pg
-sits 0.5 V below vdd (standard nfet: 0.02 uS). When off it leaks only into pg.
-xsu: holds an unused group's gate at vdd. Standard threshold, so the pA it leaks into a
-used group's gate gives well under 1 uV across the pass switch.
-xsc: power-down clamp of the group gate, as xcp on pg.} 2200 960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 3700 500 0 0 {name=ip4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3680 500 3640 500 {lab=tc4}
-C {devices/lab_pin.sym} 3640 500 0 0 {name=l182 lab=tc4}
-N 3720 470 3720 440 {lab=vdd}
-C {devices/lab_pin.sym} 3720 440 0 1 {name=l183 lab=vdd}
-N 3720 530 3720 560 {lab=sign_on}
-C {devices/lab_pin.sym} 3720 560 0 1 {name=l184 lab=sign_on}
-C {sky130_fd_pr/nfet3_01v8.sym} 3700 680 0 0 {name=in4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-N 3680 680 3640 680 {lab=tc4}
-C {devices/lab_pin.sym} 3640 680 0 0 {name=l185 lab=tc4}
-N 3720 650 3720 620 {lab=sign_on}
-C {devices/lab_pin.sym} 3720 620 0 1 {name=l186 lab=sign_on}
-N 3720 710 3720 740 {lab=vss}
-C {devices/lab_pin.sym} 3720 740 0 1 {name=l187 lab=vss}
-T {inverter of the sign bit, static,
-standard threshold so it leaks pA} 3640 780 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3360 920 0 1 {name=l205 lab=g0}
+C {sky130_fd_pr/pfet3_01v8.sym} 3340 1040 0 0 {name=ip0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3320 1040 3280 1040 {lab=tc0}
+C {devices/lab_pin.sym} 3280 1040 0 0 {name=l206 lab=tc0}
+N 3360 1010 3360 980 {lab=vdd}
+C {devices/lab_pin.sym} 3360 980 0 1 {name=l207 lab=vdd}
+N 3360 1070 3360 1100 {lab=tc0_n}
+C {devices/lab_pin.sym} 3360 1100 0 1 {name=l208 lab=tc0_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 3340 1220 0 0 {name=in0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 3320 1220 3280 1220 {lab=tc0}
+C {devices/lab_pin.sym} 3280 1220 0 0 {name=l209 lab=tc0}
+N 3360 1190 3360 1160 {lab=tc0_n}
+C {devices/lab_pin.sym} 3360 1160 0 1 {name=l210 lab=tc0_n}
+N 3360 1250 3360 1280 {lab=vss}
+C {devices/lab_pin.sym} 3360 1280 0 1 {name=l211 lab=vss}
+T {xsn: nfet half, low threshold so it conducts 0.45 uS even at fs, 70 C, 1.2 V,
+where pg sits 0.5 V below vdd. xsp: pfet half, passes pg near vdd.
+xsu: holds an unused group's gate at vdd.
+xip, xin: inverter of each bit, static and standard threshold.} 2200 1320 0 0 0.25 0.25 {}

@@ -13,7 +13,7 @@ snap internal
 # ==== Floor plan ===================================================
 # Resistor array lying along the bottom, the trunk channel (m3) on the
 # left, the nfet pair block with the start-up and clamps under it, the
-# pfet mirror block to its right.
+# pfet mirror block to its right and the trim switches right of that.
 
 set x_vr      14
 set x_ng      17
@@ -24,12 +24,12 @@ set ring_left 26
 set n_bottom  130
 
 # pfet block
-set p_left    150
+set p_left    131.5
 set y_upper   149
 set y_lower   137.5
-set x_unit0   161
+set x_unit0   142.5
 set unit_step 12
-set x_dummy_l 153.5
+set x_dummy_l 135
 set x_dummy_r 336.5
 set p_right   340
 set p_bottom  130
@@ -37,6 +37,12 @@ set p_top     156.5
 set x_x2      343
 set x_x1      345
 set x_xc      347
+
+# trim switch row, its pg riser and the pin ends of the trim word
+set x_switch  343
+set y_switch  153.3
+set x_pg_rise 349
+set x_pins    441.2
 
 # start-up rows under the pair block, their upper buses from y_bus; the
 # difference node's MIM right of the rows, clear of the macro's en_off
@@ -50,7 +56,10 @@ lassign [resistor_array rarray res_high_po_0p35 437 222 108 1] x_rtop y_rtop r_r
 
 # ==== Pfet mirror and copy =========================================
 # Units of 8 fingers, diode (A), M1 branch (B) and copy (C) in turn,
-# cascode halves in the row below in the same order.
+# cascode halves in the row below in the same order. The last copy unit
+# is the sign group of the weight trim, and the groups of 4, 2, 1 and
+# half a finger follow it before the right dummy, each with its cascode
+# fingers below it.
 
 set upper_buses {vdd -3.75 x2 -1.25 x1 1.25 xc 3.75}
 set lower_buses {pg 4.0 ng 2.4 src 0.8 x2 -0.8 x1 -2.4 xc -4.0}
@@ -70,12 +79,36 @@ foreach {group source drain} {0 x2 pg 1 x1 ng 2 xc src} {
         lappend lower_units [list pl$index $x $nets_lower]
     }
 }
+
+# trim groups, strips 1.68 apart as between the units; the half finger is
+# two fingers in series in each row
+set x_last [expr {$x_unit0 + 14 * $unit_step}]
+set x_edge [expr {$x_last + 4 * 1.29}]
+set trim_groups [dict create g4 [list $x_last 8]]
+foreach {name fingers gate} {t3 4 g3 t2 2 g2 t1 1 g1 t0 2 g0} {
+    set x [expr {$x_edge + 1.68 + $fingers * 1.29 / 2.0}]
+    set x_edge [expr {$x + $fingers * 1.29 / 2.0}]
+    if {$name eq "t0"} {
+        set nets_upper {vdd half_u xc}
+        set nets_lower {xc half_l src}
+    } else {
+        set nets_upper {}
+        set nets_lower {}
+        for {set s 0} {$s <= $fingers} {incr s} {
+            lappend nets_upper [expr {$s % 2 ? "xc" : "vdd"}]
+            lappend nets_lower [expr {$s % 2 ? "src" : "xc"}]
+        }
+    }
+    lappend upper_units [list pu$name $x $nets_upper]
+    lappend lower_units [list pl$name $x $nets_lower]
+    dict set trim_groups $gate [list $x $fingers]
+}
+
 mos_row pfet_01v8 p 10 1   $y_upper $upper_units $upper_buses
 mos_row pfet_01v8 p 10 0.5 $y_lower $lower_units $lower_buses
 tap_ring n $p_left $p_bottom $p_right $p_top
 
-set x_last [expr {$x_unit0 + 14 * $unit_step}]
-hwire metal2 $p_left [expr {$x_last + 5.5}] [expr {$y_upper - 3.75}] 0.5
+hwire metal2 $p_left [expr {$x_edge + 1.0}] [expr {$y_upper - 3.75}] 0.5
 via1 $p_left [expr {$y_upper - 3.75}]
 foreach {net x_end} [list x2 $x_x2 x1 $x_x1 xc $x_xc] {
     set y_top [expr {$y_upper + [dict get $upper_buses $net]}]
@@ -86,20 +119,37 @@ foreach {net x_end} [list x2 $x_x2 x1 $x_x1 xc $x_xc] {
     via2 $x_end $y_top
     via2 $x_end $y_bot
 }
-foreach {net x_start x_stop} [list pg [expr {$p_left - 2}] [expr {$x_last + 3.5}] \
+foreach {net x_start x_stop} [list pg [expr {$p_left - 2}] $x_pg_rise \
         ng [expr {$p_left - 4}] [expr {$x_last + 3.5}] src [expr {$x_unit0 - 5.5}] [expr {$p_right + 1.5}]] {
     hwire metal2 $x_start $x_stop [expr {$y_lower + [dict get $lower_buses $net]}] 0.5
 }
 
-# gate band, pg
+# gate bands, pg under the first fourteen units
 set band_low  [expr {$y_lower + 5.205}]
 set band_high [expr {$y_upper - 5.205}]
-rect metal1 [expr {$x_unit0 - 4.995}] $band_low [expr {$x_last + 4.995}] $band_high
-foreach index {0 4 9 13} {
+set y_band    [expr {($band_low + $band_high) / 2.0}]
+rect metal1 [expr {$x_unit0 - 4.995}] $band_low [expr {$x_last - $unit_step + 4.995}] $band_high
+foreach index {0 4 9 12} {
     set x [expr {$x_unit0 + $unit_step * $index + $unit_step / 2.0}]
     set y [expr {($band_low + $band_high) / 2.0}]
     via1 $x $y
     vwire metal2 $x $y [expr {$y_lower + 4.0}] 0.3
+}
+
+# Each trim group's band rises in m3 to the height of its bus in the
+# switch row. The buses step up from right to left, so no riser crosses
+# another group's bus. pg passes under the switch row's nfets, whose
+# short pg strips would otherwise rise past their gate pads.
+set trim_buses [dict create pg 153.5 g0 156.3 g1 157.3 g2 158.3 g3 159.3 g4 160.3 \
+    tc4 161.3 tc3 162.3 tc2 163.3 tc1 164.3 tc0 165.3 \
+    tc4_n 166.3 tc3_n 167.3 tc2_n 168.3 tc1_n 169.3 tc0_n 170.3]
+dict for {gate placement} $trim_groups {
+    lassign $placement x fingers
+    set half [expr {($fingers - 1) * 1.29 / 2.0 + 0.48}]
+    rect metal1 [expr {$x - $half}] $band_low [expr {$x + $half}] $band_high
+    via1 $x $y_band
+    via2 $x $y_band
+    vwire metal3 $x $y_band [dict get $trim_buses $gate] 0.4
 }
 
 # dummies to the ring
@@ -107,6 +157,55 @@ hwire metal1 $p_left [expr {$x_dummy_l - 0.53}] $y_upper 0.4
 hwire metal1 $p_left [expr {$x_dummy_l - 0.28}] $y_lower 0.4
 hwire metal1 [expr {$x_dummy_r + 0.53}] $p_right $y_upper 0.4
 hwire metal1 [expr {$x_dummy_r + 0.28}] $p_right $y_lower 0.4
+
+# ==== Trim switches ================================================
+# Each group gate is joined to pg by a transmission gate or held at vdd,
+# as its bit selects (the sign group's inverted), with an inverter for
+# each bit. pfets first under one well, then the nfets. The pass gates'
+# pfet halves are 1 um long, because at 0.5 um their gate riser would
+# pass too close to the via of the pg strip on their left.
+
+set switch_rows {}
+foreach bit {4 3 2 1 0} {
+    lappend switch_rows [list xip$bit pfet_01v8 p 1 0.5 vdd tc${bit}_n tc$bit]
+}
+foreach {bit on off} {4 tc4_n tc4 3 tc3 tc3_n 2 tc2 tc2_n 1 tc1 tc1_n 0 tc0 tc0_n} {
+    lappend switch_rows [list xsp$bit pfet_01v8 p 1 1   pg  g$bit $off]
+    lappend switch_rows [list xsu$bit pfet_01v8 p 1 0.5 vdd g$bit $on]
+}
+foreach bit {4 3 2 1 0} {
+    lappend switch_rows [list xin$bit nfet_01v8 n 1 0.5 vss tc${bit}_n tc$bit]
+}
+foreach {bit on} {4 tc4_n 3 tc3 2 tc2 1 tc1 0 tc0} {
+    lappend switch_rows [list xsn$bit nfet_01v8_lvt n 1 0.5 pg g$bit $on]
+}
+set y_switch_vdd [dict get $trim_buses tc0_n]
+set switch_spans [small_row $x_switch $y_switch $y_switch_vdd $switch_rows $trim_buses]
+set x_switch_end 0
+dict for {net span} $switch_spans { set x_switch_end [expr {max($x_switch_end, [lindex $span 1] + 1.0)}] }
+
+# rails: vdd from the block's tap ring, vss down to the resistor's ring
+vwire metal1 $p_right [expr {$p_top - 1.0}] $y_switch_vdd 0.3
+hwire metal1 $p_right $x_switch_end $y_switch_vdd 0.3
+hwire metal1 [expr {$x_switch - 0.55}] $x_switch_end $y_switch 0.3
+vwire metal1 $x_switch_end $r_ring $y_switch 0.3
+
+# group gates in from their risers over the block
+dict for {gate placement} $trim_groups {
+    set x [lindex $placement 0]
+    hwire metal3 [expr {$x - 0.2}] [lindex [dict get $switch_spans $gate] 0] [dict get $trim_buses $gate] 0.4
+}
+
+# pg up from the mirror's pg bus
+set y_pg_bus [expr {$y_lower + 4.0}]
+via2 $x_pg_rise $y_pg_bus
+vwire metal3 $x_pg_rise $y_pg_bus [dict get $trim_buses pg] 0.4
+hwire metal3 [expr {$x_pg_rise - 0.2}] [lindex [dict get $switch_spans pg] 0] [dict get $trim_buses pg] 0.4
+
+# trim word out to the pins at the right edge
+foreach bit {tc4 tc3 tc2 tc1 tc0} {
+    hwire metal3 [lindex [dict get $switch_spans $bit] 1] $x_pins [dict get $trim_buses $bit] 0.4
+}
 
 # ==== Core pair ====================================================
 # Common-centroid array, M1 in the middle of the eight K units, its
@@ -163,6 +262,11 @@ port_label vss    metal1 $ring_left 150 2
 port_label en_on  metal3 $x_en_on [dict get $startup_buses en_on] 3
 port_label en_off metal3 [expr {$x_en_off - 0.2}] [dict get $startup_buses en_off] 4
 port_label src    metal2 [expr {$p_right + 1.2}] [expr {$y_lower + 0.8}] 5
+set index 6
+foreach bit {tc4 tc3 tc2 tc1 tc0} {
+    port_label $bit metal3 [expr {$x_pins - 0.2}] [dict get $trim_buses $bit] $index
+    incr index
+}
 
 select top cell
 writeall force

@@ -269,6 +269,16 @@ for {set y 10} {$y <= 160} {incr y 15} {
     }
 }
 
+# ==== Core A's weight trim at code 0 ===============================
+# The untrimmed macro holds core A's trim word at code 0. Each bit's pin
+# at the leaf's right edge runs in m4 onto the vss strap.
+
+foreach y {161.3 162.3 163.3 164.3 165.3} {
+    lassign [at_a 441 $y] x y_pin
+    via3 $x $y_pin
+    hwire metal4 $x $x_strap_vss $y_pin 0.3
+}
+
 # ==== Ports ========================================================
 
 proc left_pin {name layer y width index} {

@@ -16,7 +16,7 @@ iin     vdd      in_meas  pwl(0 0 20u 0 20.002u 10n)
 vmeas   in_meas  diff     0
 
 * ==== Bank ==========================================================
-xdut    0 en_off diff out_a out_b  output_bank
+xdut    vdd 0 en_off diff out_a out_b 0 0 0 0 0 0  output_bank
 
 * ==== Next-stage loads ==============================================
 vmeas_a load_a   out_a    0

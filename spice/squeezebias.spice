@@ -5,5 +5,5 @@
 xen   vdd vss en en_on en_off enable_buffer
 xa    vdd vss en_on en_off diff ptat_high
 xb    vdd vss en_on en_off diff ptat_xhigh
-xbank vss en_off diff out_a out_b output_bank
+xbank vdd vss en_off diff out_a out_b vss vss vss vss vss vss output_bank
 .ends

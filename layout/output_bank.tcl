@@ -1,317 +1,396 @@
-# ----------------------------------------------------------------------------
-# output_bank.tcl    Magic layout of the output bank
-# ----------------------------------------------------------------------------
-# Coordinates are Magic internal units of 5 nm (200 to the um).
+# ------------------------------------------------------------------
+# output_bank.tcl  Layout of the output bank and its trim
+# ------------------------------------------------------------------
 
-# ==== Helpers ================================================================
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x y} {
-    paint_rect via1 $x $y [expr {$x + 52}] [expr {$y + 52}]
-}
-
-# A via is wider than a device stripe, so its metal1 is stretched along the
-# stripe to keep the one-sided overlap.
-proc stripe_via {x y} {
-    paint_rect metal1 $x [expr {$y - 10}] [expr {$x + 52}] [expr {$y + 62}]
-    via1 $x $y
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
-# Both gate contacts are kept, so every unit is symmetric about its origin.
-proc nfet {w l} {
-    set parameters [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set parameters w     $w
-    dict set parameters l     $l
-    dict set parameters nf    1
-    dict set parameters guard 0
-    return [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$parameters]
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
-
-# Via columns on the left and right stripes of a unit, which lie 6 to 52
-# beyond its half length.
-proc left_column {x half} {
-    return [expr {$x - $half - 55}]
-}
-
-proc right_column {x half} {
-    return [expr {$x + $half + 3}]
-}
-
-# ==== Cell ===================================================================
-
+source layout/core.tcl
+cd build/layout
+file delete -force output_bank.mag
 load output_bank
 catch {cellname delete "(UNNAMED)"}
 units internal
 snap internal
 
-# w and l in um
-set long_cell    [nfet 3 10]
-set cascode_cell [nfet 9 1]
-set clamp_cell   [nfet 1 1]
+# ==== Floor plan ===================================================
+# Every unit of the diode, both copies and the trim groups sits in one
+# array of eight rows between dummy rows, a dummy at each row end. The
+# copy rows (A and B) and the diode rows alternate as M D D M M D D M,
+# each row mirror symmetric, so every group but the single mag0 unit
+# shares the array's centroid. The cascode row lies above the array in
+# the same tap ring, the switches, the sign inverter and the clamp in a
+# row below it with their buses in m3.
+#
+# Each row's strips rise in m2 to m3 tracks over the row. The tracks
+# run out to m2 trunks beside the array: diff, dx, ax and bx on the
+# left, the group sources on the right. vss tracks drop onto the ring.
 
-set long_half_length    1000
-set long_half_width     300
-set cascode_half_length 100
-set cascode_half_width  900
-set clamp_half_length   100
+set pitch       4.9
+set columns     22
+set x_first     10.0
+set unit_w      0.42
+set unit_l      4
+set half_length [expr {$unit_l / 2.0 + 0.145}]
+set track_step  0.7
+set track_start 0.45
 
-# ==== Floorplan ==============================================================
-# Each output device and its cascode half is split into two parallel units,
-# so the three devices share one centroid in each row.
+# codes: - dummy, A and B the copies, D the diode's fixed units, 5 to 0
+# the trim groups by bit
+set copy_a {- A B B A A B B A A B B A A B B A A B B A -}
+set copy_b {- B A A B B A A B B A A B B A A B B A A B -}
+set diode  {- - 5 4 5 3 5 4 5 D 2 2 D 5 4 5 3 5 4 5 - -}
+set rows [list \
+    [list $copy_a {ax bx vss}] \
+    [list $diode  {dx group5 group4 group3 vss group2}] \
+    [list {- - 5 4 5 3 5 4 5 D 1 0 D 5 4 5 3 5 4 5 - -} {dx group5 group4 group3 vss group1 group0}] \
+    [list $copy_b {ax bx vss}] \
+    [list $copy_b {ax bx vss}] \
+    [list {- - 5 4 5 3 5 4 5 D - 1 D 5 4 5 3 5 4 5 - -} {dx group5 group4 group3 vss group1}] \
+    [list $diode  {dx group5 group4 group3 vss group2}] \
+    [list $copy_a {ax bx vss}]]
 
-set columns {dummy a d b b d a dummy}
-set pitch   2200
-set row_y   1800
+set unit_nets [dict create A {xoa vss ax} B {xob vss bx} D {xd vss dx} \
+    5 {xg5 group5 dx} 4 {xg4 group4 dx} 3 {xg3 group3 dx} \
+    2 {xg2 group2 dx} 1 {xg1 group1 dx} 0 {xg0 group0 dx}]
 
-set long_name    {a xoa  d xd  b xob  dummy long_dummy}
-set cascode_name {a xoac d xdc b xobc dummy cascode_dummy}
-set middle_net   {a ax    d dx   b bx}
-set top_net      {a out_a d diff b out_b}
+for {set c 0} {$c < $columns} {incr c} { set column_x($c) [expr {$x_first + $c * $pitch}] }
+set x_last $column_x([expr {$columns - 1}])
 
-for {set i 0} {$i < [llength $columns]} {incr i} {
-    lappend column_x [expr {round(($i - 3.5) * $pitch)}]
+# trunks, inner to outer
+set left_trunks  {diff dx ax bx}
+set right_trunks {group5 group4 group3 group2 group1 group0}
+foreach net $left_trunks index {0 1 2 3} {
+    dict set trunk $net [expr {$x_first - $half_length - 0.65 - $index * $track_step}]
 }
-set first_x [lindex $column_x 0]
-set last_x  [lindex $column_x end]
-
-# tracks, bottom to top
-set vss_bus       {-512 -452}
-set low_gate_bar  {-392 -332}
-set middle_bus    {ax {418 478} dx {538 598} bx {658 718}}
-set high_gate_bar [list [expr {$row_y + 932}]  [expr {$row_y + 992}]]
-set top_bus       [dict create \
-    out_a         [list [expr {$row_y + 1052}] [expr {$row_y + 1112}]] \
-    out_b         [list [expr {$row_y + 1172}] [expr {$row_y + 1232}]] \
-    diff          [list [expr {$row_y + 1292}] [expr {$row_y + 1352}]]]
-
-set strap_x     [expr {$last_x + $long_half_length + 252}]
-set clamp_x     [expr {$strap_x + 264}]
-
-set ring_left   [expr {$first_x - $long_half_length - 452}]
-set ring_right  [expr {$clamp_x + 552}]
-set ring_bottom -500
-set ring_top    [expr {$row_y + 1452}]
-
-# ==== Devices ================================================================
-
-set count [dict create a 0 d 0 b 0 dummy 0]
-foreach kind $columns x $column_x {
-    dict incr count $kind
-    set unit [dict get $count $kind]
-    place $long_cell    "[dict get $long_name $kind]_$unit"    $x 0
-    place $cascode_cell "[dict get $cascode_name $kind]_$unit" $x $row_y
+foreach net $right_trunks index {0 1 2 3 4 5} {
+    dict set trunk $net [expr {$x_last + $half_length + 0.65 + $index * $track_step}]
 }
-place $clamp_cell xcn $clamp_x 0
+set ring_left  [expr {[dict get $trunk bx] - 1.0}]
+set ring_right [expr {[dict get $trunk group0] + 1.0}]
 
-# ==== Long row ===============================================================
-# Sources go down to the vss bus, drains up to the middle buses. A dummy is
-# one metal1 block from both stripes and the lower gate contact to vss.
+# switch row and its buses
+set y_vss      1.0
+set y_vdd      8.5
+set bus_order  {en_off mag5 sign_on mag4 mag3 mag2 mag1 mag0 group0 group1 group2 group3 group4 group5 diff}
+set buses      [dict create]
+foreach net $bus_order index [lsearch -all $bus_order *] {
+    dict set buses $net [expr {$y_vdd + 1.2 + 0.8 * $index}]
+}
+set ring_bottom [expr {[dict get $buses diff] + 1.6}]
 
-foreach kind $columns x $column_x {
-    if {$kind eq "dummy"} {
-        paint_rect metal1 [expr {$x - $long_half_length - 52}] [lindex $vss_bus 0] \
-            [expr {$x + $long_half_length + 52}] [expr {50 - $long_half_width}]
-        continue
+# ==== Units ========================================================
+
+proc make_device {device w l} {
+    set parameters [sky130::sky130_fd_pr__${device}_defaults]
+    dict set parameters w     $w
+    dict set parameters l     $l
+    dict set parameters nf    1
+    dict set parameters guard 0
+    return [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$parameters]
+}
+
+# The generated cell is centred on its origin.
+proc put {cell name x y} {
+    getcell $cell child 0 0 parent [iu $x] [iu $y]
+    identify $name
+    select clear
+}
+
+set unit_cell    [make_device nfet_01v8     $unit_w $unit_l]
+set cascode_cell [make_device nfet_01v8_lvt 9 0.5]
+
+# p-tap strip across the ring, tied to it in li
+proc tap_row {y} {
+    global ring_left ring_right
+    set x [expr {($ring_left + $ring_right) / 2.0}]
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    sky130::draw_contact [expr {$ring_right - $ring_left}] 0 0 0.08 0.17 psd psc li horz
+}
+
+# A dummy is one m1 block over both strips and the lower gate pad.
+proc dummy_block {x y half} {
+    rect metal1 [expr {$x - $half - 0.115}] [expr {$y - 0.6}] [expr {$x + $half + 0.115}] [expr {$y + 0.21}]
+}
+
+# ==== Array ========================================================
+# Row centres follow from the track count of the row below.
+
+set y [expr {$ring_bottom + 1.6}]
+set dummy_rows [list $y]
+set y [expr {$y + 2.2}]
+set count [dict create]
+set row_y {}
+
+foreach row $rows {
+    lassign $row pattern tracks
+    lappend row_y $y
+    set track_y [dict create]
+    foreach net $tracks index [lsearch -all $tracks *] {
+        dict set track_y $net [expr {$y + $track_start + $index * $track_step}]
+    }
+    set spans [dict create]
+    set active {}
+
+    for {set c 0} {$c < $columns} {incr c} {
+        set code [lindex $pattern $c]
+        set x $column_x($c)
+        if {$code eq "-"} {
+            dict incr count dummy
+            put $unit_cell "dummy_[dict get $count dummy]" $x $y
+            dummy_block $x $y $half_length
+            continue
+        }
+        lassign [dict get $unit_nets $code] prefix source drain
+        dict incr count $prefix
+        put $unit_cell "${prefix}_[dict get $count $prefix]" $x $y
+        lappend active $c
+        foreach net [list $source $drain] strip [list [expr {$x - $half_length}] [expr {$x + $half_length}]] {
+            set top [dict get $track_y $net]
+            via1 $strip $y
+            vwire metal2 $strip $y $top 0.32
+            via2 $strip $top
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $strip)}] [expr {max($high, $strip)}]]
+            } else {
+                dict set spans $net [list $strip $strip]
+            }
+        }
     }
 
-    set source [left_column $x $long_half_length]
-    stripe_via $source [expr {18 - $long_half_width}]
-    via1 $source [expr {[lindex $vss_bus 0] + 4}]
-    paint_rect metal2 $source [expr {[lindex $vss_bus 0] - 6}] \
-        [expr {$source + 52}] [expr {80 - $long_half_width}]
+    # end dummies to the ring, through every dummy beside them
+    set first [lindex $active 0]
+    set last  [lindex $active end]
+    if {$first > 0} {
+        rect metal1 $ring_left [expr {$y - 0.6}] \
+            [expr {$column_x([expr {$first - 1}]) + $half_length + 0.115}] [expr {$y + 0.21}]
+    }
+    if {$last < $columns - 1} {
+        rect metal1 [expr {$column_x([expr {$last + 1}]) - $half_length - 0.115}] [expr {$y - 0.6}] \
+            $ring_right [expr {$y + 0.21}]
+    }
 
-    set drain [right_column $x $long_half_length]
-    set track [dict get $middle_bus [dict get $middle_net $kind]]
-    set top   [expr {[lindex $track 0] + 4}]
-    stripe_via $drain [expr {$long_half_width - 70}]
-    via1 $drain $top
-    paint_rect metal2 $drain [expr {$long_half_width - 80}] [expr {$drain + 52}] [expr {$top + 62}]
+    # A dummy inside the row takes vss from the track, and the gate bar
+    # steps over it in m2.
+    set gate_y [expr {$y - 0.485}]
+    set bar_start [expr {$column_x($first) - 2.0}]
+    for {set c $first} {$c <= $last} {incr c} {
+        if {[lindex $pattern $c] ne "-"} { continue }
+        set x $column_x($c)
+        via1 $x [expr {$y + 0.05}]
+        vwire metal2 $x [expr {$y + 0.05}] [dict get $track_y vss] 0.32
+        via2 $x [dict get $track_y vss]
+        hwire metal1 $bar_start [expr {$x - 3.6}] $gate_y 0.23
+        via1 [expr {$x - 3.6}] $gate_y
+        via1 [expr {$x + 3.6}] $gate_y
+        hwire metal2 [expr {$x - 3.6}] [expr {$x + 3.6}] $gate_y 0.32
+        set bar_start [expr {$x + 3.6}]
+    }
+    hwire metal1 $bar_start [expr {$column_x($last) + 2.0}] $gate_y 0.23
+
+    # gate bar to the diff trunk
+    set x_via [expr {$column_x($first) - 1.5}]
+    via1 $x_via $gate_y
+    hwire metal2 [dict get $trunk diff] $x_via $gate_y 0.32
+
+    # vss track onto the ring
+    via1 $ring_right [dict get $track_y vss]
+    via2 $ring_right [dict get $track_y vss]
+    lassign [dict get $spans vss] low high
+    dict set spans vss [list $low $ring_right]
+
+    # tracks, out to their trunks
+    dict for {net span} $spans {
+        lassign $span low high
+        if {[dict exists $trunk $net]} {
+            set x_trunk [dict get $trunk $net]
+            set low  [expr {min($low, $x_trunk)}]
+            set high [expr {max($high, $x_trunk)}]
+            via2 $x_trunk [dict get $track_y $net]
+            dict lappend trunk_rows $net [dict get $track_y $net]
+        }
+        hwire metal3 [expr {$low - 0.17}] [expr {$high + 0.17}] [dict get $track_y $net] 0.34
+    }
+
+    set y [expr {[dict get $track_y [lindex $tracks end]] + 1.0}]
+
+    # A tap strip across the middle keeps every unit within 15 um of a
+    # tap (LU.2). The gap beside it, free of tracks, takes the diff pin.
+    if {[llength $row_y] == [llength $rows] / 2} {
+        tap_row [expr {$y + 0.1}]
+        set y_diff_pin [expr {$y + 0.1}]
+        set y [expr {$y + 1.2}]
+    }
 }
 
-# gates
-set gate_left  [expr {[lindex $column_x 1] - $long_half_length + 4}]
-set gate_right [expr {[lindex $column_x 6] + $long_half_length - 4}]
-paint_rect metal1 $gate_left [lindex $low_gate_bar 0] $gate_right [lindex $low_gate_bar 1]
+# dummy row above, then the top of the array
+set y [expr {$y + 0.8}]
+lappend dummy_rows $y
+foreach y_dummy $dummy_rows {
+    for {set c 0} {$c < $columns} {incr c} {
+        dict incr count dummy
+        put $unit_cell "dummy_[dict get $count dummy]" $column_x($c) $y_dummy
+    }
+    rect metal1 $ring_left [expr {$y_dummy - 0.6}] $ring_right [expr {$y_dummy + 0.21}]
+}
 
-# ==== Cascode row ============================================================
-# Sources go down to the middle buses, drains up to the top buses. A dummy
-# is tied across its upper stripe ends and gate contact to the ring.
+# ==== Cascode row ==================================================
+# Four 9 um halves for each cascode, A D B B D A twice between two
+# dummies. Sources drop to the ax, dx and bx tracks below the row,
+# drains rise to out_a, out_b and diff above it. The gate bar runs
+# along the lower pads and reaches the diff trunk in m3.
 
-foreach kind $columns x $column_x {
-    if {$kind eq "dummy"} {
-        paint_rect metal1 [expr {$x - $cascode_half_length - 52}] [expr {$row_y + $cascode_half_width - 50}] \
-            [expr {$x + $cascode_half_length + 52}] [expr {$row_y + 978}]
-        if {$x < 0} {
-            paint_rect metal1 [expr {$ring_left - 20}] [expr {$row_y + 918}] $x [expr {$row_y + 978}]
+set cascode_pattern {- A D B B D A A D B B D A -}
+set cascode_nets [dict create A {xoac ax out_a} D {xdc dx diff} B {xobc bx out_b} - {cascode_dummy vss vss}]
+set cascode_pitch 2.0
+set cascode_count [llength $cascode_pattern]
+set x_centre [expr {($column_x(0) + $x_last) / 2.0}]
+tap_row [expr {$y + 1.1}]
+set y_below [expr {$y + 2.2}]
+set below_y [dict create]
+foreach net {vss bx dx ax} index {0 1 2 3} {
+    dict set below_y $net [expr {$y_below + $index * $track_step}]
+}
+set y_cascode [expr {[dict get $below_y ax] + 0.6 + 4.5 + 0.4}]
+set above_y [dict create]
+foreach net {diff out_b out_a} index {0 1 2} {
+    dict set above_y $net [expr {$y_cascode + 4.5 + 1.0 + $index * $track_step}]
+}
+
+set spans_below [dict create]
+set spans_above [dict create]
+for {set i 0} {$i < $cascode_count} {incr i} {
+    set code [lindex $cascode_pattern $i]
+    set x [expr {$x_centre + ($i - ($cascode_count - 1) / 2.0) * $cascode_pitch}]
+    lassign [dict get $cascode_nets $code] prefix source drain
+    dict incr count $prefix
+    put $cascode_cell "${prefix}_[dict get $count $prefix]" $x $y_cascode
+    if {$code eq "-"} {
+        rect metal1 [expr {$x - 0.51}] [expr {$y_cascode - 4.89}] [expr {$x + 0.51}] [expr {$y_cascode + 4.5}]
+        set strips [list [list $x vss below]]
+    } else {
+        set strips [list [list [expr {$x - 0.395}] $source below] [list [expr {$x + 0.395}] $drain above]]
+    }
+    foreach strip $strips {
+        lassign $strip sx net side
+        if {$side eq "below"} {
+            set from [expr {$y_cascode - 4.3}]
+            set to [dict get $below_y $net]
+            dict lappend spans_below $net $sx
         } else {
-            paint_rect metal1 $x [expr {$row_y + 918}] [expr {$ring_right + 20}] [expr {$row_y + 978}]
+            set from [expr {$y_cascode + 4.3}]
+            set to [dict get $above_y $net]
+            dict lappend spans_above $net $sx
         }
-        continue
+        via1 $sx $from
+        vwire metal2 $sx $from $to 0.32
+        via2 $sx $to
     }
-
-    set source [left_column $x $cascode_half_length]
-    set track  [dict get $middle_bus [dict get $middle_net $kind]]
-    set bottom [expr {[lindex $track 0] + 4}]
-    stripe_via $source [expr {$row_y - $cascode_half_width + 18}]
-    via1 $source $bottom
-    paint_rect metal2 $source [expr {$bottom - 10}] \
-        [expr {$source + 52}] [expr {$row_y - $cascode_half_width + 80}]
-
-    set drain [right_column $x $cascode_half_length]
-    set net   [dict get $top_net $kind]
-    if {$net eq "diff"} {
-        set top [expr {[lindex $high_gate_bar 0] + 4}]
-    } else {
-        set top [expr {[lindex [dict get $top_bus $net] 0] + 4}]
-    }
-    stripe_via $drain [expr {$row_y + $cascode_half_width - 70}]
-    via1 $drain $top
-    paint_rect metal2 $drain [expr {$row_y + $cascode_half_width - 80}] [expr {$drain + 52}] [expr {$top + 62}]
 }
 
-# gates, also the diode's drain
-set gate_left  [expr {[lindex $column_x 1] - $cascode_half_length + 4}]
-set gate_right [expr {[lindex $column_x 6] + $cascode_half_length - 4}]
-paint_rect metal1 $gate_left [lindex $high_gate_bar 0] $gate_right [lindex $high_gate_bar 1]
+# gate bar, m3 to the diff trunk
+set x_cascode_first [expr {$x_centre - ($cascode_count - 3) / 2.0 * $cascode_pitch}]
+set x_cascode_last  [expr {$x_centre + ($cascode_count - 3) / 2.0 * $cascode_pitch}]
+set y_gate [expr {$y_cascode - 4.775}]
+hwire metal1 [expr {$x_cascode_first - 0.23}] [expr {$x_cascode_last + 0.23}] $y_gate 0.23
+set x_via [expr {$x_cascode_first + 0.9}]
+via1 $x_via $y_gate
+via2 $x_via $y_gate
+hwire metal3 [dict get $trunk diff] $x_via $y_gate 0.34
+via2 [dict get $trunk diff] $y_gate
 
-# ==== Buses ==================================================================
-
-paint_rect metal1 [expr {$ring_left - 46}] [lindex $vss_bus 0] [expr {$ring_right + 46}] [lindex $vss_bus 1]
-
-dict for {net track} $middle_bus {
-    set ends {}
-    foreach kind $columns x $column_x {
-        if {$kind ne "dummy" && [dict get $middle_net $kind] eq $net} {
-            lappend ends [left_column $x $cascode_half_length] [expr {[right_column $x $long_half_length] + 52}]
+# tracks; ax, dx, bx and diff to their trunks, vss onto the ring
+foreach {side spans track_of} [list below $spans_below $below_y above $spans_above $above_y] {
+    dict for {net xs} $spans {
+        set low  [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        set y_track [dict get $track_of $net]
+        if {[dict exists $trunk $net]} {
+            set low [dict get $trunk $net]
+            via2 $low $y_track
+            dict lappend trunk_rows $net $y_track
+        } elseif {$net eq "vss"} {
+            set high $ring_right
+            via1 $high $y_track
+            via2 $high $y_track
         }
+        hwire metal3 [expr {$low - 0.17}] [expr {$high + 0.17}] $y_track 0.34
     }
-    set ends [lsort -integer $ends]
-    paint_rect metal1 [expr {[lindex $ends 0] - 40}] [lindex $track 0] \
-        [expr {[lindex $ends end] + 40}] [lindex $track 1]
+}
+set ring_top [expr {[dict get $above_y out_a] + 1.2}]
+
+# ==== Switch row ===================================================
+# Switches scale with their groups. The inverter's pfet leads the row
+# under its own well.
+
+set x_row [expr {$x_first + 2.0}]
+set switch_spans [small_row $x_row $y_vss $y_vdd {
+    {xinvp pfet_01v8 p 0.42 0.5 vdd sign_on mag5}
+    {xinvn nfet_01v8 n 0.42 0.5 vss sign_on mag5}
+    {xsw5  nfet_01v8 n 4    0.5 vss group5  sign_on}
+    {xsw4  nfet_01v8 n 2    0.5 vss group4  mag4}
+    {xsw3  nfet_01v8 n 1    0.5 vss group3  mag3}
+    {xsw2  nfet_01v8 n 0.5  0.5 vss group2  mag2}
+    {xsw1  nfet_01v8 n 0.42 1   vss group1  mag1}
+    {xsw0  nfet_01v8 n 0.42 2   vss group0  mag0}
+    {xcn   nfet_01v8 n 1    1   vss diff    en_off}
+} $buses]
+set x_row_end 0
+dict for {net span} $switch_spans { set x_row_end [expr {max($x_row_end, [lindex $span 1] + 1.0)}] }
+
+# rails, vdd out to the right edge, vss to the ring
+set x_edge [expr {$ring_right + 1.5}]
+hwire metal1 [expr {$x_row - 0.55}] $x_edge $y_vdd 0.3
+hwire metal1 $ring_left $ring_right $y_vss 0.3
+vwire metal1 [expr {$ring_left + 2.0}] $y_vss $ring_bottom 0.3
+
+# buses to the trunks and to the right edge
+foreach net $right_trunks {
+    set x_trunk [dict get $trunk $net]
+    hwire metal3 [lindex [dict get $switch_spans $net] 0] [expr {$x_trunk + 0.2}] [dict get $buses $net] 0.4
+    via2 $x_trunk [dict get $buses $net]
+    dict lappend trunk_rows $net [dict get $buses $net]
+}
+set x_diff [dict get $trunk diff]
+hwire metal3 [expr {$x_diff - 0.2}] [lindex [dict get $switch_spans diff] 1] [dict get $buses diff] 0.4
+via2 $x_diff [dict get $buses diff]
+dict lappend trunk_rows diff [dict get $buses diff]
+
+foreach net {en_off mag5 mag4 mag3 mag2 mag1 mag0} {
+    hwire metal3 [lindex [dict get $switch_spans $net] 0] $x_edge [dict get $buses $net] 0.4
 }
 
-foreach net {out_a out_b} {
-    set ends {}
-    foreach kind $columns x $column_x {
-        if {$kind ne "dummy" && [dict get $top_net $kind] eq $net} {
-            set drain [right_column $x $cascode_half_length]
-            lappend ends $drain [expr {$drain + 52}]
-        }
-    }
-    set ends  [lsort -integer $ends]
-    set track [dict get $top_bus $net]
-    paint_rect metal1 [expr {[lindex $ends 0] - 40}] [lindex $track 0] \
-        [expr {[lindex $ends end] + 40}] [lindex $track 1]
+# ==== Trunks =======================================================
+
+dict for {net ys} $trunk_rows {
+    vwire metal2 [dict get $trunk $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 0.19}] 0.3
 }
 
-# ==== diff ===================================================================
-# Both gate bars and the clamp drain meet on a strap right of the array.
+# ==== Tap ring =====================================================
 
-set diff_track [dict get $top_bus diff]
-paint_rect metal1 -40 [lindex $diff_track 0] [expr {$strap_x + 62}] [lindex $diff_track 1]
+tap_ring p $ring_left $ring_bottom $ring_right $ring_top
 
-# cascode gate bar up to the diff bus
-via1 -26 [expr {[lindex $high_gate_bar 0] + 4}]
-via1 -26 [expr {[lindex $diff_track 0] + 4}]
-paint_rect metal2 -26 [expr {[lindex $high_gate_bar 0] - 6}] 26 [expr {[lindex $diff_track 1] + 6}]
+# ==== Ports ========================================================
 
-# long gate bar, over the dummy, to the strap
-set jog_x [expr {[lindex $column_x 6] + 800}]
-via1 $jog_x [expr {[lindex $low_gate_bar 0] + 4}]
-paint_rect metal2 [expr {$jog_x - 10}] [expr {[lindex $low_gate_bar 0] + 4}] \
-    [expr {$strap_x + 52}] [expr {[lindex $low_gate_bar 1] - 4}]
-
-# strap
-via1 $strap_x [expr {[lindex $diff_track 0] + 4}]
-paint_rect metal2 $strap_x [expr {[lindex $low_gate_bar 0] + 4}] \
-    [expr {$strap_x + 52}] [expr {[lindex $diff_track 1] + 6}]
-
-# ==== Clamp ==================================================================
-
-# drain to the strap
-paint_rect metal1 [expr {$strap_x - 10}] -30 [expr {$clamp_x - $clamp_half_length - 6}] 30
-via1 $strap_x -26
-
-# source to the ring
-paint_rect metal1 [expr {$clamp_x + $clamp_half_length + 6}] -30 [expr {$ring_right + 20}] 30
-
-# gate contact, widened for the en_off pin
-paint_rect metal1 [expr {$clamp_x - $clamp_half_length + 4}] 132 [expr {$clamp_x + $clamp_half_length - 4}] 278
-
-# ==== Tap ring ===============================================================
-# Layers from the inner edge outwards: metal1 with mcon, then the p+ tap
-# with its contacts. Contact strips stop short of the corners, where neither
-# direction would give them their one-sided overlap.
-
-proc ring {layer inner outer {corners 1}} {
-    global ring_left ring_right ring_bottom ring_top
-    set left   [expr {$ring_left - $outer}]
-    set right  [expr {$ring_right + $outer}]
-    set bottom [expr {$ring_bottom - $outer}]
-    set top    [expr {$ring_top + $outer}]
-    if {$corners} {
-        set low  $bottom
-        set high $top
-        set west $left
-        set east $right
-    } else {
-        set low  $ring_bottom
-        set high $ring_top
-        set west [expr {$ring_left + 40}]
-        set east [expr {$ring_right - 40}]
-    }
-    paint_rect $layer $left $low [expr {$ring_left - $inner}] $high
-    paint_rect $layer [expr {$ring_right + $inner}] $low $right $high
-    paint_rect $layer $west $bottom $east [expr {$ring_bottom - $inner}]
-    paint_rect $layer $west [expr {$ring_top + $inner}] $east $top
+port_label vdd    metal1 [expr {$x_edge - 0.2}] $y_vdd 1
+port_label vss    metal1 [expr {$x_row_end - 0.3}] $y_vss 2
+port_label en_off metal3 [expr {$x_edge - 0.2}] [dict get $buses en_off] 3
+port_label diff   metal2 $x_diff $y_diff_pin 4
+port_label out_a  metal3 [lindex [dict get $spans_above out_a] 0] [dict get $above_y out_a] 5
+port_label out_b  metal3 [lindex [dict get $spans_above out_b] 0] [dict get $above_y out_b] 6
+foreach net {mag5 mag4 mag3 mag2 mag1 mag0} index {7 8 9 10 11 12} {
+    port_label $net metal3 [expr {$x_edge - 0.2}] [dict get $buses $net] $index
 }
 
-ring psubdiff      62 120
-ring locali         6 114
-ring psubdiffcont  74 108 0
-ring metal1         0  46
-ring viali          6  40 0
-
-# ==== Ports ==================================================================
-
-set out_a_x [right_column [lindex $column_x 1] $cascode_half_length]
-set out_b_x [right_column [lindex $column_x 3] $cascode_half_length]
-set out_a_track [dict get $top_bus out_a]
-set out_b_track [dict get $top_bus out_b]
-
-pin vss    1 metal1 [expr {$ring_left + 200}] [lindex $vss_bus 0] \
-    [expr {$ring_left + 400}] [lindex $vss_bus 1]
-pin en_off 2 metal1 [expr {$clamp_x - $clamp_half_length + 4}] 132 \
-    [expr {$clamp_x + $clamp_half_length - 4}] 278
-pin diff   3 metal2 $strap_x 0 [expr {$strap_x + 52}] 1000
-pin out_a  4 metal1 $out_a_x [lindex $out_a_track 0] [expr {$out_a_x + 200}] [lindex $out_a_track 1]
-pin out_b  5 metal1 $out_b_x [lindex $out_b_track 0] [expr {$out_b_x + 200}] [lindex $out_b_track 1]
-
-# ==== Output =================================================================
+# ==== Output =======================================================
 
 select top cell
 drc style drc(full)
 drc check
 drc catchup
 puts "output_bank.tcl: [drc list count total] Magic DRC errors"
+lassign [box values] x0 y0 x1 y1
+puts "output_bank.tcl: outline [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]"
 
-file mkdir build/layout
-cd build/layout
 writeall force
 gds write output_bank
 quit -noprompt

@@ -24,8 +24,8 @@ set a_x       6
 set a_y       -11.315
 set b_x       [expr {$a_x + 222 - 76}]
 set b_y       193.4
-set bank_x    368
-set bank_y    21
+set bank_x    322
+set bank_y    84
 set buffer_x  20
 set buffer_y  40
 
@@ -44,7 +44,7 @@ set y_vdd_top 169.5
 set y_en_off  3.5
 set y_en_on   98
 set x_en_off  190
-set x_diff    [expr {$bank_x + 44.89}]
+set x_diff    [expr {$bank_x + 7.205}]
 
 proc at_a {x y} {
     global a_x a_y
@@ -145,7 +145,7 @@ guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
 rect metal1 $ring_x0 89.5 $ring_x1 92.5
 
 # bank ring and buffer rail
-lassign [at_bank -40 16.375] x y
+lassign [at_bank 30 78.1] x y
 vwire metal1 $x $ring_y0 $y 0.5
 lassign [at_buffer 0.45 1.0] x y
 hwire metal1 $ring_x0 $x $y 0.3
@@ -182,21 +182,23 @@ path4 [list {*}$from [lindex $from 0] $y_en_on [lindex $core_b 0] $y_en_on {*}$c
 path4 [list [lindex $core_a 0] $y_en_on {*}$core_a]
 
 # ==== en_off =======================================================
-# The buffer feeds a track along the bottom edge to the bank and a
-# riser between the cores. Each core's en_off bus lies beside its MIM
-# top plate and nsb wire, so the riser reaches it round their far side.
+# The buffer feeds a track along the bottom edge, which climbs the
+# bank's right side to its pin, and a riser between the cores. Each
+# core's en_off bus lies beside its MIM top plate and nsb wire, so the
+# riser reaches it round their far side.
 
 set from   [at_buffer 12.6 11.5]
 set core_a [at_a 143.6 126]
 set core_b [at_b 143.6 126]
-set bank   [at_bank 46.07 1.025]
+set bank   [at_bank 121.3 9.7]
+set x_up   446
 stack {*}$from 3
 stack {*}$core_a 3
 stack {*}$core_b 3
-stack {*}$bank 1
+stack {*}$bank 3
 set y_a [lindex [at_a 0 128.5] 1]
 set y_b [lindex [at_b 0 128.5] 1]
-path4 [list {*}$from [lindex $from 0] $y_en_off [lindex $bank 0] $y_en_off {*}$bank]
+path4 [list {*}$from [lindex $from 0] $y_en_off $x_up $y_en_off $x_up [lindex $bank 1] {*}$bank]
 path4 [list $x_en_off $y_en_off $x_en_off $y_a [lindex $core_a 0] $y_a {*}$core_a]
 path4 [list $x_en_off $y_b [lindex $core_b 0] $y_b {*}$core_b]
 
@@ -205,7 +207,7 @@ path4 [list $x_en_off $y_b [lindex $core_b 0] $y_b {*}$core_b]
 
 set source [at_a 341.2 138.3]
 set sink   [at_b 147.2 138.4]
-set strap  [at_bank 44.89 10]
+set strap  [at_bank 7.205 42.7]
 stack {*}$source
 stack {*}$sink
 stack {*}$strap
@@ -221,13 +223,12 @@ set edge_right  [expr {$ring_x1 + 1.0}]
 set edge_bottom [expr {$ring_y0 - 1.0}]
 set edge_top    [expr {$ring_y1 + 1.0}]
 set en          [at_buffer 2.1 10.5]
-set out_a       [at_bank -10 14.41]
-set out_b       [at_bank 2.5 15.01]
+set out_a       [at_bank 50.845 76.9]
+set out_b       [at_bank 54.845 76.2]
 
 hwire metal3 $edge_left {*}$en 0.4
 foreach point [list $out_a $out_b] {
     lassign $point x y
-    via1 $x $y
     vwire metal2 $x $edge_bottom $y 0.4
 }
 
@@ -268,6 +269,26 @@ for {set y 10} {$y <= 160} {incr y 15} {
             [expr {$x + $strap_width / 2}] [expr {$y + 1.0}] $from
     }
 }
+
+# ==== Output bank vdd and trim word ================================
+# The bank's sign inverter takes vdd from the bus under core B, on m4
+# along the bottom edge and up the bank's right side. The trim word's
+# pins end on the bank's right edge, where an m3 strap ties them to
+# the vss stack at y = 70, so the untrimmed macro runs at code 0.
+
+set vdd_from  [list 211 $y_vdd_low]
+set bank_vdd  [at_bank 121.3 8.5]
+set x_vdd_up  448
+set y_vdd_run 1.5
+stack {*}$vdd_from 1
+stack {*}$bank_vdd 1
+path4 [list {*}$vdd_from [lindex $vdd_from 0] $y_vdd_run $x_vdd_up $y_vdd_run \
+    $x_vdd_up [lindex $bank_vdd 1] {*}$bank_vdd]
+
+lassign [at_bank 121.695 10.5] x_word y_mag5
+lassign [at_bank 121.695 15.3] x_word y_mag0
+vwire metal3 $x_word [expr {$y_mag0 - 0.2}] [expr {$y_mag5 + 0.2}] 0.4
+hwire metal3 $x_word $x_strap_vss 70 0.4
 
 # ==== Ports ========================================================
 

@@ -52,7 +52,7 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@ && test -s build/layout/$*.gds
 
-build/layout/ptat_high.mag build/layout/ptat_xhigh.mag build/layout/enable_buffer.mag: layout/core.tcl
+build/layout/ptat_high.mag build/layout/ptat_xhigh.mag build/layout/enable_buffer.mag build/layout/output_bank.mag: layout/core.tcl
 
 # The macro places the leaves as they are on disk and writes its LEF.
 build/layout/squeezebias.mag: layout/squeezebias.tcl layout/core.tcl $(DRAWN:%=build/layout/%.mag)

@@ -73,7 +73,7 @@ CORE_LOADS = {
 * ==== Core A into the output bank diode =====================================
 xdut     vdd 0 en_on en_off src  ptat_high
 vmeas    src      diff     0
-xdc      diff     diff     dx   0   sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; as the bank diode cascode
+xdc      diff     diff     dx   0   sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; as the bank diode cascode
 xd       dx       diff     0    0   sky130_fd_pr__nfet_01v8 w=16.8 l=4 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 ; the bank diode's 40 units at code 0
 """,
     "xhigh": """\

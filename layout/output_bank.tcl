@@ -94,8 +94,10 @@ proc put {cell name x y} {
     select clear
 }
 
+set cascode_w    4.5
+set cascode_half [expr {$cascode_w / 2.0}]
 set unit_cell    [make_device nfet_01v8     $unit_w $unit_l]
-set cascode_cell [make_device nfet_01v8_lvt 9 0.5]
+set cascode_cell [make_device nfet_01v8_lvt $cascode_w 0.5]
 
 # p-tap strip across the ring, tied to it in li
 proc tap_row {y} {
@@ -233,7 +235,7 @@ foreach y_dummy $dummy_rows {
 }
 
 # ==== Cascode row ==================================================
-# Four 9 um halves for each cascode, A D B B D A twice between two
+# Four 4.5 um quarters for each cascode, A D B B D A twice between two
 # dummies. Sources drop to the ax, dx and bx tracks below the row,
 # drains rise to out_a, out_b and diff above it. The gate bar runs
 # along the lower pads and reaches the diff trunk in m3.
@@ -249,10 +251,10 @@ set below_y [dict create]
 foreach net {vss bx dx ax} index {0 1 2 3} {
     dict set below_y $net [expr {$y_below + $index * $track_step}]
 }
-set y_cascode [expr {[dict get $below_y ax] + 0.6 + 4.5 + 0.4}]
+set y_cascode [expr {[dict get $below_y ax] + 0.6 + $cascode_half + 0.4}]
 set above_y [dict create]
 foreach net {diff out_b out_a} index {0 1 2} {
-    dict set above_y $net [expr {$y_cascode + 4.5 + 1.0 + $index * $track_step}]
+    dict set above_y $net [expr {$y_cascode + $cascode_half + 1.0 + $index * $track_step}]
 }
 
 set spans_below [dict create]
@@ -264,7 +266,8 @@ for {set i 0} {$i < $cascode_count} {incr i} {
     dict incr count $prefix
     put $cascode_cell "${prefix}_[dict get $count $prefix]" $x $y_cascode
     if {$code eq "-"} {
-        rect metal1 [expr {$x - 0.51}] [expr {$y_cascode - 4.89}] [expr {$x + 0.51}] [expr {$y_cascode + 4.5}]
+        rect metal1 [expr {$x - 0.51}] [expr {$y_cascode - $cascode_half - 0.39}] \
+            [expr {$x + 0.51}] [expr {$y_cascode + $cascode_half}]
         set strips [list [list $x vss below]]
     } else {
         set strips [list [list [expr {$x - 0.395}] $source below] [list [expr {$x + 0.395}] $drain above]]
@@ -272,11 +275,11 @@ for {set i 0} {$i < $cascode_count} {incr i} {
     foreach strip $strips {
         lassign $strip sx net side
         if {$side eq "below"} {
-            set from [expr {$y_cascode - 4.3}]
+            set from [expr {$y_cascode - $cascode_half + 0.2}]
             set to [dict get $below_y $net]
             dict lappend spans_below $net $sx
         } else {
-            set from [expr {$y_cascode + 4.3}]
+            set from [expr {$y_cascode + $cascode_half - 0.2}]
             set to [dict get $above_y $net]
             dict lappend spans_above $net $sx
         }
@@ -289,7 +292,7 @@ for {set i 0} {$i < $cascode_count} {incr i} {
 # gate bar, m3 to the diff trunk
 set x_cascode_first [expr {$x_centre - ($cascode_count - 3) / 2.0 * $cascode_pitch}]
 set x_cascode_last  [expr {$x_centre + ($cascode_count - 3) / 2.0 * $cascode_pitch}]
-set y_gate [expr {$y_cascode - 4.775}]
+set y_gate [expr {$y_cascode - $cascode_half - 0.275}]
 hwire metal1 [expr {$x_cascode_first - 0.23}] [expr {$x_cascode_last + 0.23}] $y_gate 0.23
 set x_via [expr {$x_cascode_first + 0.9}]
 via1 $x_via $y_gate

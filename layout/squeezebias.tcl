@@ -145,7 +145,7 @@ guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
 rect metal1 $ring_x0 89.5 $ring_x1 92.5
 
 # bank ring and buffer rail
-lassign [at_bank 30 78.1] x y
+lassign [at_bank 30 73.6] x y
 vwire metal1 $x $ring_y0 $y 0.5
 lassign [at_buffer 0.45 1.0] x y
 hwire metal1 $ring_x0 $x $y 0.3
@@ -223,8 +223,8 @@ set edge_right  [expr {$ring_x1 + 1.0}]
 set edge_bottom [expr {$ring_y0 - 1.0}]
 set edge_top    [expr {$ring_y1 + 1.0}]
 set en          [at_buffer 2.1 10.5]
-set out_a       [at_bank 50.845 76.9]
-set out_b       [at_bank 54.845 76.2]
+set out_a       [at_bank 50.845 72.4]
+set out_b       [at_bank 54.845 71.7]
 
 hwire metal3 $edge_left {*}$en 0.4
 foreach point [list $out_a $out_b] {

@@ -76,7 +76,7 @@ In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco b
 
 ### 2.1 Output bank layout
 
-The output bank is drawn by `layout/output_bank.tcl` and signed off on its own by `signoff run signoff/output_bank.toml`, on its extracted netlist at the same three corners. The diode, the two copies and the magnitude trim groups are built from one 0.42 by 4 um unit, 151 units in all, placed in one array of eight mirror-symmetric rows between dummy rows, with copy rows and diode rows in the order M D D M M D D M. Every group except the single unit of mag0 therefore shares the array's centroid. The lvt cascode halves lie in a row above the array inside the same p+ tap ring, and the trim switches, the sign inverter and the clamp in a row below it.
+The output bank is drawn by `layout/output_bank.tcl` and signed off on its own by `signoff run signoff/output_bank.toml`, on its extracted netlist at the same three corners. The diode, the two copies and the magnitude trim groups are built from one 0.42 by 4 um unit, 151 units in all, placed in one array of eight mirror-symmetric rows between dummy rows, with copy rows and diode rows in the order M D D M M D D M. Every group except the single unit of mag0 therefore shares the array's centroid. The lvt cascode quarters lie in a row above the array inside the same p+ tap ring, and the trim switches, the sign inverter and the clamp in a row below it.
 
 ![output_bank layout](layout/output_bank.png)
 

@@ -86,8 +86,8 @@ Its bench feeds 10 nA into `diff` after a stretch of power-down and loads each o
 |--------------|-------|--------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors |
 | LVS | match | match |
-| copy_error, each output | at most 1 % | 0.34 % extracted (fast_hot) |
-| Area | | 9,132 um² |
+| copy_error, each output | at most 1 % | 0.59 % extracted (fast_hot) |
+| Area | | 8,602 um² |
 
 ### 2.2 Core layouts
 

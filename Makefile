@@ -6,6 +6,7 @@ CELLS              := enable_buffer ptat_high ptat_xhigh output_bank
 DRAWN              := enable_buffer ptat_high ptat_xhigh output_bank
 CONFIG             := signoff/squeezebias.toml
 MACRO              := signoff/macro.toml
+TRIM               := signoff/squeezebias_trim.toml
 NETLISTS           := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS            := $(DRAWN:%=build/layout/%.mag) build/layout/squeezebias.mag
 PICTURES           := $(DRAWN:%=layout/%.png) layout/squeezebias.png
@@ -16,7 +17,7 @@ PYTHON             ?= python3
 PYTHON_EXE         ?= python3
 
 .PHONY: all netlists schematic-pictures picture-tools layout model pictures operating \
-        crossings mismatch-long grid datasheet test clean
+        crossings mismatch-long grid trim-long datasheet test clean
 
 all: model operating
 
@@ -108,6 +109,15 @@ grid: netlists layout
 	$(PYTHON) benches/grid.py --workers $(WORKERS) --benches $(GRID_BENCHES) \
 	    --corners $(GRID_CORNERS)
 
+# The trim procedure runs on TRIM_SAMPLES mismatch samples and the nominal
+# part of each of TRIM_CORNERS, WORKERS parts at a time.
+TRIM_SAMPLES ?= 10
+TRIM_CORNERS ?= typical,slow_cold,fast_hot,fs_hot,sf_cold
+
+trim-long: netlists $(DRAWN:%=build/layout/%.mag)
+	$(PYTHON) benches/trim_long.py --samples $(TRIM_SAMPLES) --corners $(TRIM_CORNERS) \
+	    --workers $(WORKERS)
+
 # ==== Datasheet ====================================================
 # The curves come from their own signoff sim runs in build/datasheet.
 JOBS ?= $(shell nproc)
@@ -121,7 +131,7 @@ datasheet: netlists layout
 test: netlists layout model
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml) $(MACRO); do \
+	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml) $(MACRO) $(TRIM); do \
 	    signoff run $$config -j $$(nproc) || status=1; \
 	done; \
 	exit $$status

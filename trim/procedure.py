@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------------
+# procedure.py    Two-point production trim arithmetic
+# ----------------------------------------------------------------------------
+
+import math
+import numbers
+from dataclasses import dataclass
+
+# ==== Trim tables ============================================================
+# s_best is the slope (I70 / I27 - 1) / 43 K of the nominal part at its best
+# weight, slope_per_code the change of that slope for one weight code, and
+# bow70 the output at 70 C over the mid-range of the 0 to 70 C curve at the
+# best weight. All three are read at 1.0 V.
+
+
+@dataclass(frozen=True)
+class Entry:
+    s_best:         float
+    slope_per_code: float
+    bow70:          float
+
+
+TABLES = {
+    "typical":   Entry(s_best=0.0, slope_per_code=6.0e-5, bow70=1.0),
+    "slow_cold": Entry(s_best=0.0, slope_per_code=6.0e-5, bow70=1.0),
+}
+DEFAULT_ENTRY = "typical"
+
+N0          = 40
+TC_CODES    = (-16, 15)
+MAG_CODES   = (-32, 31)
+TC_BITS     = 5
+MAG_BITS    = 6
+TARGET_NA   = 10.0
+SUPPLY_V    = 1.0
+FIRST_TEMP  = 27
+SECOND_TEMP = 70
+READING_NA  = (1.0, 50.0)
+
+
+# ==== Readings ===============================================================
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Code:
+    wanted:  int
+    applied: int
+    clamped: bool
+
+
+def reading(name, value):
+    # A bool is an int in Python, and a tester string is never parsed here.
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TrimError(f"{name} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise TrimError(f"{name} is not finite: {value!r}")
+    low, high = READING_NA
+    if not low <= value <= high:
+        raise TrimError(f"{name} = {value:g} nA lies outside {low:g} to {high:g} nA")
+    return value
+
+
+def check_entry(entry):
+    for name in ("s_best", "slope_per_code", "bow70"):
+        value = getattr(entry, name)
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) \
+                or not math.isfinite(value):
+            raise TrimError(f"table entry {name} is not a finite number: {value!r}")
+    if entry.slope_per_code == 0:
+        raise TrimError("table entry slope_per_code is zero")
+    if entry.bow70 <= 0:
+        raise TrimError("table entry bow70 is not positive")
+    return entry
+
+
+# ==== Codes ==================================================================
+
+def round_half_away(value):
+    return int(math.copysign(math.floor(abs(value) + 0.5), value))
+
+
+def clamp(wanted, codes):
+    low, high = codes
+    applied = min(max(wanted, low), high)
+    return Code(wanted=wanted, applied=applied, clamped=applied != wanted)
+
+
+def slope(i27, i70):
+    i27 = reading("I27", i27)
+    i70 = reading("I70", i70)
+    return (i70 / i27 - 1) / (SECOND_TEMP - FIRST_TEMP)
+
+
+def weight_code(i27, i70, entry=TABLES[DEFAULT_ENTRY]):
+    entry = check_entry(entry)
+    wanted = round_half_away((entry.s_best - slope(i27, i70)) / entry.slope_per_code)
+    return clamp(wanted, TC_CODES)
+
+
+def magnitude_code(i70t, entry=TABLES[DEFAULT_ENTRY]):
+    entry = check_entry(entry)
+    i70t = reading("I70t", i70t)
+    target70 = TARGET_NA * entry.bow70
+    wanted = round_half_away(N0 * i70t / target70 - N0)
+    return clamp(wanted, MAG_CODES)
+
+
+def bits(code, width):
+    # Two's complement, most significant bit first, as the ports are listed
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral):
+        raise TrimError(f"code is not an integer: {code!r}")
+    if not -(1 << (width - 1)) <= code < (1 << (width - 1)):
+        raise TrimError(f"code {code} does not fit {width} bits")
+    word = int(code) & ((1 << width) - 1)
+    return [(word >> index) & 1 for index in reversed(range(width))]
+
+
+def output_scale(code):
+    return N0 / (N0 + code)

@@ -33,9 +33,10 @@ BGThreadRunning = CFUNCTYPE(c_int, c_bool, c_int, c_void_p)
 
 # ==== Session ================================================================
 
-class Session:
-    """The library keeps one circuit per process, so a process holds one session."""
+# The library holds one circuit for its whole process, so a process runs
+# exactly one session.
 
+class Session:
     def __init__(self, log_file, library=LIBRARY):
         self.log = open(log_file, "w")
         self.lines = []

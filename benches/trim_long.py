@@ -35,10 +35,12 @@ TABLE_END   = ".. trim parts end"
 
 # ==== Runs ===================================================================
 
-def simulate(corner, samples, workers):
+def simulate(corner, samples, workers, schematic):
     folder = OUT / corner
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(samples),
                "-j", str(workers), "--out", str(folder.relative_to(ROOT))]
+    if schematic:
+        command.append("--schematic")
     start = time.monotonic()
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     wall = time.monotonic() - start
@@ -137,12 +139,12 @@ def corner_table(runs):
 
 # ==== Document ===============================================================
 
-def netlists():
+def netlists(schematic):
     with open(ROOT / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     leaves = config["library"]["cells"]
     drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
-    if not drawn:
+    if schematic or not drawn:
         return "the schematic netlists of " + ", ".join(leaves)
     text = f"{', '.join(drawn)} extracted from their layouts (capacitance only)"
     if set(drawn) < set(leaves):
@@ -150,7 +152,7 @@ def netlists():
     return text
 
 
-def write_document(runs, samples, workers):
+def write_document(runs, samples, workers, schematic):
     parts = [part for run in runs for part in run["parts"]]
     failures = [[part["corner"], part["part"], part["problem"]] for part in parts if part["problem"]]
     failures += [[run["corner"], "run", problem] for run in runs for problem in run["problems"]]
@@ -182,7 +184,7 @@ def write_document(runs, samples, workers):
         "squeezebias.",
         "",
         *short,
-        f"Every figure below comes from {netlists()}, at {source_state(ROOT)}, simulated by "
+        f"Every figure below comes from {netlists(schematic)}, at {source_state(ROOT)}, simulated by "
         f"``signoff sim`` on ``{CONFIG}`` with {workers} runs at a time. The procedure used the "
         f"{procedure.DEFAULT_ENTRY} table entry (s_best {entry.s_best:.4g} /K, slope_per_code "
         f"{entry.slope_per_code:.4g} /K, bow70 {entry.bow70:.4g}) at every corner, because a tester "
@@ -208,8 +210,9 @@ def write_document(runs, samples, workers):
         "",
         title("3 Rows"),
         "",
-        "The verdicts of ``signoff sim`` on the trim rows are listed in the following table. Every "
-        "row judges the nominal part and each sample.",
+        "The verdicts of ``signoff sim`` on the trim rows are listed in the following table. The "
+        "rows carry no samples, so they judge the nominal part alone, and the samples are judged "
+        "in sections 1 and 2.",
         "",
         grid_table(["Corner", "Row", "Verdict", "Worst and where"], rows) if rows
         else "No row verdict was printed.",
@@ -249,6 +252,8 @@ def main():
     parser.add_argument("--samples", type=int, default=FULL_SAMPLES)
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the schematics while the layouts lag behind them")
     args = parser.parse_args()
     corners = [corner for corner in args.corners.split(",") if corner]
     unknown = [corner for corner in corners if corner not in CORNERS]
@@ -259,13 +264,13 @@ def main():
 
     runs = []
     for corner in corners:
-        run = simulate(corner, args.samples, args.workers)
+        run = simulate(corner, args.samples, args.workers, args.schematic)
         trimmed = sum(1 for part in run["parts"] if part["problem"] is None)
         print(f"trim_long: {corner}: {trimmed} of {len(run['parts'])} parts trimmed, "
               f"{run['wall']:.0f} s")
         runs.append(run)
 
-    write_document(runs, args.samples, args.workers)
+    write_document(runs, args.samples, args.workers, args.schematic)
     print(f"trim_long: wrote {DOCUMENT.relative_to(ROOT)}")
     failed = any(run["problems"] for run in runs) or \
         any(part["problem"] for run in runs for part in run["parts"])

@@ -21,7 +21,7 @@ class Entry:
 
 
 TABLES = {
-    "typical":   Entry(s_best=0.0, slope_per_code=6.0e-5, bow70=1.0),
+    "typical":   Entry(s_best=-2.467e-4, slope_per_code=6.03e-5, bow70=0.9945),
     "slow_cold": Entry(s_best=0.0, slope_per_code=6.0e-5, bow70=1.0),
 }
 DEFAULT_ENTRY = "typical"

@@ -290,6 +290,16 @@ lassign [at_bank 121.695 15.3] x_word y_mag0
 vwire metal3 $x_word [expr {$y_mag0 - 0.2}] [expr {$y_mag5 + 0.2}] 0.4
 hwire metal3 $x_word $x_strap_vss 70 0.4
 
+# ==== Core A's weight trim at code 0 ===============================
+# The untrimmed macro holds core A's trim word at code 0. Each bit's pin
+# at the leaf's right edge runs in m4 onto the vss strap.
+
+foreach y {161.3 162.3 163.3 164.3 165.3} {
+    lassign [at_a 441 $y] x y_pin
+    via3 $x $y_pin
+    hwire metal4 $x $x_strap_vss $y_pin 0.3
+}
+
 # ==== Ports ========================================================
 
 proc left_pin {name layer y width index} {

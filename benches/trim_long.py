@@ -61,7 +61,7 @@ def simulate(corner, samples, workers, schematic):
 
 
 def read_part(corner, name, folder):
-    part = {"corner": corner, "part": name, "figures": {}, "problem": None, "folder": folder}
+    part = {"corner": corner, "part": name, "figures": {}, "problem": None}
     log = folder / "command.log"
     if not log.is_file():
         part["problem"] = f"{log.relative_to(ROOT)} is missing"

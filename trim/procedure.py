@@ -10,7 +10,10 @@ from dataclasses import dataclass
 # s_best is the slope (I70 / I27 - 1) / 43 K of the nominal part at its best
 # weight, slope_per_code the change of that slope for one weight code, and
 # bow70 the output at 70 C over the mid-range of the 0 to 70 C curve at the
-# best weight. All three are read at 1.0 V.
+# best weight. All three are read at 1.0 V. The first entries come from a
+# weight sweep of the nominal part on the extracted leaves, one code at a
+# time with the magnitude code set near 10 nA, with the best weight found
+# between codes.
 
 
 @dataclass(frozen=True)
@@ -21,8 +24,8 @@ class Entry:
 
 
 TABLES = {
-    "typical":   Entry(s_best=-2.467e-4, slope_per_code=6.03e-5, bow70=0.9945),
-    "slow_cold": Entry(s_best=0.0, slope_per_code=6.0e-5, bow70=1.0),
+    "typical":   Entry(s_best=-2.681e-4, slope_per_code=6.045e-5, bow70=0.9940),
+    "slow_cold": Entry(s_best=-2.869e-4, slope_per_code=5.724e-5, bow70=0.9936),
 }
 DEFAULT_ENTRY = "typical"
 

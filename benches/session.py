@@ -96,13 +96,11 @@ class Session:
         self.log.close()
 
 
-def start(folder, deck, init=()):
+def start(folder, deck):
     folder = Path(folder)
     deck_file = folder / "deck.sp"
     deck_file.write_text(deck)
     session = Session(folder / "session.log")
-    for line in init:
-        session.command(line)
     session.command("set num_threads=1")
     session.command(f"source {deck_file}")
     return session

@@ -73,7 +73,7 @@ btemp    temp_sim 0  v=temper
 """
 
 
-# ==== Session ================================================================
+# ==== Part in its session ====================================================
 
 class Part:
     def __init__(self, session):
@@ -152,6 +152,8 @@ def main():
         print(f"trim: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     run_dir.mkdir(parents=True, exist_ok=True)
+
+    # ngspice writes its model check reports to the working folder
     os.chdir(run_dir)
 
     session = None

@@ -120,7 +120,3 @@ def bits(code, width):
         raise TrimError(f"code {code} does not fit {width} bits")
     word = int(code) & ((1 << width) - 1)
     return [(word >> index) & 1 for index in reversed(range(width))]
-
-
-def output_scale(code):
-    return N0 / (N0 + code)

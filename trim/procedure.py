@@ -24,8 +24,8 @@ class Entry:
 
 
 TABLES = {
-    "typical":   Entry(s_best=-2.681e-4, slope_per_code=6.045e-5, bow70=0.9940),
-    "slow_cold": Entry(s_best=-2.869e-4, slope_per_code=5.724e-5, bow70=0.9936),
+    "typical":   Entry(s_best=-2.678e-4, slope_per_code=6.155e-5, bow70=0.9940),
+    "slow_cold": Entry(s_best=-2.856e-4, slope_per_code=6.115e-5, bow70=0.9936),
 }
 DEFAULT_ENTRY = "typical"
 

@@ -109,7 +109,7 @@ def part_table(parts):
                      code(figures, "code_mag"), value(figures, "i27", 3),
                      value(figures, "i70", 3), value(figures, "i70t", 3),
                      value(figures, "tc_ppm", 1), value(figures, "iout_min", 3),
-                     value(figures, "iout_max", 3), value(figures, "iout_dev_pct", 2),
+                     value(figures, "iout_max", 3), value(figures, "iout_dev_pct", 3),
                      value(figures, "cpu_s", 0)])
     return grid_table(["Corner", "Part", "trim_tc", "trim_mag", "I27", "I70", "I70t", "tc_ppm",
                        "iout_min", "iout_max", "Deviation (%)", "CPU (s)"], rows, wrap=14)

@@ -431,7 +431,16 @@ proc small_row {x_start y_base y_top devices buses} {
             # the drain riser is as wide as its via, so no notch is left
             # between the via and the bar
             vwire metal2 $x_drain $y_odd [dict get $buses $right] 0.38
-            lappend terminals [list $x_drain $y_odd $right] [list $x $pad_y $gate]
+            # With an even count a strip sits at the middle, so the gate via
+            # moves onto the pad of the finger to its left. On an nfet's
+            # narrower pad it also steps away from the strips.
+            set x_gate $x
+            set y_gate $pad_y
+            if {$nf % 2 == 0} {
+                set x_gate [expr {$x - ($l + 0.29) / 2.0}]
+                if {$kind eq "n"} { set y_gate [expr {$pad_y + 0.045}] }
+            }
+            lappend terminals [list $x_drain $y_odd $right] [list $x_gate $y_gate $gate]
         } else {
             set x_left  [strip_x $x $l 1 0]
             set x_right [strip_x $x $l 1 1]

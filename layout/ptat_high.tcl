@@ -38,11 +38,13 @@ set x_x2      343
 set x_x1      345
 set x_xc      347
 
-# trim switch row, its pg riser and the pin ends of the trim word
-set x_switch  343
-set y_switch  153.3
-set x_pg_rise 349
-set x_pins    441.2
+# trim switch row right of the x1, x2 and xc ties, its src riser and the
+# pin ends of the trim word
+set x_switch     350
+set y_switch     132
+set y_switch_vdd 170.3
+set x_src_rise   341.2
+set x_pins       441.2
 
 # start-up rows under the pair block, their upper buses from y_bus; the
 # difference node's MIM right of the rows, clear of the macro's en_off
@@ -59,15 +61,22 @@ lassign [resistor_array rarray res_high_po_0p35 437 222 108 1] x_rtop y_rtop r_r
 # cascode halves in the row below in the same order. The last copy unit
 # is the sign group of the weight trim, and the groups of 4, 2, 1 and
 # half a finger follow it before the right dummy, each with its cascode
-# fingers below it.
+# fingers below it. Every group has its own cascode node (xc4..xc0) and
+# drain (drain4..drain0), on short m2 buses of their own.
 
 set upper_buses {vdd -3.75 x2 -1.25 x1 1.25 xc 3.75}
 set lower_buses {pg 4.0 ng 2.4 src 0.8 x2 -0.8 x1 -2.4 xc -4.0}
+foreach bit {4 3 2 1 0} {
+    dict set upper_buses xc$bit 0
+    dict set lower_buses xc$bit -3.2
+    dict set lower_buses drain$bit 0
+}
 set upper_units [list [list pud0 $x_dummy_l dummy] [list pud1 $x_dummy_r dummy]]
 set lower_units [list [list pld0 $x_dummy_l dummy] [list pld1 $x_dummy_r dummy]]
 foreach {group source drain} {0 x2 pg 1 x1 ng 2 xc src} {
     for {set k 0} {$k < 5} {incr k} {
         set index [expr {3 * $k + $group}]
+        if {$index == 14} { continue }
         set x [expr {$x_unit0 + $unit_step * $index}]
         set nets_upper {}
         set nets_lower {}
@@ -80,28 +89,28 @@ foreach {group source drain} {0 x2 pg 1 x1 ng 2 xc src} {
     }
 }
 
-# trim groups, strips 1.68 apart as between the units; the half finger is
-# two fingers in series in each row
+# trim groups from the sign group on, strips 1.68 apart as between the
+# units; the half finger is two fingers in series in each row
 set x_last [expr {$x_unit0 + 14 * $unit_step}]
-set x_edge [expr {$x_last + 4 * 1.29}]
-set trim_groups [dict create g4 [list $x_last 8]]
-foreach {name fingers gate} {t3 4 g3 t2 2 g2 t1 1 g1 t0 2 g0} {
+set x_edge [expr {$x_last - 4 * 1.29 - 1.68}]
+set trim_groups [dict create]
+foreach {bit fingers} {4 8 3 4 2 2 1 1 0 2} {
     set x [expr {$x_edge + 1.68 + $fingers * 1.29 / 2.0}]
     set x_edge [expr {$x + $fingers * 1.29 / 2.0}]
-    if {$name eq "t0"} {
-        set nets_upper {vdd half_u xc}
-        set nets_lower {xc half_l src}
+    if {$bit == 0} {
+        set nets_upper {vdd half_u xc0}
+        set nets_lower {xc0 half_l drain0}
     } else {
         set nets_upper {}
         set nets_lower {}
         for {set s 0} {$s <= $fingers} {incr s} {
-            lappend nets_upper [expr {$s % 2 ? "xc" : "vdd"}]
-            lappend nets_lower [expr {$s % 2 ? "src" : "xc"}]
+            lappend nets_upper [expr {$s % 2 ? "xc$bit" : "vdd"}]
+            lappend nets_lower [expr {$s % 2 ? "drain$bit" : "xc$bit"}]
         }
     }
-    lappend upper_units [list pu$name $x $nets_upper]
-    lappend lower_units [list pl$name $x $nets_lower]
-    dict set trim_groups $gate [list $x $fingers]
+    lappend upper_units [list tu$bit $x $nets_upper]
+    lappend lower_units [list tl$bit $x $nets_lower]
+    dict set trim_groups $bit [list $x $fingers]
 }
 
 mos_row pfet_01v8 p 10 1   $y_upper $upper_units $upper_buses
@@ -119,16 +128,15 @@ foreach {net x_end} [list x2 $x_x2 x1 $x_x1 xc $x_xc] {
     via2 $x_end $y_top
     via2 $x_end $y_bot
 }
-foreach {net x_start x_stop} [list pg [expr {$p_left - 2}] $x_pg_rise \
+foreach {net x_start x_stop} [list pg [expr {$p_left - 2}] [expr {$x_last + 3.5}] \
         ng [expr {$p_left - 4}] [expr {$x_last + 3.5}] src [expr {$x_unit0 - 5.5}] [expr {$p_right + 1.5}]] {
     hwire metal2 $x_start $x_stop [expr {$y_lower + [dict get $lower_buses $net]}] 0.5
 }
 
-# gate bands, pg under the first fourteen units
+# gate band, pg, over every unit and trim group
 set band_low  [expr {$y_lower + 5.205}]
 set band_high [expr {$y_upper - 5.205}]
-set y_band    [expr {($band_low + $band_high) / 2.0}]
-rect metal1 [expr {$x_unit0 - 4.995}] $band_low [expr {$x_last - $unit_step + 4.995}] $band_high
+rect metal1 [expr {$x_unit0 - 4.995}] $band_low [expr {$x_edge - 1.29 / 2.0 + 0.48}] $band_high
 foreach index {0 4 9 12} {
     set x [expr {$x_unit0 + $unit_step * $index + $unit_step / 2.0}]
     set y [expr {($band_low + $band_high) / 2.0}]
@@ -136,20 +144,29 @@ foreach index {0 4 9 12} {
     vwire metal2 $x $y [expr {$y_lower + 4.0}] 0.3
 }
 
-# Each trim group's band rises in m3 to the height of its bus in the
-# switch row. The buses step up from right to left, so no riser crosses
-# another group's bus. pg passes under the switch row's nfets, whose
-# short pg strips would otherwise rise past their gate pads.
-set trim_buses [dict create pg 153.5 g0 156.3 g1 157.3 g2 158.3 g3 159.3 g4 160.3 \
-    tc4 161.3 tc3 162.3 tc2 163.3 tc1 164.3 tc0 165.3 \
-    tc4_n 166.3 tc3_n 167.3 tc2_n 168.3 tc1_n 169.3 tc0_n 170.3]
-dict for {gate placement} $trim_groups {
+# Each group's strips meet on m2 pieces across the group alone. Its
+# cascode node joins the two rows in m3 over its leftmost lower strip,
+# and its drain rises in m3 from its rightmost drain strip to its bus
+# over the switch row. The buses step up from right to left, so no riser
+# crosses another group's bus.
+set switch_buses [dict create src 153.5 drain0 154.5 drain1 155.5 drain2 156.5 \
+    drain3 157.5 drain4 158.5 tc4_n 159.5 tc4 161.3 tc3 162.3 tc2 163.3 tc1 164.3 tc0 165.3]
+set drain_risers [dict create]
+dict for {bit placement} $trim_groups {
     lassign $placement x fingers
-    set half [expr {($fingers - 1) * 1.29 / 2.0 + 0.48}]
-    rect metal1 [expr {$x - $half}] $band_low [expr {$x + $half}] $band_high
-    via1 $x $y_band
-    via2 $x $y_band
-    vwire metal3 $x $y_band [dict get $trim_buses $gate] 0.4
+    set x_left  [strip_x $x 0.5 $fingers 0]
+    set x_right [strip_x $x 0.5 $fingers $fingers]
+    set x_drain [expr {$bit == 0 || $fingers % 2 ? $x_right : [strip_x $x 0.5 $fingers [expr {$fingers - 1}]]}]
+    foreach y [list [expr {$y_lower - 3.2}] $y_lower] {
+        hwire metal2 [expr {$x_left - 0.2}] [expr {$x_right + 0.2}] $y 0.5
+    }
+    hwire metal2 [expr {[strip_x $x 1 $fingers 0] - 0.2}] [expr {[strip_x $x 1 $fingers $fingers] + 0.2}] $y_upper 0.5
+    via2 $x_left [expr {$y_lower - 3.2}]
+    via2 $x_left $y_upper
+    vwire metal3 $x_left [expr {$y_lower - 3.2}] $y_upper 0.4
+    via2 $x_drain $y_lower
+    vwire metal3 $x_drain $y_lower [dict get $switch_buses drain$bit] 0.4
+    dict set drain_risers $bit $x_drain
 }
 
 # dummies to the ring
@@ -159,28 +176,19 @@ hwire metal1 [expr {$x_dummy_r + 0.53}] $p_right $y_upper 0.4
 hwire metal1 [expr {$x_dummy_r + 0.28}] $p_right $y_lower 0.4
 
 # ==== Trim switches ================================================
-# Each group gate is joined to pg by a transmission gate or held at vdd,
-# as its bit selects (the sign group's inverted), with an inverter for
-# each bit. pfets first under one well, then the nfets. The pass gates'
-# pfet halves are 1 um long, because at 0.5 um their gate riser would
-# pass too close to the via of the pg strip on their left.
+# The sign bit's inverter, then each group's switch from its drain to src,
+# its gate on the bit. The switches take src on their inner strips.
 
-set switch_rows {}
-foreach bit {4 3 2 1 0} {
-    lappend switch_rows [list xip$bit pfet_01v8 p 1 0.5 vdd tc${bit}_n tc$bit]
+set switch_rows {
+    {xip4 pfet_01v8 p 1     0.5 vdd    tc4_n tc4}
+    {xin4 nfet_01v8 n 1     0.5 vss    tc4_n tc4}
+    {xsw4 nfet_01v8 n 12.5  0.5 drain4 src   tc4_n {nf 8}}
+    {xsw3 nfet_01v8 n 12.5  0.5 drain3 src   tc3   {nf 4}}
+    {xsw2 nfet_01v8 n 6.25  0.5 drain2 src   tc2   {nf 4}}
+    {xsw1 nfet_01v8 n 3.125 0.5 drain1 src   tc1   {nf 4}}
+    {xsw0 nfet_01v8 n 3.125 0.5 drain0 src   tc0   {nf 4}}
 }
-foreach {bit on off} {4 tc4_n tc4 3 tc3 tc3_n 2 tc2 tc2_n 1 tc1 tc1_n 0 tc0 tc0_n} {
-    lappend switch_rows [list xsp$bit pfet_01v8 p 1 1   pg  g$bit $off]
-    lappend switch_rows [list xsu$bit pfet_01v8 p 1 0.5 vdd g$bit $on]
-}
-foreach bit {4 3 2 1 0} {
-    lappend switch_rows [list xin$bit nfet_01v8 n 1 0.5 vss tc${bit}_n tc$bit]
-}
-foreach {bit on} {4 tc4_n 3 tc3 2 tc2 1 tc1 0 tc0} {
-    lappend switch_rows [list xsn$bit nfet_01v8_lvt n 1 0.5 pg g$bit $on]
-}
-set y_switch_vdd [dict get $trim_buses tc0_n]
-set switch_spans [small_row $x_switch $y_switch $y_switch_vdd $switch_rows $trim_buses]
+set switch_spans [small_row $x_switch $y_switch $y_switch_vdd $switch_rows $switch_buses]
 set x_switch_end 0
 dict for {net span} $switch_spans { set x_switch_end [expr {max($x_switch_end, [lindex $span 1] + 1.0)}] }
 
@@ -190,21 +198,20 @@ hwire metal1 $p_right $x_switch_end $y_switch_vdd 0.3
 hwire metal1 [expr {$x_switch - 0.55}] $x_switch_end $y_switch 0.3
 vwire metal1 $x_switch_end $r_ring $y_switch 0.3
 
-# group gates in from their risers over the block
-dict for {gate placement} $trim_groups {
-    set x [lindex $placement 0]
-    hwire metal3 [expr {$x - 0.2}] [lindex [dict get $switch_spans $gate] 0] [dict get $trim_buses $gate] 0.4
+# group drains in from their risers over the block
+dict for {bit x} $drain_risers {
+    hwire metal3 [expr {$x - 0.2}] [lindex [dict get $switch_spans drain$bit] 0] [dict get $switch_buses drain$bit] 0.4
 }
 
-# pg up from the mirror's pg bus
-set y_pg_bus [expr {$y_lower + 4.0}]
-via2 $x_pg_rise $y_pg_bus
-vwire metal3 $x_pg_rise $y_pg_bus [dict get $trim_buses pg] 0.4
-hwire metal3 [expr {$x_pg_rise - 0.2}] [lindex [dict get $switch_spans pg] 0] [dict get $trim_buses pg] 0.4
+# src up from the end of the block's src bus, over the x1, x2 and xc ties
+set y_src_bus [expr {$y_lower + 0.8}]
+via2 $x_src_rise $y_src_bus
+vwire metal3 $x_src_rise $y_src_bus [dict get $switch_buses src] 0.4
+hwire metal3 [expr {$x_src_rise - 0.2}] [lindex [dict get $switch_spans src] 0] [dict get $switch_buses src] 0.4
 
 # trim word out to the pins at the right edge
 foreach bit {tc4 tc3 tc2 tc1 tc0} {
-    hwire metal3 [lindex [dict get $switch_spans $bit] 1] $x_pins [dict get $trim_buses $bit] 0.4
+    hwire metal3 [lindex [dict get $switch_spans $bit] 1] $x_pins [dict get $switch_buses $bit] 0.4
 }
 
 # ==== Core pair ====================================================
@@ -264,7 +271,7 @@ port_label en_off metal3 [expr {$x_en_off - 0.2}] [dict get $startup_buses en_of
 port_label src    metal2 [expr {$p_right + 1.2}] [expr {$y_lower + 0.8}] 5
 set index 6
 foreach bit {tc4 tc3 tc2 tc1 tc0} {
-    port_label $bit metal3 [expr {$x_pins - 0.2}] [dict get $trim_buses $bit] $index
+    port_label $bit metal3 [expr {$x_pins - 0.2}] [dict get $switch_buses $bit] $index
     incr index
 }
 

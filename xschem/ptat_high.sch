@@ -373,282 +373,158 @@ step under 2.6 times at slow_cold,
 and still charges within the wake-up
 time once the hold releases} 1100 1490 0 0 0.25 0.25 {}
 
-T {trimmed copy, 40 + code / 2 fingers, each switched group with its own cascode half} 2200 -560 0 0 0.3 0.3 {}
-T {A switched group is cut off at its gate, never in series with its source, because a source
-drop of 1 mV at nanoamps costs the group 4 % of its current. The groups share xc, and each
-carries cascode fingers in the ratio of the always-on part, so the copy scales exactly with code.} 2200 -520 0 0 0.25 0.25 {}
+T {trimmed copy, 40 + code / 2 fingers, each group with its own cascode node, drain and switch} 2200 -560 0 0 0.3 0.3 {}
+T {Every group's gates stay on pg, so the clamp turns every group off in power-down whatever
+the word. A group is switched at its drain, where its saturated cascode half takes up the few mV
+across the switch. Each group carries cascode fingers in the ratio of the always-on part.} 2200 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2300 -340 0 0 {name=c4u W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2280 -340 2240 -340 {lab=g4}
-C {devices/lab_pin.sym} 2240 -340 0 0 {name=l101 lab=g4}
+N 2280 -340 2240 -340 {lab=pg}
+C {devices/lab_pin.sym} 2240 -340 0 0 {name=l101 lab=pg}
 N 2320 -370 2320 -400 {lab=vdd}
 C {devices/lab_pin.sym} 2320 -400 0 1 {name=l102 lab=vdd}
-N 2320 -310 2320 -280 {lab=xc}
-C {devices/lab_pin.sym} 2320 -280 0 1 {name=l103 lab=xc}
+N 2320 -310 2320 -280 {lab=xc4}
+C {devices/lab_pin.sym} 2320 -280 0 1 {name=l103 lab=xc4}
 C {sky130_fd_pr/pfet3_01v8.sym} 2300 -200 0 0 {name=c4l W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2280 -200 2240 -200 {lab=g4}
-C {devices/lab_pin.sym} 2240 -200 0 0 {name=l104 lab=g4}
-N 2320 -230 2320 -260 {lab=xc}
-C {devices/lab_pin.sym} 2320 -260 0 1 {name=l105 lab=xc}
-N 2320 -170 2320 -140 {lab=src}
-C {devices/lab_pin.sym} 2320 -140 0 1 {name=l106 lab=src}
+N 2280 -200 2240 -200 {lab=pg}
+C {devices/lab_pin.sym} 2240 -200 0 0 {name=l104 lab=pg}
+N 2320 -230 2320 -260 {lab=xc4}
+C {devices/lab_pin.sym} 2320 -260 0 1 {name=l105 lab=xc4}
+N 2320 -170 2320 -140 {lab=drain4}
+C {devices/lab_pin.sym} 2320 -140 0 1 {name=l106 lab=drain4}
 T {sign group, the fifth copy unit,
 on for codes 0 to 15 (tc4 low)} 2240 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2580 -340 0 0 {name=c3u W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2560 -340 2520 -340 {lab=g3}
-C {devices/lab_pin.sym} 2520 -340 0 0 {name=l107 lab=g3}
+N 2560 -340 2520 -340 {lab=pg}
+C {devices/lab_pin.sym} 2520 -340 0 0 {name=l107 lab=pg}
 N 2600 -370 2600 -400 {lab=vdd}
 C {devices/lab_pin.sym} 2600 -400 0 1 {name=l108 lab=vdd}
-N 2600 -310 2600 -280 {lab=xc}
-C {devices/lab_pin.sym} 2600 -280 0 1 {name=l109 lab=xc}
+N 2600 -310 2600 -280 {lab=xc3}
+C {devices/lab_pin.sym} 2600 -280 0 1 {name=l109 lab=xc3}
 C {sky130_fd_pr/pfet3_01v8.sym} 2580 -200 0 0 {name=c3l W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2560 -200 2520 -200 {lab=g3}
-C {devices/lab_pin.sym} 2520 -200 0 0 {name=l110 lab=g3}
-N 2600 -230 2600 -260 {lab=xc}
-C {devices/lab_pin.sym} 2600 -260 0 1 {name=l111 lab=xc}
-N 2600 -170 2600 -140 {lab=src}
-C {devices/lab_pin.sym} 2600 -140 0 1 {name=l112 lab=src}
+N 2560 -200 2520 -200 {lab=pg}
+C {devices/lab_pin.sym} 2520 -200 0 0 {name=l110 lab=pg}
+N 2600 -230 2600 -260 {lab=xc3}
+C {devices/lab_pin.sym} 2600 -260 0 1 {name=l111 lab=xc3}
+N 2600 -170 2600 -140 {lab=drain3}
+C {devices/lab_pin.sym} 2600 -140 0 1 {name=l112 lab=drain3}
 T {4 fingers, 10 % of the weight} 2520 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2860 -340 0 0 {name=c2u W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2840 -340 2800 -340 {lab=g2}
-C {devices/lab_pin.sym} 2800 -340 0 0 {name=l113 lab=g2}
+N 2840 -340 2800 -340 {lab=pg}
+C {devices/lab_pin.sym} 2800 -340 0 0 {name=l113 lab=pg}
 N 2880 -370 2880 -400 {lab=vdd}
 C {devices/lab_pin.sym} 2880 -400 0 1 {name=l114 lab=vdd}
-N 2880 -310 2880 -280 {lab=xc}
-C {devices/lab_pin.sym} 2880 -280 0 1 {name=l115 lab=xc}
+N 2880 -310 2880 -280 {lab=xc2}
+C {devices/lab_pin.sym} 2880 -280 0 1 {name=l115 lab=xc2}
 C {sky130_fd_pr/pfet3_01v8.sym} 2860 -200 0 0 {name=c2l W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2840 -200 2800 -200 {lab=g2}
-C {devices/lab_pin.sym} 2800 -200 0 0 {name=l116 lab=g2}
-N 2880 -230 2880 -260 {lab=xc}
-C {devices/lab_pin.sym} 2880 -260 0 1 {name=l117 lab=xc}
-N 2880 -170 2880 -140 {lab=src}
-C {devices/lab_pin.sym} 2880 -140 0 1 {name=l118 lab=src}
+N 2840 -200 2800 -200 {lab=pg}
+C {devices/lab_pin.sym} 2800 -200 0 0 {name=l116 lab=pg}
+N 2880 -230 2880 -260 {lab=xc2}
+C {devices/lab_pin.sym} 2880 -260 0 1 {name=l117 lab=xc2}
+N 2880 -170 2880 -140 {lab=drain2}
+C {devices/lab_pin.sym} 2880 -140 0 1 {name=l118 lab=drain2}
 T {2 fingers, 5 %} 2800 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 3140 -340 0 0 {name=c1u W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3120 -340 3080 -340 {lab=g1}
-C {devices/lab_pin.sym} 3080 -340 0 0 {name=l119 lab=g1}
+N 3120 -340 3080 -340 {lab=pg}
+C {devices/lab_pin.sym} 3080 -340 0 0 {name=l119 lab=pg}
 N 3160 -370 3160 -400 {lab=vdd}
 C {devices/lab_pin.sym} 3160 -400 0 1 {name=l120 lab=vdd}
-N 3160 -310 3160 -280 {lab=xc}
-C {devices/lab_pin.sym} 3160 -280 0 1 {name=l121 lab=xc}
+N 3160 -310 3160 -280 {lab=xc1}
+C {devices/lab_pin.sym} 3160 -280 0 1 {name=l121 lab=xc1}
 C {sky130_fd_pr/pfet3_01v8.sym} 3140 -200 0 0 {name=c1l W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3120 -200 3080 -200 {lab=g1}
-C {devices/lab_pin.sym} 3080 -200 0 0 {name=l122 lab=g1}
-N 3160 -230 3160 -260 {lab=xc}
-C {devices/lab_pin.sym} 3160 -260 0 1 {name=l123 lab=xc}
-N 3160 -170 3160 -140 {lab=src}
-C {devices/lab_pin.sym} 3160 -140 0 1 {name=l124 lab=src}
+N 3120 -200 3080 -200 {lab=pg}
+C {devices/lab_pin.sym} 3080 -200 0 0 {name=l122 lab=pg}
+N 3160 -230 3160 -260 {lab=xc1}
+C {devices/lab_pin.sym} 3160 -260 0 1 {name=l123 lab=xc1}
+N 3160 -170 3160 -140 {lab=drain1}
+C {devices/lab_pin.sym} 3160 -140 0 1 {name=l124 lab=drain1}
 T {1 finger, 2.5 %} 3080 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 3420 -340 0 0 {name=c0ua W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3400 -340 3360 -340 {lab=g0}
-C {devices/lab_pin.sym} 3360 -340 0 0 {name=l125 lab=g0}
+N 3400 -340 3360 -340 {lab=pg}
+C {devices/lab_pin.sym} 3360 -340 0 0 {name=l125 lab=pg}
 N 3440 -370 3440 -400 {lab=vdd}
 C {devices/lab_pin.sym} 3440 -400 0 1 {name=l126 lab=vdd}
 N 3440 -310 3440 -280 {lab=half_u}
 C {devices/lab_pin.sym} 3440 -280 0 1 {name=l127 lab=half_u}
 C {sky130_fd_pr/pfet3_01v8.sym} 3420 -200 0 0 {name=c0ub W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3400 -200 3360 -200 {lab=g0}
-C {devices/lab_pin.sym} 3360 -200 0 0 {name=l128 lab=g0}
+N 3400 -200 3360 -200 {lab=pg}
+C {devices/lab_pin.sym} 3360 -200 0 0 {name=l128 lab=pg}
 N 3440 -230 3440 -260 {lab=half_u}
 C {devices/lab_pin.sym} 3440 -260 0 1 {name=l129 lab=half_u}
-N 3440 -170 3440 -140 {lab=xc}
-C {devices/lab_pin.sym} 3440 -140 0 1 {name=l130 lab=xc}
+N 3440 -170 3440 -140 {lab=xc0}
+C {devices/lab_pin.sym} 3440 -140 0 1 {name=l130 lab=xc0}
 C {sky130_fd_pr/pfet3_01v8.sym} 3420 -60 0 0 {name=c0la W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3400 -60 3360 -60 {lab=g0}
-C {devices/lab_pin.sym} 3360 -60 0 0 {name=l131 lab=g0}
-N 3440 -90 3440 -120 {lab=xc}
-C {devices/lab_pin.sym} 3440 -120 0 1 {name=l132 lab=xc}
+N 3400 -60 3360 -60 {lab=pg}
+C {devices/lab_pin.sym} 3360 -60 0 0 {name=l131 lab=pg}
+N 3440 -90 3440 -120 {lab=xc0}
+C {devices/lab_pin.sym} 3440 -120 0 1 {name=l132 lab=xc0}
 N 3440 -30 3440 0 {lab=half_l}
 C {devices/lab_pin.sym} 3440 0 0 1 {name=l133 lab=half_l}
 C {sky130_fd_pr/pfet3_01v8.sym} 3420 80 0 0 {name=c0lb W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3400 80 3360 80 {lab=g0}
-C {devices/lab_pin.sym} 3360 80 0 0 {name=l134 lab=g0}
+N 3400 80 3360 80 {lab=pg}
+C {devices/lab_pin.sym} 3360 80 0 0 {name=l134 lab=pg}
 N 3440 50 3440 20 {lab=half_l}
 C {devices/lab_pin.sym} 3440 20 0 1 {name=l135 lab=half_l}
-N 3440 110 3440 140 {lab=src}
-C {devices/lab_pin.sym} 3440 140 0 1 {name=l136 lab=src}
+N 3440 110 3440 140 {lab=drain0}
+C {devices/lab_pin.sym} 3440 140 0 1 {name=l136 lab=drain0}
 T {half a finger, 1.25 %, two fingers
-in series in each half, so xc sees
+in series in each half, so xc0 sees
 the same ratio} 3360 180 0 0 0.25 0.25 {}
-T {group gate switches, static, from the vdd domain} 2200 300 0 0 0.3 0.3 {}
-T {A used group's gate is joined to pg through a transmission gate, an unused one is held
-at vdd. No current flows through the pass gates, so they add no error, and in power-down
-they pass the clamped pg to the used groups.} 2200 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2300 500 0 0 {name=sn4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-N 2280 500 2240 500 {lab=tc4_n}
-C {devices/lab_pin.sym} 2240 500 0 0 {name=l137 lab=tc4_n}
-N 2320 470 2320 440 {lab=g4}
-C {devices/lab_pin.sym} 2320 440 0 1 {name=l138 lab=g4}
-N 2320 530 2320 560 {lab=pg}
-C {devices/lab_pin.sym} 2320 560 0 1 {name=l139 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 2300 680 0 0 {name=sp4 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2280 680 2240 680 {lab=tc4}
-C {devices/lab_pin.sym} 2240 680 0 0 {name=l140 lab=tc4}
-N 2320 650 2320 620 {lab=pg}
-C {devices/lab_pin.sym} 2320 620 0 1 {name=l141 lab=pg}
-N 2320 710 2320 740 {lab=g4}
-C {devices/lab_pin.sym} 2320 740 0 1 {name=l142 lab=g4}
-C {sky130_fd_pr/pfet3_01v8.sym} 2300 860 0 0 {name=su4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2280 860 2240 860 {lab=tc4_n}
-C {devices/lab_pin.sym} 2240 860 0 0 {name=l143 lab=tc4_n}
-N 2320 830 2320 800 {lab=vdd}
-C {devices/lab_pin.sym} 2320 800 0 1 {name=l144 lab=vdd}
-N 2320 890 2320 920 {lab=g4}
-C {devices/lab_pin.sym} 2320 920 0 1 {name=l145 lab=g4}
-C {sky130_fd_pr/pfet3_01v8.sym} 2300 1040 0 0 {name=ip4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2280 1040 2240 1040 {lab=tc4}
-C {devices/lab_pin.sym} 2240 1040 0 0 {name=l146 lab=tc4}
-N 2320 1010 2320 980 {lab=vdd}
-C {devices/lab_pin.sym} 2320 980 0 1 {name=l147 lab=vdd}
-N 2320 1070 2320 1100 {lab=tc4_n}
-C {devices/lab_pin.sym} 2320 1100 0 1 {name=l148 lab=tc4_n}
-C {sky130_fd_pr/nfet3_01v8.sym} 2300 1220 0 0 {name=in4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-N 2280 1220 2240 1220 {lab=tc4}
-C {devices/lab_pin.sym} 2240 1220 0 0 {name=l149 lab=tc4}
-N 2320 1190 2320 1160 {lab=tc4_n}
-C {devices/lab_pin.sym} 2320 1160 0 1 {name=l150 lab=tc4_n}
-N 2320 1250 2320 1280 {lab=vss}
-C {devices/lab_pin.sym} 2320 1280 0 1 {name=l151 lab=vss}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2560 500 0 0 {name=sn3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-N 2540 500 2500 500 {lab=tc3}
-C {devices/lab_pin.sym} 2500 500 0 0 {name=l152 lab=tc3}
-N 2580 470 2580 440 {lab=g3}
-C {devices/lab_pin.sym} 2580 440 0 1 {name=l153 lab=g3}
-N 2580 530 2580 560 {lab=pg}
-C {devices/lab_pin.sym} 2580 560 0 1 {name=l154 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 2560 680 0 0 {name=sp3 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2540 680 2500 680 {lab=tc3_n}
-C {devices/lab_pin.sym} 2500 680 0 0 {name=l155 lab=tc3_n}
-N 2580 650 2580 620 {lab=pg}
-C {devices/lab_pin.sym} 2580 620 0 1 {name=l156 lab=pg}
-N 2580 710 2580 740 {lab=g3}
-C {devices/lab_pin.sym} 2580 740 0 1 {name=l157 lab=g3}
-C {sky130_fd_pr/pfet3_01v8.sym} 2560 860 0 0 {name=su3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2540 860 2500 860 {lab=tc3}
-C {devices/lab_pin.sym} 2500 860 0 0 {name=l158 lab=tc3}
-N 2580 830 2580 800 {lab=vdd}
-C {devices/lab_pin.sym} 2580 800 0 1 {name=l159 lab=vdd}
-N 2580 890 2580 920 {lab=g3}
-C {devices/lab_pin.sym} 2580 920 0 1 {name=l160 lab=g3}
-C {sky130_fd_pr/pfet3_01v8.sym} 2560 1040 0 0 {name=ip3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2540 1040 2500 1040 {lab=tc3}
-C {devices/lab_pin.sym} 2500 1040 0 0 {name=l161 lab=tc3}
-N 2580 1010 2580 980 {lab=vdd}
-C {devices/lab_pin.sym} 2580 980 0 1 {name=l162 lab=vdd}
-N 2580 1070 2580 1100 {lab=tc3_n}
-C {devices/lab_pin.sym} 2580 1100 0 1 {name=l163 lab=tc3_n}
-C {sky130_fd_pr/nfet3_01v8.sym} 2560 1220 0 0 {name=in3 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-N 2540 1220 2500 1220 {lab=tc3}
-C {devices/lab_pin.sym} 2500 1220 0 0 {name=l164 lab=tc3}
-N 2580 1190 2580 1160 {lab=tc3_n}
-C {devices/lab_pin.sym} 2580 1160 0 1 {name=l165 lab=tc3_n}
-N 2580 1250 2580 1280 {lab=vss}
-C {devices/lab_pin.sym} 2580 1280 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2820 500 0 0 {name=sn2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-N 2800 500 2760 500 {lab=tc2}
-C {devices/lab_pin.sym} 2760 500 0 0 {name=l167 lab=tc2}
-N 2840 470 2840 440 {lab=g2}
-C {devices/lab_pin.sym} 2840 440 0 1 {name=l168 lab=g2}
-N 2840 530 2840 560 {lab=pg}
-C {devices/lab_pin.sym} 2840 560 0 1 {name=l169 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 680 0 0 {name=sp2 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2800 680 2760 680 {lab=tc2_n}
-C {devices/lab_pin.sym} 2760 680 0 0 {name=l170 lab=tc2_n}
-N 2840 650 2840 620 {lab=pg}
-C {devices/lab_pin.sym} 2840 620 0 1 {name=l171 lab=pg}
-N 2840 710 2840 740 {lab=g2}
-C {devices/lab_pin.sym} 2840 740 0 1 {name=l172 lab=g2}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 860 0 0 {name=su2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2800 860 2760 860 {lab=tc2}
-C {devices/lab_pin.sym} 2760 860 0 0 {name=l173 lab=tc2}
-N 2840 830 2840 800 {lab=vdd}
-C {devices/lab_pin.sym} 2840 800 0 1 {name=l174 lab=vdd}
-N 2840 890 2840 920 {lab=g2}
-C {devices/lab_pin.sym} 2840 920 0 1 {name=l175 lab=g2}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 1040 0 0 {name=ip2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 2800 1040 2760 1040 {lab=tc2}
-C {devices/lab_pin.sym} 2760 1040 0 0 {name=l176 lab=tc2}
-N 2840 1010 2840 980 {lab=vdd}
-C {devices/lab_pin.sym} 2840 980 0 1 {name=l177 lab=vdd}
-N 2840 1070 2840 1100 {lab=tc2_n}
-C {devices/lab_pin.sym} 2840 1100 0 1 {name=l178 lab=tc2_n}
-C {sky130_fd_pr/nfet3_01v8.sym} 2820 1220 0 0 {name=in2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-N 2800 1220 2760 1220 {lab=tc2}
-C {devices/lab_pin.sym} 2760 1220 0 0 {name=l179 lab=tc2}
-N 2840 1190 2840 1160 {lab=tc2_n}
-C {devices/lab_pin.sym} 2840 1160 0 1 {name=l180 lab=tc2_n}
-N 2840 1250 2840 1280 {lab=vss}
-C {devices/lab_pin.sym} 2840 1280 0 1 {name=l181 lab=vss}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3080 500 0 0 {name=sn1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-N 3060 500 3020 500 {lab=tc1}
-C {devices/lab_pin.sym} 3020 500 0 0 {name=l182 lab=tc1}
-N 3100 470 3100 440 {lab=g1}
-C {devices/lab_pin.sym} 3100 440 0 1 {name=l183 lab=g1}
-N 3100 530 3100 560 {lab=pg}
-C {devices/lab_pin.sym} 3100 560 0 1 {name=l184 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 3080 680 0 0 {name=sp1 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3060 680 3020 680 {lab=tc1_n}
-C {devices/lab_pin.sym} 3020 680 0 0 {name=l185 lab=tc1_n}
-N 3100 650 3100 620 {lab=pg}
-C {devices/lab_pin.sym} 3100 620 0 1 {name=l186 lab=pg}
-N 3100 710 3100 740 {lab=g1}
-C {devices/lab_pin.sym} 3100 740 0 1 {name=l187 lab=g1}
-C {sky130_fd_pr/pfet3_01v8.sym} 3080 860 0 0 {name=su1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3060 860 3020 860 {lab=tc1}
-C {devices/lab_pin.sym} 3020 860 0 0 {name=l188 lab=tc1}
-N 3100 830 3100 800 {lab=vdd}
-C {devices/lab_pin.sym} 3100 800 0 1 {name=l189 lab=vdd}
-N 3100 890 3100 920 {lab=g1}
-C {devices/lab_pin.sym} 3100 920 0 1 {name=l190 lab=g1}
-C {sky130_fd_pr/pfet3_01v8.sym} 3080 1040 0 0 {name=ip1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3060 1040 3020 1040 {lab=tc1}
-C {devices/lab_pin.sym} 3020 1040 0 0 {name=l191 lab=tc1}
-N 3100 1010 3100 980 {lab=vdd}
-C {devices/lab_pin.sym} 3100 980 0 1 {name=l192 lab=vdd}
-N 3100 1070 3100 1100 {lab=tc1_n}
-C {devices/lab_pin.sym} 3100 1100 0 1 {name=l193 lab=tc1_n}
-C {sky130_fd_pr/nfet3_01v8.sym} 3080 1220 0 0 {name=in1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-N 3060 1220 3020 1220 {lab=tc1}
-C {devices/lab_pin.sym} 3020 1220 0 0 {name=l194 lab=tc1}
-N 3100 1190 3100 1160 {lab=tc1_n}
-C {devices/lab_pin.sym} 3100 1160 0 1 {name=l195 lab=tc1_n}
-N 3100 1250 3100 1280 {lab=vss}
-C {devices/lab_pin.sym} 3100 1280 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3340 500 0 0 {name=sn0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-N 3320 500 3280 500 {lab=tc0}
-C {devices/lab_pin.sym} 3280 500 0 0 {name=l197 lab=tc0}
-N 3360 470 3360 440 {lab=g0}
-C {devices/lab_pin.sym} 3360 440 0 1 {name=l198 lab=g0}
-N 3360 530 3360 560 {lab=pg}
-C {devices/lab_pin.sym} 3360 560 0 1 {name=l199 lab=pg}
-C {sky130_fd_pr/pfet3_01v8.sym} 3340 680 0 0 {name=sp0 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3320 680 3280 680 {lab=tc0_n}
-C {devices/lab_pin.sym} 3280 680 0 0 {name=l200 lab=tc0_n}
-N 3360 650 3360 620 {lab=pg}
-C {devices/lab_pin.sym} 3360 620 0 1 {name=l201 lab=pg}
-N 3360 710 3360 740 {lab=g0}
-C {devices/lab_pin.sym} 3360 740 0 1 {name=l202 lab=g0}
-C {sky130_fd_pr/pfet3_01v8.sym} 3340 860 0 0 {name=su0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3320 860 3280 860 {lab=tc0}
-C {devices/lab_pin.sym} 3280 860 0 0 {name=l203 lab=tc0}
-N 3360 830 3360 800 {lab=vdd}
-C {devices/lab_pin.sym} 3360 800 0 1 {name=l204 lab=vdd}
-N 3360 890 3360 920 {lab=g0}
-C {devices/lab_pin.sym} 3360 920 0 1 {name=l205 lab=g0}
-C {sky130_fd_pr/pfet3_01v8.sym} 3340 1040 0 0 {name=ip0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-N 3320 1040 3280 1040 {lab=tc0}
-C {devices/lab_pin.sym} 3280 1040 0 0 {name=l206 lab=tc0}
-N 3360 1010 3360 980 {lab=vdd}
-C {devices/lab_pin.sym} 3360 980 0 1 {name=l207 lab=vdd}
-N 3360 1070 3360 1100 {lab=tc0_n}
-C {devices/lab_pin.sym} 3360 1100 0 1 {name=l208 lab=tc0_n}
-C {sky130_fd_pr/nfet3_01v8.sym} 3340 1220 0 0 {name=in0 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-N 3320 1220 3280 1220 {lab=tc0}
-C {devices/lab_pin.sym} 3280 1220 0 0 {name=l209 lab=tc0}
-N 3360 1190 3360 1160 {lab=tc0_n}
-C {devices/lab_pin.sym} 3360 1160 0 1 {name=l210 lab=tc0_n}
-N 3360 1250 3360 1280 {lab=vss}
-C {devices/lab_pin.sym} 3360 1280 0 1 {name=l211 lab=vss}
-T {xsn: nfet half, low threshold so it conducts 0.45 uS even at fs, 70 C, 1.2 V,
-where pg sits 0.5 V below vdd. xsp: pfet half, passes pg near vdd.
-xsu: holds an unused group's gate at vdd.
-xip, xin: inverter of each bit, static and standard threshold.} 2200 1320 0 0 0.25 0.25 {}
+T {group switches, static, from the vdd domain} 2200 360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2300 520 0 0 {name=sw4 W=100 L=0.5 nf=8 ad=18.125 as=14.5 pd=127.9 ps=102.32 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 2280 520 2240 520 {lab=tc4_n}
+C {devices/lab_pin.sym} 2240 520 0 0 {name=l137 lab=tc4_n}
+N 2320 490 2320 460 {lab=drain4}
+C {devices/lab_pin.sym} 2320 460 0 1 {name=l138 lab=drain4}
+N 2320 550 2320 580 {lab=src}
+C {devices/lab_pin.sym} 2320 580 0 1 {name=l139 lab=src}
+C {sky130_fd_pr/nfet3_01v8.sym} 2580 520 0 0 {name=sw3 W=50 L=0.5 nf=4 ad=10.875 as=7.25 pd=76.74 ps=51.16 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 2560 520 2520 520 {lab=tc3}
+C {devices/lab_pin.sym} 2520 520 0 0 {name=l140 lab=tc3}
+N 2600 490 2600 460 {lab=drain3}
+C {devices/lab_pin.sym} 2600 460 0 1 {name=l141 lab=drain3}
+N 2600 550 2600 580 {lab=src}
+C {devices/lab_pin.sym} 2600 580 0 1 {name=l142 lab=src}
+C {sky130_fd_pr/nfet3_01v8.sym} 2860 520 0 0 {name=sw2 W=25 L=0.5 nf=4 ad=5.4375 as=3.625 pd=39.24 ps=26.16 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 2840 520 2800 520 {lab=tc2}
+C {devices/lab_pin.sym} 2800 520 0 0 {name=l143 lab=tc2}
+N 2880 490 2880 460 {lab=drain2}
+C {devices/lab_pin.sym} 2880 460 0 1 {name=l144 lab=drain2}
+N 2880 550 2880 580 {lab=src}
+C {devices/lab_pin.sym} 2880 580 0 1 {name=l145 lab=src}
+C {sky130_fd_pr/nfet3_01v8.sym} 3140 520 0 0 {name=sw1 W=12.5 L=0.5 nf=4 ad=2.71875 as=1.8125 pd=20.49 ps=13.66 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 3120 520 3080 520 {lab=tc1}
+C {devices/lab_pin.sym} 3080 520 0 0 {name=l146 lab=tc1}
+N 3160 490 3160 460 {lab=drain1}
+C {devices/lab_pin.sym} 3160 460 0 1 {name=l147 lab=drain1}
+N 3160 550 3160 580 {lab=src}
+C {devices/lab_pin.sym} 3160 580 0 1 {name=l148 lab=src}
+C {sky130_fd_pr/nfet3_01v8.sym} 3420 520 0 0 {name=sw0 W=12.5 L=0.5 nf=4 ad=2.71875 as=1.8125 pd=20.49 ps=13.66 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 3400 520 3360 520 {lab=tc0}
+C {devices/lab_pin.sym} 3360 520 0 0 {name=l149 lab=tc0}
+N 3440 490 3440 460 {lab=drain0}
+C {devices/lab_pin.sym} 3440 460 0 1 {name=l150 lab=drain0}
+N 3440 550 3440 580 {lab=src}
+C {devices/lab_pin.sym} 3440 580 0 1 {name=l151 lab=src}
+T {xsw4 to xsw1: 12.5 um of switch for each copy finger, and xsw0 as xsw1.
+At ss, 0 C, 0.9 V src sits near 0.46 V and leaves a switch only 0.44 V of V_GS,
+and the sign group's 2.7 nA drops 8 mV. Off, V_GS is below zero, and at fs, 70 C,
+1.2 V a switch leaks under 5 fA into src. The length is 0.5 um, because the channel
+charge of an on switch must come from the copy when the hold lets src rise.
+src takes the inner strips, the fewer.} 2200 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3700 460 0 0 {name=ip4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 3680 460 3640 460 {lab=tc4}
+C {devices/lab_pin.sym} 3640 460 0 0 {name=l152 lab=tc4}
+N 3720 430 3720 400 {lab=vdd}
+C {devices/lab_pin.sym} 3720 400 0 1 {name=l153 lab=vdd}
+N 3720 490 3720 520 {lab=tc4_n}
+C {devices/lab_pin.sym} 3720 520 0 1 {name=l154 lab=tc4_n}
+C {sky130_fd_pr/nfet3_01v8.sym} 3700 640 0 0 {name=in4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 3680 640 3640 640 {lab=tc4}
+C {devices/lab_pin.sym} 3640 640 0 0 {name=l155 lab=tc4}
+N 3720 610 3720 580 {lab=tc4_n}
+C {devices/lab_pin.sym} 3720 580 0 1 {name=l156 lab=tc4_n}
+N 3720 670 3720 700 {lab=vss}
+C {devices/lab_pin.sym} 3720 700 0 1 {name=l157 lab=vss}
+T {inverter of the sign bit, small and
+standard threshold, static, so it
+needs no speed and leaks pA} 3640 740 0 0 0.25 0.25 {}

@@ -76,6 +76,7 @@ set lower_units [list [list pld0 $x_dummy_l dummy] [list pld1 $x_dummy_r dummy]]
 foreach {group source drain} {0 x2 pg 1 x1 ng 2 xc src} {
     for {set k 0} {$k < 5} {incr k} {
         set index [expr {3 * $k + $group}]
+        # the last copy unit is the sign group, drawn with the trim groups
         if {$index == 14} { continue }
         set x [expr {$x_unit0 + $unit_step * $index}]
         set nets_upper {}

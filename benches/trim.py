@@ -114,10 +114,11 @@ class Part:
 
 # ==== Procedure and trimmed part =============================================
 
-def trim_part(part, entry):
+def trim_part(part):
     part.set_words(procedure.SUPPLY_V, 0, 0)
     i27 = part.read(procedure.FIRST_TEMP)["iout_a"] * NANO
     i70 = part.read(procedure.SECOND_TEMP)["iout_a"] * NANO
+    entry = procedure.entry_for(i27)
     code_tc = procedure.weight_code(i27, i70, entry)
 
     part.set_words(procedure.SUPPLY_V, code_tc.applied, 0)
@@ -162,7 +163,7 @@ def main():
         card_headers(header, run_dir)
         session = start(run_dir, deck(run_dir / CARD_HEADER, netlist))
         part = Part(session)
-        codes = trim_part(part, procedure.TABLES[procedure.DEFAULT_ENTRY])
+        codes = trim_part(part)
         curves = trimmed_curves(part, codes["tc"].applied, codes["mag"].applied)
     except (BenchError, CardError, SessionError, procedure.TrimError, OSError) as problem:
         print(f"trim: {problem} (see {run_dir / 'session.log'})", file=sys.stderr)

@@ -158,8 +158,6 @@ def write_document(runs, samples, workers, schematic):
     failures += [[run["corner"], "run", problem] for run in runs for problem in run["problems"]]
     rows = [[corner, name, verdict, detail.split("; see ")[0]]
             for run in runs for corner, name, verdict, detail in run["rows"]]
-    entry = procedure.TABLES[procedure.DEFAULT_ENTRY]
-
     short = []
     if samples < FULL_SAMPLES or len(runs) < len(CORNERS):
         short = [f"This record holds {samples} mismatch samples at {', '.join(run['corner'] for run in runs)}, "
@@ -185,10 +183,9 @@ def write_document(runs, samples, workers, schematic):
         "",
         *short,
         f"Every figure below comes from {netlists(schematic)}, at {source_state(ROOT)}, simulated by "
-        f"``signoff sim`` on ``{CONFIG}`` with {workers} runs at a time. The procedure used the "
-        f"{procedure.DEFAULT_ENTRY} table entry (s_best {entry.s_best:.4g} /K, slope_per_code "
-        f"{entry.slope_per_code:.4g} /K, bow70 {entry.bow70:.4g}) at every corner, because a tester "
-        "does not know a part's corner. The nominal part has no mismatch, and sample N uses seed N. "
+        f"``signoff sim`` on ``{CONFIG}`` with {workers} runs at a time. The procedure "
+        "interpolated its table entry in each part's reading at 27 C, because a tester does not know "
+        "a part's corner. The nominal part has no mismatch, and sample N uses seed N. "
         "Each part's deck, session log and figures are kept under "
         "``build/trim_long/CORNER/spec/trim/CORNER_sample_N``.",
         "",

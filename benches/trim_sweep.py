@@ -24,7 +24,7 @@ CODE_PCT = 1.25
 
 GRID_NAMES = [f"tc_{'m' if weight < 0 else 'p'}{abs(weight):02d}" for weight in WEIGHTS_PCT]
 SUPPLY_NAMES = ["best_09v_pct", "best_10v_pct", "best_12v_pct"]
-BEST_NAMES = ["weight_best_pct", "tc_floor", "code_best", "tc_code_best", "iout27_zero",
+BEST_NAMES = ["weight_best_pct", "tc_floor", "tc_floor_fine", "tc_half_step", "code_best", "tc_code_best", "iout27_zero",
               "slope_zero_ppm", "slope_best_ppm", "slope_per_pct_ppm", "bow70", "iout_best_min",
               "iout_best_max", "linearity", "cpu_s"] + SUPPLY_NAMES
 
@@ -74,6 +74,8 @@ def write_document(config, results, commands):
         per_code = figures["slope_per_pct_ppm"] * CODE_PCT
         best_rows.append([corner, corners[corner]["process"],
                           f"{figures['tc_floor']:.1f}",
+                          f"{figures['tc_floor_fine']:.1f}",
+                          f"{figures['tc_half_step']:.1f}",
                           f"{figures['code_best']:+.0f}",
                           f"{figures['tc_code_best']:.1f}",
                           f"{figures['iout27_zero']:.3f}",
@@ -111,7 +113,10 @@ def write_document(config, results, commands):
         grid_table(["Corner", "0.9 V", "1.0 V", "1.2 V", "0.9 and 1.2 V", "Linearity", "CPU (s)"],
                    supply_rows),
         "",
-        "The floor of a corner is the box coefficient at its best weight. The best code is the trim "
+        "The floor of a corner is the box coefficient at its best weight, and the vertex is the "
+        "lowest coefficient of the blend on the fine grid. Half a step off is the worse coefficient "
+        f"at {CODE_PCT / 2} % either side of the vertex, which is the most that a code rounded to "
+        "the nearest step can leave. The best code is the trim "
         f"code (weight steps of {CODE_PCT} %) with the lowest coefficient. The figures that the "
         "trim procedure reads are taken at 1.0 V: the slope of out_a between 27 and 70 C at code 0 "
         "and at the best weight, the slope change per code (a linear fit over the simulated "
@@ -119,7 +124,7 @@ def write_document(config, results, commands):
         "span at the best weight over temperature and both supply ends. These figures are listed "
         "in the following table.",
         "",
-        grid_table(["Corner", "Process", "Floor (ppm/C)", "Best code", "At best code (ppm/C)",
+        grid_table(["Corner", "Process", "Floor (ppm/C)", "Vertex (ppm/C)", "Half a step off (ppm/C)", "Best code", "At best code (ppm/C)",
                     "out_a at 27 C, code 0 (nA)", "Slope at code 0 (ppm/C)", "Slope at best (ppm/C)",
                     "Slope per code (ppm/C)", "bow70", "Band at best (nA)"], best_rows, wrap=14),
     ]

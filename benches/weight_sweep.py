@@ -228,7 +228,9 @@ def main():
 
     fine = np.arange(SIMULATED[0], SIMULATED[-1] + FINE_STEP / 2, FINE_STEP)
     worst = [worst_tc(interpolated(curves, weight)) for weight in fine]
-    best = round(fine[int(np.argmin(worst))] / BEST_STEP) * BEST_STEP
+    vertex = fine[int(np.argmin(worst))]
+    best = round(vertex / BEST_STEP) * BEST_STEP
+    half_step = max(worst_tc(interpolated(curves, vertex + side * CODE_PCT / 2)) for side in (-1, 1))
     by_supply = {supply: fine[int(np.argmin([box_tc(interpolated(curves, weight)[supply])
                                              for weight in fine]))] for supply in SUPPLIES}
     codes = range(int(np.ceil(SIMULATED[0] / CODE_PCT)), int(np.floor(SIMULATED[-1] / CODE_PCT)) + 1)
@@ -254,6 +256,8 @@ def main():
     band = np.array([best_curves[supply][side] for supply in ENDS for side in ("a", "b")])
     print(f"weight_best_pct = {best:.2f}")
     print(f"tc_floor = {worst_tc(best_curves):.1f}")
+    print(f"tc_floor_fine = {min(worst):.1f}")
+    print(f"tc_half_step = {half_step:.1f}")
     print(f"code_best = {code_best}")
     print(f"tc_code_best = {by_code[code_best]:.1f}")
     print(f"iout27_zero = {curves[0][PRODUCTION]['a'][TEMPERATURES.index(27)] * 1e9:.4f}")

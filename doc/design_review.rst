@@ -221,17 +221,23 @@ The drawn macro was run between the sign-off corners and under enable pulses, su
 |      |                        |           | current.                               | ratio carries exp(-V_R / nVT).         | release_margin bench         |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
 | 33   | The grid and the trim  | serious   | Event benches at 20 points and the     | Only the wakeup bench runs the 20      | CI run time in the           |
-|      | bench break the CI     |           | trim bench over 20 parts add 32 to 47  | points in CI. The event benches run    | ``.ci/run`` log; the trim    |
-|      | budget                 |           | minutes on 8 cores.                    | the five corners, and ``make grid``    | bench is not built           |
-|      |                        |           |                                        | runs the whole grid.                   |                              |
+|      | bench break the CI     |           | trim bench over 20 parts add 32 to 47  | points in CI. The event benches run    | ``.ci/run`` log; trim rows   |
+|      | budget                 |           | minutes on 8 cores.                    | the five corners, and ``make grid``    | at typical and slow_cold;    |
+|      |                        |           |                                        | runs the whole grid. The trim bench    | ``make trim-long``           |
+|      |                        |           |                                        | trims the nominal part at typical and  |                              |
+|      |                        |           |                                        | slow_cold in CI, about 2 CPU minutes   |                              |
+|      |                        |           |                                        | each, and ``make trim-long`` runs the  |                              |
+|      |                        |           |                                        | five corners with 10 mismatch samples. |                              |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
-| 34   | The weight trim cannot | serious   | A slow_cold part needs about 13% of    | Planned as 5 bits over plus and minus  | Not covered; the trimmed     |
-|      | reach a slow_cold part |           | weight with mismatch, against plus and | 20%, after a weight sweep at each      | variant is on the pending    |
-|      |                        |           | minus 9% of a 4-bit word.              | corner.                                | list                         |
+| 34   | The weight trim cannot | serious   | A slow_cold part needs about 13% of    | 5 bits over -20% to +18.75% (1.25% a   | ``make trim-sweep`` record;  |
+|      | reach a slow_cold part |           | weight with mismatch, against plus and | code) in core A's copy, after a weight | trimmed_tc,                  |
+|      |                        |           | minus 9% of a 4-bit word.              | sweep at the five corners that records | trimmed_tc_target and        |
+|      |                        |           |                                        | each corner's floor.                   | trimmed_code_tc              |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
-| 35   | The magnitude trim     | serious   | N0 / (N0 + code) with N0 = 40 reaches  | Planned as 6 bits.                     | Not covered; the trimmed     |
-|      | cannot reach 0.65      |           | only 0.714 with 5 bits.                |                                        | variant is on the pending    |
-|      | times                  |           |                                        |                                        | list                         |
+| 35   | The magnitude trim     | serious   | N0 / (N0 + code) with N0 = 40 reaches  | 6 bits over the output bank's diode,   | trimmed_iout_min,            |
+|      | cannot reach 0.65      |           | only 0.714 with 5 bits.                | 0.56 to 5 times.                       | trimmed_iout_max and         |
+|      | times                  |           |                                        |                                        | trimmed_code_mag; procedure  |
+|      |                        |           |                                        |                                        | tests at both code ends      |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
 | 36   | Bench definitions      | minor     | Two benches named ``ramp``, no 10 ms   | The ``poweron`` bench runs 10 us and 1 | poweron rows at the five     |
 |      |                        |           | ramp, per-part coefficients from 0 C   | ms ramps, and ``make grid`` a 10 ms    | corners; ``make grid``. The  |

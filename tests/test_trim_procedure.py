@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from trim.procedure import (MAG_CODES, N0, TABLES, TARGET_NA, TC_CODES, Entry, TrimError,
-                            bits, magnitude_code, slope, weight_code)
+                            bits, entry_for, magnitude_code, slope, weight_code)
 
 TYPICAL = TABLES["typical"]
 SPAN    = 43
@@ -174,3 +174,44 @@ def test_bad_table_entry_raises(entry):
         weight_code(9.4, 9.5, entry)
     with pytest.raises(TrimError):
         magnitude_code(9.4, entry)
+
+
+# ==== Entry from the first reading ===========================================
+
+SLOW = Entry(s_best=-3e-4, slope_per_code=6e-5, bow70=0.99, i27=8.0)
+FAST = Entry(s_best=-2e-4, slope_per_code=5e-5, bow70=0.97, i27=11.0)
+PAIR = {"fast": FAST, "slow": SLOW}
+
+
+def test_entry_at_a_table_point_is_that_entry():
+    assert entry_for(8.0, PAIR).s_best == pytest.approx(SLOW.s_best)
+    assert entry_for(11.0, PAIR).bow70 == pytest.approx(FAST.bow70)
+
+
+def test_entry_between_points_is_interpolated():
+    middle = entry_for(9.5, PAIR)
+    assert middle.s_best == pytest.approx(-2.5e-4)
+    assert middle.slope_per_code == pytest.approx(5.5e-5)
+    assert middle.bow70 == pytest.approx(0.98)
+
+
+def test_entry_beyond_the_ends_is_held():
+    assert entry_for(6.0, PAIR).s_best == pytest.approx(SLOW.s_best)
+    assert entry_for(14.0, PAIR).s_best == pytest.approx(FAST.s_best)
+
+
+def test_every_recorded_corner_has_its_reading():
+    assert all(entry.i27 > 0 for entry in TABLES.values())
+    for entry in TABLES.values():
+        assert entry_for(entry.i27).s_best == pytest.approx(entry.s_best)
+
+
+@pytest.mark.parametrize("bad", [None, "9.4", float("nan"), -1.0, 0.0, 80.0])
+def test_bad_first_reading_gives_no_entry(bad):
+    with pytest.raises(TrimError):
+        entry_for(bad, PAIR)
+
+
+def test_table_without_readings_raises():
+    with pytest.raises(TrimError):
+        entry_for(9.4, {"typical": Entry(s_best=-2e-4, slope_per_code=5e-5, bow70=1.0)})

@@ -6,14 +6,14 @@ import math
 import numbers
 from dataclasses import dataclass
 
+import numpy as np
+
 # ==== Trim tables ============================================================
-# s_best is the slope (I70 / I27 - 1) / 43 K of the nominal part at its best
-# weight, slope_per_code the change of that slope for one weight code, and
-# bow70 the output at 70 C over the mid-range of the 0 to 70 C curve at the
-# best weight. All three are read at 1.0 V. The first entries come from a
-# weight sweep of the nominal part on the extracted leaves, one code at a
-# time with the magnitude code set near 10 nA, with the best weight found
-# between codes.
+# One entry a corner, read at 1.0 V from the weight sweep of the extracted
+# leaves: i27 is out_a at 27 C and code 0, s_best the slope (I70 / I27 - 1) /
+# 43 K at the corner's best weight, slope_per_code the change of that slope
+# for one weight code, and bow70 out_a at 70 C over the middle of the band
+# that the best weight spans over 0 to 70 C and 0.9 to 1.2 V.
 
 
 @dataclass(frozen=True)
@@ -21,11 +21,12 @@ class Entry:
     s_best:         float
     slope_per_code: float
     bow70:          float
+    i27:            float = 0.0
 
 
 TABLES = {
-    "typical":   Entry(s_best=-2.678e-4, slope_per_code=6.155e-5, bow70=0.9940),
-    "slow_cold": Entry(s_best=-2.856e-4, slope_per_code=6.115e-5, bow70=0.9936),
+    "typical":   Entry(s_best=-2.678e-4, slope_per_code=6.155e-5, bow70=0.9940, i27=9.44),
+    "slow_cold": Entry(s_best=-2.856e-4, slope_per_code=6.115e-5, bow70=0.9936, i27=8.77),
 }
 DEFAULT_ENTRY = "typical"
 
@@ -120,3 +121,20 @@ def bits(code, width):
         raise TrimError(f"code {code} does not fit {width} bits")
     word = int(code) & ((1 << width) - 1)
     return [(word >> index) & 1 for index in reversed(range(width))]
+
+
+def entry_for(i27, tables=TABLES):
+    # The bow deepens towards the slow corners, which also read lowest at
+    # 27 C, so the entry is interpolated in the first reading and held flat
+    # beyond the table's ends. A tester never knows a part's corner.
+    i27 = reading("I27", i27)
+    ordered = sorted((check_entry(entry) for entry in tables.values()), key=lambda entry: entry.i27)
+    if not ordered or any(entry.i27 <= 0 for entry in ordered):
+        raise TrimError("every table entry needs its reading at 27 C")
+    points = [entry.i27 for entry in ordered]
+
+    def blend(name):
+        return float(np.interp(i27, points, [getattr(entry, name) for entry in ordered]))
+
+    return Entry(s_best=blend("s_best"), slope_per_code=blend("slope_per_code"),
+                 bow70=blend("bow70"), i27=i27)

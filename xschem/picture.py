@@ -15,11 +15,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SCALE       = 0.9        # pixels per xschem unit
+SCALE       = 0.8        # pixels per xschem unit
 MARGIN      = 40         # xschem units around the drawing
 CHAR_WIDTH  = 32         # xschem units per character at text size 1
 LINE_HEIGHT = 52         # xschem units per line at text size 1
-COLOURS     = 32
+COLOURS     = 16
 SIZE_LIMIT  = 150_000    # bytes
 
 TEXT = re.compile(r"^T \{(?P<body>[^{}]*)\} (?P<x>\S+) (?P<y>\S+) (?P<rot>\d) (?P<flip>\d) "
@@ -108,8 +108,8 @@ def draw(cell, png):
         if not svg.is_file() or svg.stat().st_size == 0:
             raise PictureError(f"xschem wrote no SVG for {schematic.name}:\n{log}")
 
-        # A full-colour PNG of the core is twice the size limit, and 32
-        # colours lose nothing visible on a schematic.
+        # A full-colour PNG of the trimmed core is three times the size
+        # limit, and 16 colours lose nothing visible on a schematic.
         full = scratch / f"{cell}.png"
         run = subprocess.run(["rsvg-convert", "--background-color", "white",
                               "--output", str(full), str(svg)],

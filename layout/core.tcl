@@ -417,6 +417,12 @@ proc small_row {x_start y_base y_top devices buses} {
             set x_drain  [strip_x $x $l $nf [expr {$nf % 2 ? $nf : $nf - 1}]]
             set x_source [strip_x $x $l $nf [expr {$nf % 2 ? $nf - 1 : $nf}]]
             hwire metal1 [expr {$x_first + 0.165}] [expr {[strip_x $x $l $nf $nf] - 0.165}] $pad_y 0.23
+            # A short nfet's pads at the rail side fall under the m1 minimum
+            # area alone, so they are joined as well.
+            if {$kind eq "n" && $l < 0.5} {
+                hwire metal1 [expr {$x_first + 0.165}] [expr {[strip_x $x $l $nf $nf] - 0.165}] \
+                    [expr {$y - $w / 2.0 - 0.275}] 0.23
+            }
             hwire metal2 $x_first $x_source $y_even 0.32
             hwire metal2 [strip_x $x $l $nf 1] $x_drain $y_odd 0.32
             for {set index 0} {$index <= $nf} {incr index} {

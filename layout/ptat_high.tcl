@@ -183,11 +183,11 @@ hwire metal1 [expr {$x_dummy_r + 0.28}] $p_right $y_lower 0.4
 set switch_rows {
     {xip4 pfet_01v8 p 1     0.5 vdd    tc4_n tc4}
     {xin4 nfet_01v8 n 1     0.5 vss    tc4_n tc4}
-    {xsw4 nfet_01v8 n 12.5  0.5 drain4 src   tc4_n {nf 8}}
-    {xsw3 nfet_01v8 n 12.5  0.5 drain3 src   tc3   {nf 4}}
-    {xsw2 nfet_01v8 n 6.25  0.5 drain2 src   tc2   {nf 4}}
-    {xsw1 nfet_01v8 n 3.125 0.5 drain1 src   tc1   {nf 4}}
-    {xsw0 nfet_01v8 n 3.125 0.5 drain0 src   tc0   {nf 4}}
+    {xsw4 nfet_01v8 n 7.5   0.3 drain4 src   tc4_n {nf 8}}
+    {xsw3 nfet_01v8 n 7.5   0.3 drain3 src   tc3   {nf 4}}
+    {xsw2 nfet_01v8 n 3.75  0.3 drain2 src   tc2   {nf 4}}
+    {xsw1 nfet_01v8 n 1.875 0.3 drain1 src   tc1   {nf 4}}
+    {xsw0 nfet_01v8 n 1.875 0.3 drain0 src   tc0   {nf 4}}
 }
 set switch_spans [small_row $x_switch $y_switch $y_switch_vdd $switch_rows $switch_buses]
 set x_switch_end 0

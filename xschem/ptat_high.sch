@@ -470,46 +470,47 @@ T {half a finger, 1.25 %, two fingers
 in series in each half, so xc0 sees
 the same ratio} 3360 180 0 0 0.25 0.25 {}
 T {group switches, static, from the vdd domain} 2200 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2300 520 0 0 {name=sw4 W=100 L=0.5 nf=8 ad=18.125 as=14.5 pd=127.9 ps=102.32 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2300 520 0 0 {name=sw4 W=60 L=0.3 nf=8 ad=10.875 as=8.7 pd=77.9 ps=62.32 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 N 2280 520 2240 520 {lab=tc4_n}
 C {devices/lab_pin.sym} 2240 520 0 0 {name=l137 lab=tc4_n}
 N 2320 490 2320 460 {lab=drain4}
 C {devices/lab_pin.sym} 2320 460 0 1 {name=l138 lab=drain4}
 N 2320 550 2320 580 {lab=src}
 C {devices/lab_pin.sym} 2320 580 0 1 {name=l139 lab=src}
-C {sky130_fd_pr/nfet3_01v8.sym} 2580 520 0 0 {name=sw3 W=50 L=0.5 nf=4 ad=10.875 as=7.25 pd=76.74 ps=51.16 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2580 520 0 0 {name=sw3 W=30 L=0.3 nf=4 ad=6.525 as=4.35 pd=46.74 ps=31.16 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 N 2560 520 2520 520 {lab=tc3}
 C {devices/lab_pin.sym} 2520 520 0 0 {name=l140 lab=tc3}
 N 2600 490 2600 460 {lab=drain3}
 C {devices/lab_pin.sym} 2600 460 0 1 {name=l141 lab=drain3}
 N 2600 550 2600 580 {lab=src}
 C {devices/lab_pin.sym} 2600 580 0 1 {name=l142 lab=src}
-C {sky130_fd_pr/nfet3_01v8.sym} 2860 520 0 0 {name=sw2 W=25 L=0.5 nf=4 ad=5.4375 as=3.625 pd=39.24 ps=26.16 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2860 520 0 0 {name=sw2 W=15 L=0.3 nf=4 ad=3.2625 as=2.175 pd=24.24 ps=16.16 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 N 2840 520 2800 520 {lab=tc2}
 C {devices/lab_pin.sym} 2800 520 0 0 {name=l143 lab=tc2}
 N 2880 490 2880 460 {lab=drain2}
 C {devices/lab_pin.sym} 2880 460 0 1 {name=l144 lab=drain2}
 N 2880 550 2880 580 {lab=src}
 C {devices/lab_pin.sym} 2880 580 0 1 {name=l145 lab=src}
-C {sky130_fd_pr/nfet3_01v8.sym} 3140 520 0 0 {name=sw1 W=12.5 L=0.5 nf=4 ad=2.71875 as=1.8125 pd=20.49 ps=13.66 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3140 520 0 0 {name=sw1 W=7.5 L=0.3 nf=4 ad=1.63125 as=1.0875 pd=12.99 ps=8.66 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 N 3120 520 3080 520 {lab=tc1}
 C {devices/lab_pin.sym} 3080 520 0 0 {name=l146 lab=tc1}
 N 3160 490 3160 460 {lab=drain1}
 C {devices/lab_pin.sym} 3160 460 0 1 {name=l147 lab=drain1}
 N 3160 550 3160 580 {lab=src}
 C {devices/lab_pin.sym} 3160 580 0 1 {name=l148 lab=src}
-C {sky130_fd_pr/nfet3_01v8.sym} 3420 520 0 0 {name=sw0 W=12.5 L=0.5 nf=4 ad=2.71875 as=1.8125 pd=20.49 ps=13.66 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3420 520 0 0 {name=sw0 W=7.5 L=0.3 nf=4 ad=1.63125 as=1.0875 pd=12.99 ps=8.66 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 N 3400 520 3360 520 {lab=tc0}
 C {devices/lab_pin.sym} 3360 520 0 0 {name=l149 lab=tc0}
 N 3440 490 3440 460 {lab=drain0}
 C {devices/lab_pin.sym} 3440 460 0 1 {name=l150 lab=drain0}
 N 3440 550 3440 580 {lab=src}
 C {devices/lab_pin.sym} 3440 580 0 1 {name=l151 lab=src}
-T {xsw4 to xsw1: 12.5 um of switch for each copy finger, and xsw0 as xsw1.
-At ss, 0 C, 0.9 V src sits near 0.46 V and leaves a switch only 0.44 V of V_GS,
-and the sign group's 2.7 nA drops 8 mV. Off, V_GS is below zero, and at fs, 70 C,
-1.2 V a switch leaks under 5 fA into src. The length is 0.5 um, because the channel
-charge of an on switch must come from the copy when the hold lets src rise.
+T {xsw4 to xsw1: 7.5 um of switch at L = 0.3 um for each 10 um copy finger,
+and xsw0 as xsw1. At ss, 0 C, 0.9 V src sits near 0.46 V and leaves a switch only
+0.44 V of V_GS, and the sign group's 2.7 nA drops about 8 mV. Off, V_GS is below
+zero, and at fs, 70 C, 1.2 V a switch leaks femtoamps into src. The length is 0.3 um,
+because an on switch's channel charge must come from the copy when the hold lets
+src rise, and W / L sets the drive.
 src takes the inner strips, the fewer.} 2200 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 3700 460 0 0 {name=ip4 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 N 3680 460 3640 460 {lab=tc4}

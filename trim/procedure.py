@@ -9,11 +9,12 @@ from dataclasses import dataclass
 import numpy as np
 
 # ==== Trim tables ============================================================
-# One entry a corner, read at 1.0 V from the weight sweep of the extracted
-# leaves: i27 is out_a at 27 C and code 0, s_best the slope (I70 / I27 - 1) /
-# 43 K at the corner's best weight, slope_per_code the change of that slope
-# for one weight code, and bow70 out_a at 70 C over the middle of the band
-# that the best weight spans over 0 to 70 C and 0.9 to 1.2 V.
+# One entry a corner, typed from the weight sweep record of the extracted
+# leaves (squeezebias trimmed variant, section 2), all read at 1.0 V. i27 is
+# out_a at 27 C and code 0, s_best the slope (I70 / I27 - 1) / 43 K at the
+# corner's best weight, slope_per_code the change of that slope for one
+# weight code, and bow70 out_a at 70 C over the middle of the band that the
+# best weight spans over 0 to 70 C and 0.9 to 1.2 V.
 
 
 @dataclass(frozen=True)
@@ -25,8 +26,11 @@ class Entry:
 
 
 TABLES = {
-    "typical":   Entry(s_best=-2.678e-4, slope_per_code=6.155e-5, bow70=0.9940, i27=9.44),
-    "slow_cold": Entry(s_best=-2.856e-4, slope_per_code=6.115e-5, bow70=0.9936, i27=8.77),
+    "sf_cold":   Entry(s_best=-3.0869e-4, slope_per_code=5.934e-5, bow70=0.99203, i27=8.2931),
+    "slow_cold": Entry(s_best=-3.0386e-4, slope_per_code=5.345e-5, bow70=0.99194, i27=8.7550),
+    "typical":   Entry(s_best=-2.8475e-4, slope_per_code=5.599e-5, bow70=0.99241, i27=9.4276),
+    "fast_hot":  Entry(s_best=-2.5334e-4, slope_per_code=5.825e-5, bow70=0.99361, i27=10.489),
+    "fs_hot":    Entry(s_best=-2.6156e-4, slope_per_code=5.272e-5, bow70=0.99325, i27=11.121),
 }
 DEFAULT_ENTRY = "typical"
 

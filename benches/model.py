@@ -5,7 +5,6 @@
 
 import os
 import re
-import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.card import CARD_HEADER, CardError, card_headers  # noqa: E402
-from benches.points import run_ngspice, write_point  # noqa: E402
+from benches.points import cpu_seconds, run_ngspice, write_point  # noqa: E402
 from measure.model_fit import (iout_error_pct, settled,  # noqa: E402
                                supply_term, temperature_terms, wake_poles)
 from measure.settle import window_mean  # noqa: E402
@@ -295,12 +294,6 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set") from None
     except ValueError as problem:
         raise BenchError(f"unreadable corner setting: {problem}") from None
-
-
-def cpu_seconds():
-    usages = (resource.getrusage(resource.RUSAGE_SELF),
-              resource.getrusage(resource.RUSAGE_CHILDREN))
-    return sum(usage.ru_utime + usage.ru_stime for usage in usages)
 
 
 def bench():

@@ -5,8 +5,6 @@
 
 import os
 import re
-import resource
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.card import CardError, card_headers  # noqa: E402
-from benches.points import run_ngspice, write_point  # noqa: E402
+from benches.points import SetupError, bench_paths, cpu_seconds, run_ngspice, write_point  # noqa: E402
 from measure.tempco import box_tc_ppm  # noqa: E402
 
 # ==== Settings ===============================================================
@@ -116,16 +114,10 @@ def judge_point(temperature, returncode, values, errors):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    except KeyError as missing:
-        print(f"tempco: {missing.args[0]} is not set", file=sys.stderr)
+        run_dir, header, netlist = bench_paths()
+    except SetupError as problem:
+        print(f"tempco: {problem}", file=sys.stderr)
         return 2
-    if shutil.which("ngspice") is None:
-        print("tempco: ngspice is not on the path", file=sys.stderr)
-        return 1
-    run_dir.mkdir(parents=True, exist_ok=True)
 
     try:
         card_headers(header, run_dir)
@@ -144,9 +136,7 @@ def main():
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda point: run_point(point[2]), points))
 
-    usage_self = resource.getrusage(resource.RUSAGE_SELF)
-    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = sum(usage.ru_utime + usage.ru_stime for usage in (usage_self, usage_children))
+    cpu_s = cpu_seconds()
 
     failures = []
     currents = {"card": {"a": [], "b": []}, "stock": {"a": [], "b": []}}

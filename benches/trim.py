@@ -5,7 +5,6 @@
 
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.card import CARD_HEADER, CardError, card_headers  # noqa: E402
+from benches.points import SetupError, bench_paths, cpu_seconds  # noqa: E402
 from benches.session import SessionError, start  # noqa: E402
 from benches.tempco import (ENABLE_AT, ENABLE_RISE, SETTLE_CHECK, STOP_TIME,  # noqa: E402
                             TEMPERATURES, judge_point)
@@ -137,22 +137,14 @@ def trimmed_curves(part, code_tc, code_mag):
     return curves
 
 
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
-
-
 # ==== Bench ==================================================================
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    except KeyError as missing:
-        print(f"trim: {missing.args[0]} is not set", file=sys.stderr)
+        run_dir, header, netlist = bench_paths()
+    except SetupError as problem:
+        print(f"trim: {problem}", file=sys.stderr)
         return 2
-    run_dir.mkdir(parents=True, exist_ok=True)
 
     # ngspice writes its model check reports to the working folder
     os.chdir(run_dir)

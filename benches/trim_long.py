@@ -14,7 +14,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.rst import grid_table, source_state, title  # noqa: E402
-from trim import procedure  # noqa: E402
 
 CONFIG   = "signoff/squeezebias_trim.toml"
 BENCH    = "trim"

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossings import FIGURE, FIGURE_LINE, read_config  # noqa: E402
-from rst import grid_table, source_state, title          # noqa: E402
+from rst import grid_table, source_state                 # noqa: E402
 from weight_sweep import SIMULATED, TEMPERATURES, WEIGHTS_PCT  # noqa: E402
 
 ROOT     = Path(__file__).resolve().parent.parent

@@ -5,8 +5,6 @@
 
 import os
 import re
-import resource
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.card import CardError, card_headers  # noqa: E402
-from benches.points import write_point  # noqa: E402
+from benches.points import SetupError, bench_paths, cpu_seconds, write_point  # noqa: E402
 from benches.tempco import judge_point, run_point  # noqa: E402
 from measure.tempco import box_tc_ppm  # noqa: E402
 
@@ -185,11 +183,6 @@ def linearity_error(curves):
                for supply in SUPPLIES for side in ("a", "b") for k in range(len(TEMPERATURES)))
 
 
-def cpu_seconds():
-    usages = (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
-    return sum(usage.ru_utime + usage.ru_stime for usage in usages)
-
-
 def fail(failures):
     print("\n".join(failures), file=sys.stderr)
     print(f"cpu_s = {cpu_seconds():.1f}", file=sys.stderr)
@@ -198,16 +191,10 @@ def fail(failures):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    except KeyError as missing:
-        print(f"weight_sweep: {missing.args[0]} is not set", file=sys.stderr)
+        run_dir, header, netlist = bench_paths()
+    except SetupError as problem:
+        print(f"weight_sweep: {problem}", file=sys.stderr)
         return 2
-    if shutil.which("ngspice") is None:
-        print("weight_sweep: ngspice is not on the path", file=sys.stderr)
-        return 1
-    run_dir.mkdir(parents=True, exist_ok=True)
 
     try:
         card_headers(header, run_dir)

@@ -328,6 +328,17 @@ proc resistor_array {name device length x y lying} {
     return [concat $terminal $side]
 }
 
+# ==== Bus spans ====================================================
+
+# Widens a net's span in a dict of {low high} pairs to take in x.
+proc span_add {spans net x} {
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        return [dict replace $spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]]
+    }
+    return [dict replace $spans $net [list $x $x]]
+}
+
 # ==== Start-up and clamps ==========================================
 
 # Small devices in their own tap rings, left to right from x_start,
@@ -492,12 +503,7 @@ proc small_row {x_start y_base y_top devices buses} {
             set riser [expr {abs($bus_y - $ty) < 0.7 ? 0.38 : 0.2}]
             vwire metal2 $tx $ty $bus_y $riser
             via2 $tx $bus_y
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] sx0 sx1
-                dict set spans $net [list [expr {min($sx0, $tx)}] [expr {max($sx1, $tx)}]]
-            } else {
-                dict set spans $net [list $tx $tx]
-            }
+            set spans [span_add $spans $net $tx]
         }
     }
     if {$well ne ""} { rect nwell {*}$well }

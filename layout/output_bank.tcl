@@ -149,12 +149,7 @@ foreach row $rows {
             via1 $strip $y
             vwire metal2 $strip $y $top 0.32
             via2 $strip $top
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] low high
-                dict set spans $net [list [expr {min($low, $strip)}] [expr {max($high, $strip)}]]
-            } else {
-                dict set spans $net [list $strip $strip]
-            }
+            set spans [span_add $spans $net $strip]
         }
     }
 

@@ -39,20 +39,20 @@ The leaf schematics are shown below as xschem draws them (``make schematic-pictu
 2 Ports and pin positions
 =========================
 
-The ports of the macro are listed in the following table. Positions are the centres of the pin shapes in the macro's LEF, in um from its lower-left corner.
+The ports of the macro are listed in the following table. Positions are the centres of the pin shapes in the macro's LEF, in um from its lower-left corner, and the supply straps run over the macro's full height.
 
 +-------+-----------+-------+-----------------+----------------------------------------------------+
 | Port  | Direction | Layer | Position (x, y) | Function                                           |
 +=======+===========+=======+=================+====================================================+
-| vdd   | supply    | met2  | 0.2, 121.0      | 0.9 to 1.2 V                                       |
+| vdd   | supply    | met4  | 4.0, full       | 0.9 to 1.2 V, a strap 4 um wide                    |
 +-------+-----------+-------+-----------------+----------------------------------------------------+
-| vss   | ground    | met1  | 0.2, 61.5       | 0 V, also the guard ring                           |
+| vss   | ground    | met4  | 454.5, full     | 0 V, a strap 4 um wide, also the guard ring        |
 +-------+-----------+-------+-----------------+----------------------------------------------------+
 | en    | input     | met3  | 0.2, 51.5       | High enables, low powers down, from the vdd domain |
 +-------+-----------+-------+-----------------+----------------------------------------------------+
-| out_a | output    | met2  | 359.0, 0.2      | Sinks 10 nA from the next stage's pfet diode       |
+| out_a | output    | met2  | 373.8, 0.2      | Sinks 10 nA from the next stage's pfet diode       |
 +-------+-----------+-------+-----------------+----------------------------------------------------+
-| out_b | output    | met2  | 371.5, 0.2      | Sinks 10 nA from the next stage's pfet diode       |
+| out_b | output    | met2  | 377.8, 0.2      | Sinks 10 nA from the next stage's pfet diode       |
 +-------+-----------+-------+-----------------+----------------------------------------------------+
 
 3 Operating conditions
@@ -92,6 +92,8 @@ The corners are listed in the following table. typical, slow_cold and fast_hot a
 
 4 Electrical characteristics
 ============================
+
+The tables and curves of sections 4 to 11 were made on commit 8302165, before the trim units of the trimmed variant were added to core A's copy and to the output bank, and they were not regenerated after. The ``.ci/run`` of commit 05b3973, with the trim units at code 0, holds every row of the specification and of the project at the same corners, and README section 2 lists its worst figures. Its largest moves against the tables below are the slow_cold wake-up (124.8 against 104.4 us), the supply-step surge (2.89 against 2.53 at sf_cold), the box coefficient (207.1 ppm/C at typical and 285.4 ppm/C at slow_cold, against 188.3 and 269.7 ppm/C) and the output bank's area (8,602 against 1,941 um²). The trimmed variant is described in the squeezebias trimmed variant record.
 
 Every figure in this section comes from ``signoff run signoff/squeezebias.toml`` in the ``.ci/run`` of commit 8302165 on a clean clone, with all four leaves simulated from their extracted layouts (capacitance only) and the card temperature coefficient of res_xhigh_po restored where a row says so. The output current is read at the end of a 1 ms transient that starts from power-down, through the next stage's pfet_01v8_lvt diode. The values at each corner are listed in the following table, with the worst in bold where a limit applies.
 

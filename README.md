@@ -6,6 +6,8 @@ The output is the weighted difference of two PTAT currents. Core A is a beta mul
 
 Each core starts from its own start-up, which decides from the core's own currents. A replica of half of M1 with its source on the resistor and half of M1 at vss compare the resistor voltage with about three quarters of its operating value, whatever the current's magnitude. While the core lies below that, a limited kick pulls its pfet gate down, a limited lift raises its nfet gate, and a small switch holds the difference node at vss, so neither output moves until both cores have released. Power-down and, with `en` high, a pfet gate near the supply give the dead state statically, so an enable pulse of any width, a supply dip or a ramp all end in a start, and an ordinary supply step fires nothing (design failure note on the start-up decided by the core's own currents).
 
+A trimmed variant, `squeezebias_trim`, shares the four leaves and adds two static trim words: a 5-bit weight trim that switches fingers of core A's copy, and a 6-bit magnitude trim that switches units of the output bank's diode. A two-point production procedure at 27 and 70 C sets both (section 2.6). In `squeezebias` both words are tied to code 0 inside the top cell.
+
 ```
             vdd
    en ──► enable_buffer ──► en_on, en_off ──► every leaf (clamps, start-ups)
@@ -27,6 +29,13 @@ The top cell `squeezebias` has the following ports.
 | out_a | output    | Sinks 10 nA from the next stage's pfet diode |
 | out_b | output    | Sinks 10 nA from the next stage's pfet diode |
 
+The top cell `squeezebias_trim` (`spice/squeezebias_trim.spice`) has the same ports and the two trim words listed below. Both are static inputs from the vdd domain, in two's complement, and code 0 is the design point.
+
+| Port          | Direction | Function |
+|---------------|-----------|----------|
+| trim_tc[4:0]  | input     | Weight I_A / I_B, 1.25 % a code, -20 % to +18.75 % |
+| trim_mag[5:0] | input     | Output scale N0 / (N0 + code) with N0 = 40, 0.56 to 5 times |
+
 ### 1.1 Leaf schematics
 
 Each leaf is drawn in xschem as `xschem/CELL.sch`, with the devices grouped by function and the reason for each size written beside the device. `xschem/netlist.sh` netlists it into `build/xschem/CELL.spice`, which the benches simulate and LVS matches the layout against. The pictures below are written by `make schematic-pictures`.
@@ -41,38 +50,38 @@ Each leaf is drawn in xschem as `xschem/CELL.sch`, with the devices grouped by f
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/squeezebias.toml` in a run of `.ci/run` on a clean clone of commit 8302165, with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. Rows marked grid run at both supply ends and both temperature ends of each corner's process, twenty points in all. The event benches run at the five corners in CI, and `make grid` runs them over the same twenty points (`doc/grid.rst`). The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
+The figures below come from one `signoff run signoff/squeezebias.toml` in a run of `.ci/run` on a clean clone of commit 05b3973, with all four leaves simulated from their extracted layouts (capacitance only). Each row holds at every corner that it names, and the worst value is given. The locked corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, res and cap high, 0.9 V, 0 C) and fast_hot (ff, res and cap low, 1.2 V, 70 C). The project adds fs_hot (fs, res and cap low, 1.2 V, 70 C) and sf_cold (sf, res and cap high, 0.9 V, 0 C), where the lvt pfets leak most and pfet_01v8 has the least headroom, and every row that the locked limits do not restrict holds at all five. Rows marked grid run at both supply ends and both temperature ends of each corner's process, twenty points in all. The event benches run at the five corners in CI, and `make grid` runs them over the same twenty points (`doc/grid.rst`). The datasheet (`doc/datasheet.rst`) gives the figures at each corner and the curves.
 
 | Row | Limit | Worst, extracted | Where |
 |-----|-------|------------------|-------|
-| function_typical | 9 to 11 nA | 9.43 nA | typical |
-| output_current (grid) | 6 to 15 nA | 7.76 to 12.08 nA | sf_cold 0 C 0.9 V, fs_hot 70 C 1.2 V |
-| tempco (card coefficient) | at most 400 ppm/C | 269.7 ppm/C | slow_cold |
-| tempco_stretch | at most 200 ppm/C | 269.7 ppm/C, missed | slow_cold |
-| line_sensitivity | at most 10 %/V | 5.56 %/V | sf_cold |
-| supply_current | at most 400 nA | 87.2 nA | typical |
-| powerdown_current | at most 5 nA | 0.46 nA | fast_hot |
-| wakeup_time | at most 200 us | 104.4 us | slow_cold |
-| ramp_wakeup | at most 200 us | 86.5 us | slow_cold |
+| function_typical | 9 to 11 nA | 9.46 nA | typical |
+| output_current (grid) | 6 to 15 nA | 7.80 to 12.11 nA | sf_cold 0 C 0.9 V, fs_hot 70 C 1.2 V |
+| tempco (card coefficient) | at most 400 ppm/C | 285.4 ppm/C | slow_cold |
+| tempco_stretch | at most 200 ppm/C | 285.4 ppm/C, missed at all five corners (201.9 at best) | slow_cold |
+| line_sensitivity | at most 10 %/V | 5.59 %/V | sf_cold |
+| supply_current | at most 400 nA | 87.3 nA | typical |
+| powerdown_current | at most 5 nA | 0.53 nA | fast_hot |
+| wakeup_time | at most 200 us | 124.8 us | slow_cold |
+| ramp_wakeup | at most 200 us | 105.5 us | slow_cold |
 | startup_high, startup_xhigh | started | started | every corner |
 | mismatch_startup | every sample starts | 50 of 50 | slow_cold |
-| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.0485, 0.0515 | slow_cold, 50 samples |
-| model_agreement | at most 3 % | 1.06 %, model against the extracted macro | fs_hot, 27 C |
-| output_current_card (project) | 6 to 15 nA | 8.10 to 11.18 nA | sf_cold, fs_hot |
+| mismatch_spread_a, _b | sigma/mean at most 0.1 | 0.0479, 0.0517 | slow_cold, 50 samples |
+| model_agreement | at most 3 % | 1.35 %, model against the extracted macro | fast_hot, 27 C |
+| output_current_card (project) | 6 to 15 nA | 8.13 to 11.21 nA | sf_cold, fs_hot |
 | weight_drift (project) | at most 1.5 % | 0.068 % | slow_cold |
-| powerdown_current_fs (project) | at most 5 nA | 0.33 nA | fs_hot |
-| wakeup_time_grid (project, grid) | at most 200 us | 104.4 us | slow_cold 0 C 0.9 V |
-| wakeup_overshoot (project, grid) | at most 3 | 1.32 | fast_hot 0 C 1.2 V |
-| wakeup_idd_peak (project, grid) | at most 20 uA | 14.8 uA | fs_hot 70 C 1.2 V |
-| pulse_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 119.9 us, 1.32 | slow_cold, fs_hot |
-| pulse_idd_peak (project) | at most 20 uA | 14.8 uA | fs_hot |
-| step_surge, step_recovery (project) | at most 3, at most 200 us | 2.53, 138.7 us | slow_cold |
-| poweron_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 197.4 us, 1.73 | slow_cold, fast_hot |
-| rearm_pulse_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 112.6 us, 1.29 | sf_cold, fs_hot |
-| rearm_dip_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 136.9 us, 2.35 | slow_cold, fs_hot |
+| powerdown_current_fs (project) | at most 5 nA | 0.36 nA | fs_hot |
+| wakeup_time_grid (project, grid) | at most 200 us | 124.8 us | slow_cold 0 C 0.9 V |
+| wakeup_overshoot (project, grid) | at most 3 | 1.25 | fast_hot 0 C 1.2 V |
+| wakeup_idd_peak (project, grid) | at most 20 uA | 14.4 uA | fs_hot 70 C 1.2 V |
+| pulse_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 137.0 us, 1.24 | slow_cold, sf_cold |
+| pulse_idd_peak (project) | at most 20 uA | 14.4 uA | fs_hot |
+| step_surge, step_recovery (project) | at most 3, at most 200 us | 2.89, 132.7 us | sf_cold, slow_cold |
+| poweron_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 177.6 us, 1.75 | slow_cold, fast_hot |
+| rearm_pulse_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 127.3 us, 1.20 | slow_cold, fs_hot |
+| rearm_dip_started, _settle, _overshoot (project) | started, at most 200 us, at most 3 | started, 136.4 us, 1.77 | typical, sf_cold |
 | release_margin_high, _xhigh (project) | at least 10 | 27.3, 13.1 | fast_hot |
 
-In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads 1,791 to 2,032 ppm/C. The power-on settling after a 10 us ramp at slow_cold (197.4 us) lies within 3 us of its limit. No row of the specification is missed. `make grid` (`doc/grid.rst`, extracted leaves of commit 8302165) ends every event in a start at all twenty points, but finds four figures missed between the sign-off corners, where no CI row judges them: the settling after a 10 us power-on ramp (252.3 us at ss, 70 C, 0.9 V, and two more points at 0.9 V) and the peak after an enable pulse (3.51 at sf, 70 C, 0.9 V). Dips deeper than the rearm bench's 0.4 V all end in a start, but after a dip to 0 V the outputs settle in up to 249.7 us (slow_cold) and peak at up to 3.53 times their settled value (fast_hot), from the dip-floor runs of `make datasheet`. `signoff/pending` lists these, what is not built yet, and the records that predate the present start-up.
+In stock ngspice, which drops the card coefficient of res_xhigh_po, the tempco bench reads 1,810 to 2,040 ppm/C. No row of the specification is missed. The trim units cost margin on three project rows against the CI run of commit 8302165, before them: the supply-step surge reads 2.89 at sf_cold against its limit of 3 (2.53 before), the slow_cold wake-up 124.8 us (104.4 us before), and the box coefficient at code 0 rises by 16 to 22 ppm/C at four corners and falls by 8 ppm/C at fast_hot, 285.4 ppm/C at worst against 400 (188.3 to 269.7 ppm/C before). `make grid` (`doc/grid.rst`, extracted leaves of commit 8302165) ended every event in a start at all twenty points, but found four figures missed between the sign-off corners, where no CI row judges them: the settling after a 10 us power-on ramp (252.3 us at ss, 70 C, 0.9 V, and two more points at 0.9 V) and the peak after an enable pulse (3.51 at sf, 70 C, 0.9 V). Dips deeper than the rearm bench's 0.4 V all ended in a start, but after a dip to 0 V the outputs settled in up to 249.7 us (slow_cold) and peaked at up to 3.53 times their settled value (fast_hot), from the dip-floor runs of `make datasheet`. Neither record was rerun after the trim units were added. `signoff/pending` lists these, what is not built yet, and the records that predate the present start-up.
 
 ### 2.1 Output bank layout
 
@@ -91,7 +100,7 @@ Its bench feeds 10 nA into `diff` after a stretch of power-down and loads each o
 
 ### 2.2 Core layouts
 
-The two cores are drawn by `layout/ptat_high.tcl` and `layout/ptat_xhigh.tcl`, which share the placement procedures and the start-up row of `layout/core.tcl`, and each is signed off on its own by `signoff run signoff/ptat_high.toml` and `signoff run signoff/ptat_xhigh.toml` on its extracted netlist at the three locked corners. Each core pair is a common-centroid array in a ring of dummy units, with M1 at the centre of core A's 3 by 3 array and M1 and the copy of core B either side of the centre of its 2 by 5 array. The cascode halves repeat the pattern in a second array beside the first, both inside one p+ tap ring. The pfet mirror and, in core A, the copy are interdigitated in units of 8 (core A) or 6 (core B) fingers between dummy fingers, with the cascode halves in a second row of the same order inside an n-well tap ring. The eight resistor segments lie side by side between two dummy strips along the bottom of each cell, and the start-up and the clamps sit in two rows of their own between the pair array and the resistor. The lower row holds the floor's stack of five long nfets with its power-down switch and the kick's limiter and switch, and the upper row holds the clamps, the comparator, the floor mirror, the preset, the lift and the switch that holds the core's output at vss while the core is kicked, with core A's MIM capacitor on the difference node at the right end of the rows. The start-up nets st, fn and kf carry labels, so they keep their names in the extracted netlists.
+The two cores are drawn by `layout/ptat_high.tcl` and `layout/ptat_xhigh.tcl`, which share the placement procedures and the start-up row of `layout/core.tcl`, and each is signed off on its own by `signoff run signoff/ptat_high.toml` and `signoff run signoff/ptat_xhigh.toml` on its extracted netlist at the three locked corners. Each core pair is a common-centroid array in a ring of dummy units, with M1 at the centre of core A's 3 by 3 array and M1 and the copy of core B either side of the centre of its 2 by 5 array. The cascode halves repeat the pattern in a second array beside the first, both inside one p+ tap ring. The pfet mirror and, in core A, the copy are interdigitated in units of 8 (core A) or 6 (core B) fingers between dummy fingers, with the cascode halves in a second row of the same order inside an n-well tap ring. The eight resistor segments lie side by side between two dummy strips along the bottom of each cell, and the start-up and the clamps sit in two rows of their own between the pair array and the resistor. The lower row holds the floor's stack of five long nfets with its power-down switch and the kick's limiter and switch, and the upper row holds the clamps, the comparator, the floor mirror, the preset, the lift and the switch that holds the core's output at vss while the core is kicked, with core A's MIM capacitor on the difference node at the right end of the rows. In core A the copy's trim groups sit in the same two rows with the same 10 um fingers, each group's cascode node and drain on buses of their own, and the five drain switches and the sign bit's inverter in a small row right of the pfet block, with the trim word's pins on the cell's right edge. The start-up nets st, fn and kf carry labels, so they keep their names in the extracted netlists.
 
 ![ptat_high layout](layout/ptat_high.png)
 
@@ -134,19 +143,19 @@ Magic writes the macro's LEF into `build/layout/squeezebias.lef` during `make la
 | vdd   | INOUT     | POWER  | met4  | Strap 4 um wide, 2 to 6 um from the left edge, full height      |
 | vss   | INOUT     | GROUND | met4  | Strap 4 um wide, 0.5 to 4.5 um from the right edge, full height |
 | en    | INPUT     | SIGNAL | met3  | 0.4 um square at the left edge, 51.5 um up                      |
-| out_a | OUTPUT    | SIGNAL | met2  | 0.4 um square at the bottom edge, 359 um across                 |
-| out_b | OUTPUT    | SIGNAL | met2  | 0.4 um square at the bottom edge, 371.5 um across               |
+| out_a | OUTPUT    | SIGNAL | met2  | 0.4 um square at the bottom edge, 373.8 um across               |
+| out_b | OUTPUT    | SIGNAL | met2  | 0.4 um square at the bottom edge, 377.8 um across               |
 
 `tests/test_lef_pins.py` reads the built LEF and checks each pin's direction and use, and that vdd and vss each have a metal 4 strap at least 3 um wide across the macro. `xschem/squeezebias.sym` places the macro in a schematic and netlists to the SPICE top cell.
 
-`signoff run signoff/macro.toml` checks the macro on its own, with its LVS netlist `build/spice/squeezebias.spice` (the top cell and the four leaf netlists), and simulates the extracted macro at the five corners through the next stage's pfet diodes. The results below, and those of sections 2.1 to 2.3, are from the `.ci/run` of commit 8302165 on a clean clone.
+`signoff run signoff/macro.toml` checks the macro on its own, with its LVS netlist `build/spice/squeezebias.spice` (the top cell and the four leaf netlists), and simulates the extracted macro at the five corners through the next stage's pfet diodes. The results below, and those of sections 2.1 to 2.3, are from the `.ci/run` of commit 05b3973 on a clean clone.
 
 | Check or row | Limit | Result |
 |--------------|-------|--------|
 | DRC, KLayout deck and Magic full rules | no error | 0 errors |
 | LVS | match | match |
 | LEF | size, pins on their own nets' metal, all metal under a PIN or OBS | passed, 5 pins |
-| output_current, 0.9 and 1.2 V, 0 and 70 C | 6 to 15 nA | 7.76 to 12.08 nA extracted (sf_cold, fs_hot) |
+| output_current, 0.9 and 1.2 V, 0 and 70 C | 6 to 15 nA | 7.80 to 12.11 nA extracted (sf_cold, fs_hot) |
 | Size | | 457 by 174 um, 79,518 um² |
 
 Core B's `snk` drawn off the `diff` wire fails LVS of the macro (`tests/faults/macro_open_snk.patch`).
@@ -154,6 +163,23 @@ Core B's `snk` drawn off the `diff` wire fails LVS of the macro (`tests/faults/m
 ### 2.5 Behavioural model
 
 `model/squeezebias.va` is a Verilog-A model with the macro's ports, compiled by OpenVAF into `build/model/squeezebias.osdi`. Its parameters come from runs of ptat_high and ptat_xhigh alone at each corner, and the model bench compares it with the extracted macro at 27 C. `model/example.sp` shows how to load it. The datasheet, section 9, gives its equations and agreement. An output copy drawn with a second finger of the same width (`tests/faults/wide_output_copy.patch`) moves the transistors and not the model, and fails model_agreement.
+
+### 2.6 Trimmed variant
+
+The weight trim switches groups of core A's pfet copy: 32 fingers always on, a sign group of 8 fingers and groups of 4, 2, 1 and half a finger, each joined to `src` by a standard-threshold nfet switch at its drain, so the switch's drop stays outside the group's current. The magnitude trim switches groups of equal units of the output bank's diode, 8 units always on, a sign group of 32 and groups of 16 down to 1, each with an nfet switch to vss. The weight sweep (`make trim-sweep`, squeezebias trimmed variant record, section 2) found the floor under the trimmed coefficient at each corner, with the best weight held at both supply ends: 198.6 ppm/C at typical, 212.3 at slow_cold, 187.4 at fast_hot, 182.7 at fs_hot and 229.0 at sf_cold.
+
+`signoff run signoff/squeezebias_trim.toml` runs the production procedure on the transistors of the nominal part at typical and slow_cold, through the `trim` command bench, which keeps each part in one ngspice session and takes about 110 s of CPU time a part. The trimmed part is then judged from 0 to 70 C at 0.9 and 1.2 V. The results below are from the `.ci/run` of commit 05b3973 on a clean clone, with the leaves extracted from their layouts.
+
+| Row | Limit | typical | slow_cold |
+|-----|-------|---------|-----------|
+| trimmed_code_tc, trimmed_code_mag | inside -16 to 15, -32 to 31 | -1, -3 | -3, -7 |
+| trimmed_tc | at most 400 ppm/C | 196.9 ppm/C | 226.4 ppm/C |
+| trimmed_tc_target | at most 200 ppm/C (typical) | 196.9 ppm/C | |
+| trimmed_tc_target_slow | at most 229.8 ppm/C, the floor plus half a step (slow_cold) | | 226.4 ppm/C |
+| trimmed_iout_min, trimmed_iout_max | 9.5 to 10.5 nA | 9.79 to 10.03 nA | 9.73 to 9.99 nA |
+| trimmed_iout_stretch (stretch) | within 2 % of 10 nA | 2.11 %, missed | 2.69 %, missed |
+
+Two trim_mag bits swapped in both views of the output bank (`tests/faults/output_bank_swapped_mag_bits.patch`) pass LVS and fail trimmed_iout_max. `make trim-long` runs the five corners with 10 mismatch samples each and records every part in `doc/trim_long.rst`. The squeezebias trimmed variant record (`doc/trim.rst`) gives the design, the sweep, the procedure and the results. The trimmed macro, the model's trim words and the datasheet's section are not built yet, and `signoff/pending` lists them.
 
 ## 3 Using the repository
 
@@ -170,6 +196,8 @@ The project needs `signoff`, the project's sign-off tool, besides ngspice, OpenV
 | `make datasheet` | Runs the benches of the datasheet's curves at the five corners into `build/datasheet/` and plots them into `doc/figures/` (outside CI). `JOBS` sets the cores |
 | `make crossings` | Runs the short benches at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (outside CI) |
 | `make grid` | Runs the wakeup, pulse, step, poweron and rearm benches at both supply ends and both temperature ends with each corner's process, and a 10 ms power-on ramp at each corner, and writes `doc/grid.rst` (outside CI). `WORKERS` (default 6) sets the runs at a time, and `GRID_BENCHES` and `GRID_CORNERS` pick a part of the grid |
+| `make trim-sweep` | Runs the tempco points over weight offsets at the five corners and writes `doc/trim_sweep.rst` (outside CI). `SWEEP_JOBS` (default 2) sets the corners at a time |
+| `make trim-long` | Trims the nominal part and `TRIM_SAMPLES` (default 10) mismatch samples at each of `TRIM_CORNERS` (default all five) and writes `doc/trim_long.rst` (outside CI). `WORKERS` sets the parts at a time |
 | `make mismatch-long` | Runs 300 mismatch samples at slow_cold and the tempco bench over 30 samples at typical and slow_cold, and writes `doc/mismatch.rst` (outside CI). The recorded run used `TEMPCO_SAMPLES=10`, because one tempco sample on the extracted leaves takes about 280 s of CPU time. `SAMPLES`, `TEMPCO_SAMPLES` and `WORKERS` (default 6) can be set |
 
 `make` builds what it needs on a fresh clone. Every target that runs a bench of `signoff/squeezebias.toml` first builds the netlists, the drawn leaves and the model, because the configuration names them. The netlister gives xschem a scratch home of its own, so an empty `HOME` does no harm.
@@ -183,11 +211,12 @@ The folders of the repository are listed below.
 | Folder | Contents |
 |--------|----------|
 | `xschem/` | Leaf schematics and symbols, the netlister, and the picture script with its pictures |
-| `spice/` | The top cell `squeezebias` |
+| `spice/` | The top cells `squeezebias` and `squeezebias_trim` |
+| `trim/` | The production trim procedure and its tables |
 | `model/` | The Verilog-A model, its example deck and the typical parameters |
 | `layout/` | Magic scripts of the drawn cells with the core placement in `layout/core.tcl`, the picture script and the pictures |
-| `benches/` | ngspice decks, the shared fixture, the `tempco` and `model` command benches with their card and point modules, the crossing configuration and the scripts of the records outside CI |
+| `benches/` | ngspice decks, the shared fixture, the `tempco`, `model`, `trim` and `weight_sweep` command benches with their card, point and session modules, the crossing and weight sweep configurations and the scripts of the records outside CI |
 | `measure/` | Measurements on the bench waveforms |
 | `tests/` | pytest cases, their inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | Sign-off configurations, the locked limits copy and `pending` |
-| `doc/` | The datasheet with its plot script and figures, the design review table, the crossing, event grid and mismatch records, and the design failure notes in `doc/failures/` |
+| `doc/` | The datasheet with its plot script and figures, the design review table, the trimmed variant's record with its weight sweep and trimmed parts, the crossing, event grid and mismatch records, and the design failure notes in `doc/failures/` |

@@ -37,21 +37,13 @@ MEASUREMENTS = ["iout_a", "iout_b", "early_a", "early_b", "vr_a", "vr_b", "temp_
 
 # ==== Points =================================================================
 
-def point_deck(header, netlist, temperature):
-    # No uic, so the operating point is solved with the enable low and every
-    # point starts from power-down.
+def transient_block(supply):
+    # Supply, enable edge and the measures that judge_point reads
     stop = f"{STOP_TIME:g}"
     check = f"{SETTLE_CHECK:g}"
-    deck = f"""* squeezebias tempco point at {temperature} C
-.include {header}
-.include {netlist}
-.include {TOP_CELL}
-.include {FIXTURE}
-.temp {temperature}
-
-* ==== Supply and enable ======================================================
-vsup     vdd_src  0  {{vdd}}
-ven      en_src   0  pulse(0 {{vdd}} {ENABLE_AT:g} {ENABLE_RISE:g} {ENABLE_RISE:g} 1 2)
+    return f"""* ==== Supply and enable ======================================================
+vsup     vdd_src  0  {supply}
+ven      en_src   0  pulse(0 {supply} {ENABLE_AT:g} {ENABLE_RISE:g} {ENABLE_RISE:g} 1 2)
 btemp    temp_sim 0  v=temper
 
 * ==== Transient from power-down ==============================================
@@ -65,7 +57,19 @@ btemp    temp_sim 0  v=temper
 .meas tran temp_sim find v(temp_sim)      at={stop}
 .end
 """
-    return deck
+
+
+def point_deck(header, netlist, temperature):
+    # No uic, so the operating point is solved with the enable low and every
+    # point starts from power-down.
+    return f"""* squeezebias tempco point at {temperature} C
+.include {header}
+.include {netlist}
+.include {TOP_CELL}
+.include {FIXTURE}
+.temp {temperature}
+
+""" + transient_block("{vdd}")
 
 
 def run_point(folder):

@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.card import CardError, card_headers  # noqa: E402
 from benches.points import SetupError, bench_paths, cpu_seconds, write_point  # noqa: E402
-from benches.tempco import judge_point, run_point  # noqa: E402
+from benches.tempco import judge_point, run_point, transient_block  # noqa: E402
 from measure.tempco import box_tc_ppm  # noqa: E402
 
 # ==== Settings ===============================================================
@@ -29,10 +29,6 @@ FINE_STEP    = 0.05
 BEST_STEP    = 0.25
 CODE_PCT     = 1.25
 LINEAR_TOL   = 1e-4
-ENABLE_AT    = 1e-6
-ENABLE_RISE  = 2e-9
-STOP_TIME    = 1e-3
-SETTLE_CHECK = 0.8e-3
 MAX_WORKERS  = 4
 
 FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
@@ -83,8 +79,6 @@ def top_cell(ports):
 
 
 def point_deck(header, netlist, top, weight, supply, temperature):
-    stop = f"{STOP_TIME:g}"
-    check = f"{SETTLE_CHECK:g}"
     return f"""* squeezebias weight sweep point, weight {weight:+.4f}, {supply:g} V, {temperature} C
 .include {header}
 .include {netlist}
@@ -93,22 +87,7 @@ def point_deck(header, netlist, top, weight, supply, temperature):
 .param weight = {weight:.6f}
 .temp {temperature}
 
-* ==== Supply and enable ======================================================
-vsup     vdd_src  0  {supply:g}
-ven      en_src   0  pulse(0 {supply:g} {ENABLE_AT:g} {ENABLE_RISE:g} {ENABLE_RISE:g} 1 2)
-btemp    temp_sim 0  v=temper
-
-* ==== Transient from power-down ==============================================
-.tran 1u {stop}
-.meas tran iout_a   find i(vmeas_a)       at={stop}
-.meas tran iout_b   find i(vmeas_b)       at={stop}
-.meas tran early_a  find i(vmeas_a)       at={check}
-.meas tran early_b  find i(vmeas_b)       at={check}
-.meas tran vr_a     find v(xdut.xa.vr)    at={stop}
-.meas tran vr_b     find v(xdut.xb.vr)    at={stop}
-.meas tran temp_sim find v(temp_sim)      at={stop}
-.end
-"""
+""" + transient_block(f"{supply:g}")
 
 
 # ==== Runs ===================================================================

@@ -48,7 +48,7 @@ The findings of the first review are listed in the following table.
 |    |                                |          |                                           | buffer now uses pfet_01v8 of W/L 4.          |                                                |
 +----+--------------------------------+----------+-------------------------------------------+----------------------------------------------+------------------------------------------------+
 
-The model fault of finding 5 is ``tests/faults/wide_output_copy.patch``. It draws the output copy of ``out_a`` with a second finger of the same width in both the schematic and the layout of output_bank, and the model bench reads an error of about 48 % at every corner against 3 %.
+The model fault of finding 5 is ``tests/faults/wide_output_copy.patch``. It first drew the output copy of ``out_a`` with a second finger of the same width, which read an error of about 48 % at every corner against 3 %. Since the output bank is built of equal units for the magnitude trim, the fault gives the copy of ``out_a`` the eight end dummies of its rows as units, 48 in place of 40, in both the schematic and the layout, and the model bench reads 16.5 to 17.4 % (``.ci/run`` of commit 2fe57fe).
 
 2 Cases of the second review
 ============================

@@ -507,7 +507,7 @@ N 3440 550 3440 580 {lab=src}
 C {devices/lab_pin.sym} 3440 580 0 1 {name=l151 lab=src}
 T {xsw4 to xsw1: 7.5 um of switch at L = 0.3 um for each 10 um copy finger,
 and xsw0 as xsw1. At ss, 0 C, 0.9 V src sits near 0.46 V and leaves a switch only
-0.44 V of V_GS, and the sign group's 2.7 nA drops about 8 mV. Off, V_GS is below
+0.44 V of V_GS. W / L is that of 0.5 um switches whose sign group dropped 8 mV. Off, V_GS is below
 zero, and at fs, 70 C, 1.2 V a switch leaks femtoamps into src. The length is 0.3 um,
 because an on switch's channel charge must come from the copy when the hold lets
 src rise, and W / L sets the drive.

@@ -162,7 +162,7 @@ Core B's `snk` drawn off the `diff` wire fails LVS of the macro (`tests/faults/m
 
 ### 2.5 Behavioural model
 
-`model/squeezebias.va` is a Verilog-A model with the macro's ports, compiled by OpenVAF into `build/model/squeezebias.osdi`. Its parameters come from runs of ptat_high and ptat_xhigh alone at each corner, and the model bench compares it with the extracted macro at 27 C. `model/example.sp` shows how to load it. The datasheet, section 9, gives its equations and agreement. An output copy drawn with a second finger of the same width (`tests/faults/wide_output_copy.patch`) moves the transistors and not the model, and fails model_agreement.
+`model/squeezebias.va` is a Verilog-A model with the macro's ports, compiled by OpenVAF into `build/model/squeezebias.osdi`. Its parameters come from runs of ptat_high and ptat_xhigh alone at each corner, and the model bench compares it with the extracted macro at 27 C. `model/example.sp` shows how to load it. The datasheet, section 9, gives its equations and agreement. An output copy drawn with eight units more, its row's end dummies taken in (`tests/faults/wide_output_copy.patch`), moves the transistors and not the model, and fails model_agreement at 16.5 to 17.4 % (`.ci/run` of commit 2fe57fe).
 
 ### 2.6 Trimmed variant
 

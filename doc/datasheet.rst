@@ -68,7 +68,7 @@ The characteristics of section 4 hold under the conditions in the following tabl
 | Temperature         | 0 to 70 C                                                             |
 +---------------------+-----------------------------------------------------------------------+
 | Load on each output | A pfet_01v8_lvt diode of 4 by 4 um to vdd, or any load that holds the |
-|                     | output above the knee of section 7                                    |
+|                     | output above the knee voltage given in section 7                      |
 +---------------------+-----------------------------------------------------------------------+
 | Enable              | Driven from the vdd domain (the benches drive it through 1 kohm with  |
 |                     | 2 ns edges)                                                           |
@@ -383,7 +383,7 @@ The re-arm events are shown below, from the rearm bench: ``en`` is pulsed low fo
 .. image:: figures/rearm.png
    :alt: Re-arm after an enable pulse and a supply dip
 
-The output spread over the 300 mismatch samples at slow_cold and the temperature coefficient of each of 10 mismatch samples at typical and slow_cold are shown below, from ``make mismatch-long`` with ``TEMPCO_SAMPLES=10`` (the target's default is 30, which would take about 70 minutes with four workers, as the 10 samples took 23 minutes). At slow_cold 2 of the 10 samples exceed 400 ppm/C (worst 414.8 ppm/C) against a nominal 271.6 ppm/C on that start-up, so an untrimmed part can miss the specification's temperature coefficient under mismatch. These two pictures come from the previous start-up, and the long mismatch runs were not repeated on the present one.
+The output spread over the 300 mismatch samples at slow_cold and the temperature coefficient of each of 10 mismatch samples at typical and slow_cold are shown below, from ``make mismatch-long`` with ``TEMPCO_SAMPLES=10`` (the target's default is 30, which would take about 70 minutes with four workers, as the 10 samples took 23 minutes). At slow_cold 2 of the 10 samples exceed 400 ppm/C (worst 414.8 ppm/C) against a nominal 271.6 ppm/C on that start-up, so an untrimmed part can miss the specification's temperature coefficient under mismatch. The record covers typical and slow_cold only. At the hot corners, mismatch samples whose core B start-up stays partly on (section 6) read far beyond 400 ppm/C and 10 %/V and fail the specification. These two pictures come from the previous start-up, and the long mismatch runs were not repeated on the present one.
 
 .. image:: mismatch_iout.png
    :alt: Histogram of both outputs over 300 samples
@@ -396,7 +396,7 @@ The output spread over the 300 mismatch samples at slow_cold and the temperature
 
 ``en`` drives the enable buffer, two inverters that make ``en_on`` and ``en_off``. The second inverter's pull-up is two pfet_01v8 of 4 / 1 um, because ``en_on`` drives the long gates of the start-ups' kick and lift limits, and both nfets are 2 um long to halve the crowbar current while ``en`` crosses mid-supply. While ``en`` is low, every pfet gate is clamped to vdd and every nfet gate to vss, each core's decision node ``st`` is held at vdd, and the floor, kick and lift are switched off. The buffer's own configuration (``signoff run signoff/enable_buffer.toml``, extracted, into the gates of every clamp and switch) reads 3.48 us at most (slow_cold) from an ``en`` edge to ``en_on`` or ``en_off`` at 90 % of vdd.
 
-After ``en`` rises, the kick of each core pulls its pfet gate down, the lift raises its nfet gate, and each core holds ``diff`` at vss while it is kicked. Each core's comparator ends its kick once the core's resistor carries enough current, and the outputs then rise through the output bank and the 0.75 pF MIM on ``diff``. Both outputs lie within 2 % of their final value after at most 104.4 us (slow_cold), and at most 104.4 us over 0.9 and 1.2 V and 0 and 70 C at every corner's process. The outputs peak at 1.32 times their settled value at most over those points, and the supply current at 14.8 uA at most, at the enable edge. The always-on rail must supply that peak for about a microsecond.
+After ``en`` rises, the kick of each core pulls its pfet gate down, the lift raises its nfet gate, and each core holds ``diff`` at vss while it is kicked. Each core's comparator ends its kick once the core's resistor carries enough current, and the outputs then rise through the output bank and the 0.75 pF MIM on ``diff``. At 1.2 V and 70 C core B's release margin is small against the comparator's own mismatch. In a few percent of parts core B's comparator stays partly on at the operating point, and its hold sinks part of the output current. Such parts lose several percent of their output at the hot end, and their temperature coefficient and line sensitivity lie far beyond the figures of section 4 and the specification's 400 ppm/C and 10 %/V. Both outputs lie within 2 % of their final value after at most 104.4 us (slow_cold), and at most 104.4 us over 0.9 and 1.2 V and 0 and 70 C at every corner's process. The outputs peak at 1.32 times their settled value at most over those points, and the supply current at 14.8 uA at most, at the enable edge. The always-on rail must supply that peak for about a microsecond.
 
 The start-up decides from the core's present currents alone, so it gives the same start after every event. The events that a chip sees were run by the pulse, step, poweron and rearm benches at the five corners in CI, and their worst figures are listed in the following table, from the ``.ci/run`` of commit 8302165 (extracted leaves).
 
@@ -448,7 +448,7 @@ In power-down the macro draws at most 0.46 nA at fast_hot and 0.33 nA at fs_hot.
 7 Application information
 =========================
 
-Each output sinks its current from a diode-connected pfet of the next stage. The benches load each output with a pfet_01v8_lvt diode of W = 4 um and L = 4 um to vdd, which holds the output 0.12 to 0.52 V below vdd over the corners and the supply and temperature range. The output current stays within 2 % of its value at that voltage down to the knee of section 4, so any load that keeps the output above the knee may be used. The two outputs are copies of one diode. Forcing one output from vdd down to 0 V moves the other by at most 1.3 % (compliance bench).
+Each output sinks its current from a diode-connected pfet of the next stage. The benches load each output with a pfet_01v8_lvt diode of W = 4 um and L = 4 um to vdd, which holds the output 0.12 to 0.52 V below vdd over the corners and the supply and temperature range. The output current stays within 2 % of its value at that voltage down to a knee of 0.10 V (sf_cold) to 0.13 V (fs_hot) above vss. This is the ``vout_knee`` that the compliance bench prints at each of the five corners, at the corner's own supply and temperature (``signoff sim signoff/squeezebias.toml compliance`` on the extracted leaves of commit 6a4db24, with the trim units at code 0). Any load that keeps the output above the knee may be used. A pfet_01v8 (standard-threshold) diode does not hold the output above the knee at 0.9 V at the slow corners, so it must not be used. The two outputs are copies of one diode. Forcing one output from vdd down to 0 V moves the other by at most 1.3 % (compliance bench).
 
 8 Layout
 ========
@@ -781,7 +781,7 @@ No row of the specification or of the project is missed. The items that are open
      - The trimmed variant of the squeezebias architecture, section 3.3.
    * - tempco_mismatch (record)
      - 414.8 ppm/C worst of 10 samples at slow_cold, 2 over 400
-     - The locked tempco row judges the nominal corners only. The spread comes from ``make mismatch-long`` on the previous start-up and was not rerun on the present one.
+     - The locked tempco row judges the nominal corners only. The spread comes from ``make mismatch-long`` on the previous start-up and was not rerun on the present one. The record covers typical and slow_cold only; at the hot corners the samples whose core B start-up stays partly on (section 6) fail 400 ppm/C and 10 %/V by far.
    * - crossing_record (record)
      - none
      - ``make crossings`` was not rerun on the present start-up, so the crossing record describes the previous one.

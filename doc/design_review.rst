@@ -244,6 +244,10 @@ The drawn macro was run between the sign-off corners and under enable pulses, su
 |      |                        |           | runs only.                             | ramp. The tempco log of both core      | tempco log is not built      |
 |      |                        |           |                                        | currents over mismatch is not built.   |                              |
 +------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
+| 37   | Core B's start-up      | serious   | At 1.2 V and 70 C a few percent of     | None in the circuit. Datasheet section | Not covered; tempco_mismatch |
+|      | stays on under         |           | parts keep core B's hold partly on.    | 6 states it.                           | pending                      |
+|      | mismatch               |           |                                        |                                        |                              |
++------+------------------------+-----------+----------------------------------------+----------------------------------------+------------------------------+
 
 The wake-up of the third revision at slow_cold, 0.9 V and 0 C is budgeted from Q = C dV in the following table, with the total from the wakeup bench in the ``.ci/run`` of commit 8302165 (104.4 us). The kick limit, an nfet_01v8 of 0.5 / 10 um with its gate on ``en_on``, carries 0.52 uA at 0.9 V and 0 C on the ss process (a single-device run), and its switch passes it once ``st`` lies well above the switch's threshold. The kick tapers because ``st`` falls as the comparator's pull-down grows, and the hold keeps the outputs at zero until both cores release, so the output bank's node ``diff`` (the 0.75 pF MIM and about 1.5 pF of gates and wiring) charges from vss only after the release. The release comes late, once each core carries about twice its operating current at slow_cold (1.98 and 2.30 times, release bench outside CI), because the resistor voltage lags the core's current, so most of the wake-up is the cores' fall back to their operating point.
 

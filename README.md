@@ -4,7 +4,7 @@ squeezebias is a 10 nA current reference hard macro for the always-on domain of 
 
 The output is the weighted difference of two PTAT currents. Core A is a beta multiplier on res_high_po and core B one on res_xhigh_po. A pfet copy of core A sources I_A into the node `diff`, an nfet copy of core B sinks I_B from it, and the remainder flows into the diode of the output bank, which copies it 1:1 into `out_a` and `out_b`. The weight I_A / I_B of about 2.4 cancels the first-order temperature terms of the two cores, with the model card's temperature coefficient of res_xhigh_po restored (squeezebias architecture, section 2).
 
-Each core starts from its own start-up, which decides from the core's own currents. A replica of half of M1 with its source on the resistor and half of M1 at vss compare the resistor voltage with about three quarters of its operating value, whatever the current's magnitude. While the core lies below that, a limited kick pulls its pfet gate down, a limited lift raises its nfet gate, and a small switch holds the difference node at vss, so neither output moves until both cores have released. Power-down and, with `en` high, a pfet gate near the supply give the dead state statically, so an enable pulse of any width, a supply dip or a ramp all end in a start, and an ordinary supply step fires nothing (design failure note on the start-up decided by the core's own currents).
+Each core starts from its own start-up, which decides from the core's own currents. A replica of half of M1 with its source on the resistor and half of M1 at vss compare the resistor voltage with about three quarters of its operating value, whatever the current's magnitude. While the core lies below that, a limited kick pulls its pfet gate down, a limited lift raises its nfet gate, and a small switch holds the difference node at vss, so neither output moves until both cores have released. Power-down and, with `en` high, a pfet gate near the supply give the dead state statically, so an enable pulse of any width, a supply dip or a ramp all end in a start, and an ordinary supply step fires nothing (design failure note on the start-up decided by the core's own currents). At 1.2 V and 70 C core B's release margin is small against its comparator's own mismatch: in a few percent of parts the comparator stays partly on at the operating point and its hold sinks part of the output current, and such parts fail the specification's temperature coefficient and line sensitivity at the hot end (datasheet, section 6).
 
 A trimmed variant, `squeezebias_trim`, shares the four leaves and adds two static trim words: a 5-bit weight trim that switches fingers of core A's copy, and a 6-bit magnitude trim that switches units of the output bank's diode. A two-point production procedure at 27 and 70 C sets both (section 2.6). In `squeezebias` both words are tied to code 0 inside the top cell.
 
@@ -28,6 +28,8 @@ The top cell `squeezebias` has the following ports.
 | en    | input     | High enables, low powers down, driven from the vdd domain |
 | out_a | output    | Sinks 10 nA from the next stage's pfet diode |
 | out_b | output    | Sinks 10 nA from the next stage's pfet diode |
+
+The next stage's diode must hold each output above the knee voltage that the datasheet gives in section 7, as a pfet_01v8_lvt diode of 4 by 4 um does. A pfet_01v8 (standard-threshold) diode does not hold the output above the knee at 0.9 V at the slow corners, so it must not be used.
 
 The top cell `squeezebias_trim` (`spice/squeezebias_trim.spice`) has the same ports and the two trim words listed below. Both are static inputs from the vdd domain, in two's complement, and code 0 is the design point.
 
